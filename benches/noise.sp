@@ -1,0 +1,48 @@
+saptca output noise in the transfer phase, an estimate from .noise
+.include channel_open.spice
+.param cs=2e-12
+
+vsup sup 0 {vdd}
+rsup sup vdd 1
+vvcm vcmsrc 0 0.9
+rvcm vcmsrc vcm 100
+
+* transfer phase held
+vph1 ph1 0 0
+vph2 ph2 0 {vdd}
+vpre preset 0 0
+vex plate 0 0
+
+csa plate inp {cs}
+csb plate inn {cs}
+cpp inp 0 3p
+cpn inn 0 3p
+clp olp 0 2p
+cln oln 0 2p
+
+* the loops are closed; vsig at the positive gate refers the noise to the ota input
+xdut vdd 0 inp inn gp inn oap oan olp oln vcm ph1 ph2 preset saptca_channel_open
+vsig gp inp dc 0 ac 1
+vjp olp oap 0
+vjn oln oan 0
+
+* dc paths for nodes that only capacitors reach. The cmfb's is an inductor from a follower
+* of the output common mode, because junction leakage at 125 C drags a 1 TOhm node away
+rdp inp xdut.vicm 1e12 noisy=0
+rdn inn xdut.vicm 1e12 noisy=0
+bcm cmdc 0 v=(v(olp)+v(oln))/2-v(vcm)+v(xdut.vbn)
+lcm cmdc xdut.vcmfb 1e9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let ocm_mv = 1e3*((v(olp) + v(oln))/2 - 0.9)
+print ocm_mv
+noise v(olp,oln) vsig dec 20 100 100meg
+setplot noise1
+wrdata noise.dat onoise_spectrum inoise_spectrum
+echo "note: out_noise_uv is an estimate from .noise, because ngspice has no periodic noise analysis"
+.endc
+.end

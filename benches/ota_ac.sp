@@ -1,0 +1,63 @@
+saptca ota open-loop response in the transfer-phase load
+.param cfw=22.21
+
+vsup vdd 0 {vdd}
+vvcm vcmsrc 0 0.9
+rvcm vcmsrc vcm 100
+
+* transfer phase held: p2 closed, p1 and preset open
+vp1 p1 0 0
+vp1b p1b 0 {vdd}
+vp2 p2 0 {vdd}
+vp2b p2b 0 0
+vpre pre 0 0
+vpreb preb 0 {vdd}
+
+* differential drive about the reset level, through the sensor's source impedance
+vip sp icmdc dc 0 ac 0.5
+vin sn icmdc dc 0 ac -0.5
+vicmbuf icmdc vicm 0
+rsp sp inp 100
+rsn sn inn 100
+
+xcore vdd 0 inp inn outp outn vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb saptca_core
+xbias vdd 0 vbn vbnc vbpc vbp vicm saptca_bias
+
+* transfer-phase load: 2 pF, and cf into the input network (sensor, pad and cancellation)
+clp outp 0 2p
+cln outn 0 2p
+xcfp fbn outn sky130_fd_pr__cap_mim_m3_1 w={cfw} l={cfw}
+xcfn fbp outp sky130_fd_pr__cap_mim_m3_1 w={cfw} l={cfw}
+cfbp fbp 0 7p
+cfbn fbn 0 7p
+rfbp fbp vicm 1e12 noisy=0
+rfbn fbn vicm 1e12 noisy=0
+
+* cmfb at dc only: the control gate follows the output common mode less (vcm - vbn). The
+* path is an inductor, not 1 TOhm, because the cmfb switches' junction leakage at 125 C
+* drags a 1 TOhm node to ground and rails the outputs
+bcm cmdc 0 v=(v(outp)+v(outn))/2-v(vcm)+v(vbn)
+lcm cmdc xcore.vcmfb 1e9
+rrp xcore.xcmfb.rpt vbn 1e12 noisy=0
+rrn xcore.xcmfb.rnt vbn 1e12 noisy=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let ocm_mv = 1e3*((v(outp) + v(outn))/2 - 0.9)
+let tail_mv = 1e3*v(xcore.xota.tail)
+let x_mv = 1e3*v(xcore.xota.xp)
+let m1_margin_mv = 1e3*(@m.xcore.xota.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+let m7_margin_mv = 1e3*(abs(@m.xcore.xota.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xm7.msky130_fd_pr__pfet_01v8[vdsat]))
+print ocm_mv tail_mv x_mv m1_margin_mv m7_margin_mv
+
+ac dec 40 1 10g
+let vod_re = real(v(outp) - v(outn))
+let vod_im = imag(v(outp) - v(outn))
+let iin_re = real(i(vip))
+let iin_im = imag(i(vip))
+wrdata ota_ac.dat vod_re vod_im iin_re iin_im
+.endc
+.end

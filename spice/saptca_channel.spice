@@ -1,0 +1,19 @@
+.subckt saptca_channel vdd vss inp inn outp outn vcm ph1 ph2 preset
+xcore vdd vss inp inn outp outn vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb saptca_core
+xbias vdd vss vbn vbnc vbpc vbp vicm saptca_bias
+
+* rst and xfer follow the phases until a sequencer gates them
+xsw vdd vss ph1 ph2 ph1 ph2 preset inp inn outp outn vicm vcm exn p1 p1b p2 p2b pre preb saptca_switches
+
+* feedback, 1 pF each, one plate so the edge term dw moves it least
+xcfp inp outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcfn inn outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* cancellation, 2 pF each against the sensor's nominal arm
+xccp inp exn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xccn inn exn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+
+* estimated wire loads
+cw_exn exn vss 30f
+cw_vicm vicm vss 20f
+.ends

@@ -1,0 +1,215 @@
+import cmath
+import math
+import os
+import shutil
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def transfer_table(path, vod, icm_shift, idd, ocm_by_period=None, cf=1e-12):
+    """A channel run whose outputs hold vod through each transfer phase and return to zero in reset."""
+    rows = []
+    step = 1e-9
+    for n in range(7001):
+        time = n * step
+        phase = time % 1e-6
+        period = int(time // 1e-6)
+        in_transfer = 500e-9 <= phase < 985e-9
+        ocm = 0.9 if ocm_by_period is None else ocm_by_period[min(period, len(ocm_by_period) - 1)]
+        difference = vod if in_transfer else 0.0
+        icm = 0.65 + (icm_shift if in_transfer else 0.0)
+        rows.append([time, icm, icm, ocm + difference / 2, ocm - difference / 2, -idd, cf])
+    write(path, measure.TRANSFER_COLUMNS, rows)
+
+
+@pytest.fixture
+def folder(tmp_path):
+    return str(tmp_path)
+
+
+def test_transfer_known_error(folder):
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.4455, 0.0, 0.3e-3)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.4455, 0.0, 0.3e-3)
+    figures = measure.transfer(folder)
+    assert figures["error_signed_pct"] == pytest.approx(-1.0, abs=1e-6)
+    assert figures["error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["idd_ma"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["period_pos"] == 2
+
+
+def test_transfer_swapped_runs_read_as_a_gross_error(folder):
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), 0.4455, 0.0, 0.3e-3)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), -0.4455, 0.0, 0.3e-3)
+    assert measure.transfer(folder)["error_signed_pct"] == pytest.approx(-199.0, abs=1e-6)
+
+
+def test_transfer_against_the_corner_cf(folder):
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, cf=1.1e-12)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3, cf=1.1e-12)
+    assert measure.transfer(folder)["error_signed_pct"] == pytest.approx(10.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(5e-3, -8e-3), (-8e-3, 5e-3)])
+def test_icm_shift_takes_the_larger_magnitude_in_either_order(folder, first, second):
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, first, 0.3e-3)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, second, 0.3e-3)
+    figures = measure.transfer(folder)
+    assert figures["icm_shift_mv"] == pytest.approx(8.0, abs=1e-6)
+    assert figures["icm_shift_signed_mv"] == pytest.approx(-8.0, abs=1e-6)
+    assert figures["icm_peak_mv"] == pytest.approx(8.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.30e-3, 0.32e-3), (0.32e-3, 0.30e-3)])
+def test_supply_current_takes_the_larger_run_in_either_order(folder, first, second):
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, first)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, second)
+    assert measure.transfer(folder)["idd_ma"] == pytest.approx(0.32, rel=1e-6)
+
+
+def test_transfer_reads_the_first_settled_period(folder):
+    drift = [0.95, 0.93, 0.91, 0.905, 0.9049, 0.9049, 0.9049]
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, drift)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3, drift)
+    figures = measure.transfer(folder)
+    assert figures["period_pos"] == 4
+    assert figures["ocm_mv"] == pytest.approx(4.9, abs=1e-6)
+
+
+def test_transfer_missing_run_fails(folder):
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.transfer(folder)
+
+
+def test_transfer_garbled_table_fails(folder):
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3)
+    shutil.copy(os.path.join(CASES, "transfer_garbled.dat"), os.path.join(folder, "transfer_neg.dat"))
+    with pytest.raises(measure.MeasureError):
+        measure.transfer(folder)
+
+
+def test_transfer_short_run_fails(folder):
+    write(os.path.join(folder, "transfer_pos.dat"), measure.TRANSFER_COLUMNS,
+          [[0, 0.65, 0.65, 0.9, 0.9, 0, 1e-12], [1e-6, 0.65, 0.65, 0.9, 0.9, 0, 1e-12]])
+    shutil.copy(os.path.join(folder, "transfer_pos.dat"), os.path.join(folder, "transfer_neg.dat"))
+    with pytest.raises(measure.MeasureError):
+        measure.transfer(folder)
+
+
+def two_pole(frequency, gain, pole1, pole2):
+    s = 1j * frequency
+    return gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def sweep(start, stop, per_decade=40):
+    count = int(round(math.log10(stop / start) * per_decade))
+    return [start * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
+def test_ota_ac_two_pole_response(folder):
+    rows = []
+    for f in sweep(1, 1e10):
+        vod = two_pole(f, 3162.3, 1e3, 400e6)
+        iin = 1j * 2 * math.pi * f * 400e-15 * 0.5
+        rows.append([f, vod.real, vod.imag, iin.real, iin.imag])
+    write(os.path.join(folder, "ota_ac.dat"), ["frequency", "vod_re", "vod_im", "iin_re", "iin_im"], rows)
+    figures = measure.ota_ac(folder)
+    assert figures["dc_gain_db"] == pytest.approx(70.0, abs=0.01)
+    assert figures["ugf_mhz"] == pytest.approx(3.1623, rel=2e-3)
+    assert figures["pole2_mhz"] == pytest.approx(400, rel=5e-3)
+    assert figures["cin_ff"] == pytest.approx(400, rel=1e-3)
+
+
+def test_ota_ac_inverted_response_has_no_second_pole_crossing(folder):
+    rows = []
+    for f in sweep(1, 1e6):
+        vod = two_pole(f, 3162.3, 1e3, 400e6)
+        rows.append([f, vod.real, vod.imag, 0.0, 1e-9])
+    write(os.path.join(folder, "ota_ac.dat"), ["frequency", "vod_re", "vod_im", "iin_re", "iin_im"], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.ota_ac(folder)
+
+
+def expected_margin(gain, pole1, pole2):
+    low, high = 1.0, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(middle, gain, pole1, pole2)) > 1:
+            low = middle
+        else:
+            high = middle
+    ugf = math.sqrt(low * high)
+    return ugf, 180 - math.degrees(math.atan(ugf / pole1) + math.atan(ugf / pole2))
+
+
+def loop_table(path, gain, pole1, pole2, ratio):
+    rows = []
+    for f in sweep(1e3, 2e9):
+        loop_gain = two_pole(f, gain, pole1, pole2)
+        # driver and load impedances in ratio r: tv = g + r and ti = (1 + g)/r with t = g/(1 + r)
+        r = ratio(f)
+        g = loop_gain * (1 + r)
+        tv, ti = g + r, (1 + g) / r
+        rows.append([f, tv.real, tv.imag, ti.real, ti.imag])
+    write(path, ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"], rows)
+
+
+@pytest.mark.parametrize("ratio", [lambda f: 0.05, lambda f: 0.2 + 1j * f / 1e8])
+def test_loop_margin_of_a_known_two_pole_loop(folder, ratio):
+    loop_table(os.path.join(folder, "loop_dm.dat"), 400, 30e3, 60e6, ratio)
+    loop_table(os.path.join(folder, "loop_cm.dat"), 2000, 5e3, 20e6, ratio)
+    figures = measure.loop(folder)
+    ugf, phase_margin = expected_margin(400, 30e3, 60e6)
+    assert figures["loop_ugf_mhz"] == pytest.approx(ugf / 1e6, rel=2e-3)
+    assert figures["pm_deg"] == pytest.approx(phase_margin, abs=0.2)
+    ugf, phase_margin = expected_margin(2000, 5e3, 20e6)
+    assert figures["cm_ugf_mhz"] == pytest.approx(ugf / 1e6, rel=2e-3)
+    assert figures["cm_pm_deg"] == pytest.approx(phase_margin, abs=0.2)
+
+
+def test_loop_without_common_mode_table_fails(folder):
+    loop_table(os.path.join(folder, "loop_dm.dat"), 400, 30e3, 60e6, lambda f: 0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.loop(folder)
+
+
+def noise_table(path, density, start=100, stop=100e6):
+    rows = [[f, density(f), density(f) / 10] for f in sweep(start, stop, 20)]
+    write(path, ["frequency", "onoise_spectrum", "inoise_spectrum"], rows)
+
+
+def test_noise_of_a_flat_spectrum(folder):
+    noise_table(os.path.join(folder, "noise.dat"), lambda f: 1e-8)
+    figures = measure.noise(folder)
+    assert figures["out_noise_uv"] == pytest.approx(1e6 * math.sqrt(1e-16 * (100e6 - 100)), rel=1e-6)
+    assert figures["in_noise_nv"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_noise_of_a_flicker_spectrum(folder):
+    noise_table(os.path.join(folder, "noise.dat"), lambda f: math.sqrt(1e-12 / f))
+    expected = 1e6 * math.sqrt(1e-12 * math.log(1e6))
+    assert measure.noise(folder)["out_noise_uv"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_noise_short_span_fails(folder):
+    noise_table(os.path.join(folder, "noise.dat"), lambda f: 1e-8, stop=10e6)
+    with pytest.raises(measure.MeasureError):
+        measure.noise(folder)
+
+
+def test_command_line_fails_without_tables(folder, capsys):
+    assert measure.main(["transfer", folder]) == 1
+    assert measure.main(["nokit", folder]) == 2

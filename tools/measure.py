@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+"""Figures of the Saptca benches, computed from the tables that each deck writes with wrdata.
+
+Usage: measure.py BENCH [FOLDER]. FOLDER defaults to $SIGNOFF_DIR. Figures are printed as
+'name = value'. Any missing file, column or unreadable row stops with a non-zero exit.
+"""
+
+import cmath
+import math
+import os
+import sys
+
+PERIOD = 1e-6
+RESET_READ = 470e-9
+TRANSFER_START = 500e-9
+TRANSFER_READ = 970e-9
+TRANSFER_END = 980e-9
+PERIODS = 6
+OCM_SETTLED = 2e-3
+VEX = 0.9
+DC_SPAN = 1e-12
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0]
+    table = {}
+    for name in columns:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name}")
+        table[name] = []
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(row)} fields, {len(header)} expected")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if any(math.isnan(value) or math.isinf(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not a finite number")
+        for name in columns:
+            table[name].append(values[header.index(name)])
+    if len(table[columns[0]]) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    scale = table[columns[0]]
+    if any(b < a for a, b in zip(scale, scale[1:])):
+        raise MeasureError(f"{path}: {columns[0]} is not ascending")
+    return table
+
+
+def at(xs, ys, x):
+    if x < xs[0] or x > xs[-1]:
+        raise MeasureError(f"{x:g} lies outside the table ({xs[0]:g} to {xs[-1]:g})")
+    low, high = 0, len(xs) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if xs[middle] <= x:
+            low = middle
+        else:
+            high = middle
+    if xs[high] == xs[low]:
+        return ys[high]
+    share = (x - xs[low]) / (xs[high] - xs[low])
+    return ys[low] + share * (ys[high] - ys[low])
+
+
+def window(xs, ys, start, end):
+    inside = [y for x, y in zip(xs, ys) if start <= x <= end]
+    if not inside:
+        raise MeasureError(f"no samples between {start:g} and {end:g}")
+    return inside
+
+
+def mean(xs, ys, start, end):
+    """Time average by the trapezoid rule, with the end points interpolated."""
+    points = [(start, at(xs, ys, start))]
+    points += [(x, y) for x, y in zip(xs, ys) if start < x < end]
+    points.append((end, at(xs, ys, end)))
+    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
+    return area / (end - start)
+
+
+# charge transfer
+
+TRANSFER_COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "i(vsup)", "v(cfkit)"]
+
+
+def transfer_run(table):
+    time = table["time"]
+    ocm = [(p + n) / 2 for p, n in zip(table["v(outp)"], table["v(outn)"])]
+    icm = [(p + n) / 2 for p, n in zip(table["v(inp)"], table["v(inn)"])]
+    vod = [p - n for p, n in zip(table["v(outp)"], table["v(outn)"])]
+
+    # first transfer period settled within 2 mV of the one before, else the last
+    readings = [at(time, ocm, k * PERIOD + TRANSFER_READ) for k in range(1, PERIODS + 1)]
+    pick = PERIODS
+    for k in range(2, PERIODS + 1):
+        if abs(readings[k - 1] - readings[k - 2]) < OCM_SETTLED:
+            pick = k
+            break
+
+    start = pick * PERIOD
+    icm_reset = at(time, icm, start + RESET_READ)
+    excursion = window(time, icm, start + TRANSFER_START, start + TRANSFER_END)
+    return {
+        "period": pick,
+        "vod": at(time, vod, start + TRANSFER_READ),
+        "ocm": readings[pick - 1],
+        "icm_shift": at(time, icm, start + TRANSFER_READ) - icm_reset,
+        "icm_peak": max(abs(value - icm_reset) for value in excursion),
+        "idd": -mean(time, table["i(vsup)"], start, start + PERIOD),
+        "cf": at(time, table["v(cfkit)"], start + TRANSFER_READ),
+    }
+
+
+def larger(first, second):
+    return second if abs(second) > abs(first) else first
+
+
+def transfer(folder):
+    positive = transfer_run(read_table(os.path.join(folder, "transfer_pos.dat"), TRANSFER_COLUMNS))
+    negative = transfer_run(read_table(os.path.join(folder, "transfer_neg.dat"), TRANSFER_COLUMNS))
+    if positive["cf"] <= 0:
+        raise MeasureError("the kit's cf is not positive")
+
+    # end-point slope against -vex/cf, so offset drops out
+    slope = (positive["vod"] - negative["vod"]) / DC_SPAN
+    ideal = -VEX / positive["cf"]
+    error = 100 * (slope / ideal - 1)
+    shift = larger(positive["icm_shift"], negative["icm_shift"])
+    return {
+        "error_pct": abs(error),
+        "error_signed_pct": error,
+        "icm_shift_mv": 1e3 * abs(shift),
+        "icm_shift_signed_mv": 1e3 * shift,
+        "icm_peak_mv": 1e3 * max(positive["icm_peak"], negative["icm_peak"]),
+        "idd_ma": 1e3 * max(positive["idd"], negative["idd"]),
+        "ocm_mv": 1e3 * (larger(positive["ocm"] - 0.9, negative["ocm"] - 0.9)),
+        "vod_pos_mv": 1e3 * positive["vod"],
+        "vod_neg_mv": 1e3 * negative["vod"],
+        "period_pos": positive["period"],
+        "period_neg": negative["period"],
+    }
+
+
+# frequency responses
+
+def complex_column(table, name):
+    return [complex(re, im) for re, im in zip(table[name + "_re"], table[name + "_im"])]
+
+
+def unwrapped_phase(values):
+    phases = []
+    for value in values:
+        phase = math.degrees(cmath.phase(value))
+        if phases:
+            while phase - phases[-1] > 180:
+                phase -= 360
+            while phase - phases[-1] < -180:
+                phase += 360
+        phases.append(phase)
+    return phases
+
+
+def crossing(frequency, values, level):
+    """First frequency, interpolated in log f, at which values falls through level."""
+    for k in range(1, len(values)):
+        if values[k - 1] >= level > values[k]:
+            share = (values[k - 1] - level) / (values[k - 1] - values[k])
+            return math.exp(math.log(frequency[k - 1]) + share * math.log(frequency[k] / frequency[k - 1]))
+    raise MeasureError(f"the response never falls through {level:g}")
+
+
+def ota_ac(folder):
+    path = os.path.join(folder, "ota_ac.dat")
+    table = read_table(path, ["frequency", "vod_re", "vod_im", "iin_re", "iin_im"])
+    frequency = table["frequency"]
+    vod = complex_column(table, "vod")
+    gain_db = [20 * math.log10(abs(value)) for value in vod]
+    phase = unwrapped_phase(vod)
+    phase = [p - 360 * round(phase[0] / 360) for p in phase]
+    iin = complex_column(table, "iin")
+    current = at(frequency, [abs(value.imag) for value in iin], 1e6)
+    return {
+        "dc_gain_db": at(frequency, gain_db, 10),
+        "ugf_mhz": crossing(frequency, gain_db, 0) / 1e6,
+        "pole2_mhz": crossing(frequency, phase, -135) / 1e6,
+        # half of the 1 V differential drive sits on each input
+        "cin_ff": 1e15 * current / (2 * math.pi * 1e6 * 0.5),
+    }
+
+
+def tian(tv, ti):
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def margin(frequency, gain):
+    magnitude = [20 * math.log10(abs(value)) for value in gain]
+    phase = unwrapped_phase(gain)
+    phase = [p - 360 * round(phase[0] / 360) for p in phase]
+    ugf = crossing(frequency, magnitude, 0)
+    # tian's loop gain carries the feedback sign, so it starts near 0 degrees
+    return ugf, 180 + at([math.log(f) for f in frequency], phase, math.log(ugf))
+
+
+def loop(folder):
+    figures = {}
+    for mode, prefix in (("dm", ""), ("cm", "cm_")):
+        path = os.path.join(folder, f"loop_{mode}.dat")
+        table = read_table(path, ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"])
+        gain = [tian(tv, ti) for tv, ti in zip(complex_column(table, "tv"), complex_column(table, "ti"))]
+        ugf, phase_margin = margin(table["frequency"], gain)
+        figures[prefix + "pm_deg"] = phase_margin
+        figures[("loop_" if mode == "dm" else "cm_") + "ugf_mhz"] = ugf / 1e6
+    return figures
+
+
+def power_law_integral(frequency, density):
+    """Integral of density squared over frequency, exact where the density is a power law."""
+    total = 0.0
+    for f1, f2, s1, s2 in zip(frequency, frequency[1:], density, density[1:]):
+        p1, p2 = s1 * s1, s2 * s2
+        if p1 <= 0 or p2 <= 0:
+            total += (f2 - f1) * (p1 + p2) / 2
+            continue
+        slope = math.log(p2 / p1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += p1 * f1 * math.log(f2 / f1)
+        else:
+            total += p1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return total
+
+
+def noise(folder):
+    path = os.path.join(folder, "noise.dat")
+    table = read_table(path, ["frequency", "onoise_spectrum", "inoise_spectrum"])
+    frequency = table["frequency"]
+    if frequency[0] > 100 * 1.001 or frequency[-1] < 100e6 * 0.999:
+        raise MeasureError(f"{path}: the spectrum does not span 100 Hz to 100 MHz")
+    return {
+        "out_noise_uv": 1e6 * math.sqrt(power_law_integral(frequency, table["onoise_spectrum"])),
+        "in_noise_nv": 1e9 * at(frequency, table["inoise_spectrum"], 1e6),
+    }
+
+
+BENCHES = {"transfer": transfer, "ota_ac": ota_ac, "loop": loop, "noise": noise}
+
+
+def main(arguments):
+    if not arguments or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure.py: no folder given and SIGNOFF_DIR is unset", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
