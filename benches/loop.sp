@@ -28,10 +28,11 @@ vinjn oln oan dc 0 ac 0
 iinjp 0 oap dc 0 ac 0
 iinjn 0 oan dc 0 ac 0
 
-* dc paths for nodes that only capacitors reach. The cmfb's is an inductor from a follower
-* of the output common mode, because junction leakage at 125 C drags a 1 TOhm node away
-rdp inp xdut.vicm 1e12 noisy=0
-rdn inn xdut.vicm 1e12 noisy=0
+* dc paths for nodes that only capacitors reach. They are inductors, not 1 TOhm, because
+* junction leakage at 125 C drags a 1 TOhm node away. The cmfb's follows the output
+* common mode less (vcm - vbn), as the switched cmfb settles
+ldp inp xdut.vicm 1e9
+ldn inn xdut.vicm 1e9
 bcm cmdc 0 v=(v(olp)+v(oln))/2-v(vcm)+v(xdut.vbn)
 lcm cmdc xdut.vcmfb 1e9
 

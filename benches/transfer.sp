@@ -47,16 +47,16 @@ rd4 xdut.xcore.xcmfb.rnb vcm 1e12 noisy=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit)
+save v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit) v(xdut.exn) v(vcm)
 
 * the figures come from tools/measure.py, which reads these two tables
 alterparam dc = 0.5e-12
 reset
 tran 0.5n 7u
-wrdata transfer_pos.dat v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit)
+wrdata transfer_pos.dat v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit) v(xdut.exn) v(vcm)
 alterparam dc = -0.5e-12
 reset
 tran 0.5n 7u
-wrdata transfer_neg.dat v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit)
+wrdata transfer_neg.dat v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit) v(xdut.exn) v(vcm)
 .endc
 .end

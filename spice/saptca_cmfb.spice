@@ -4,9 +4,9 @@
 xcsp vcmfb outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcsn vcmfb outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* refresh capacitors, half the sense size: each period removes a third of the error
-xcrp rpt rpb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrn rnt rnb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* refresh capacitors, equal to the sense ones: each period removes half of the error
+xcrp rpt rpb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcrn rnt rnb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * refresh in p1: bottom plates to vcm, top plates to vbn
 xs1p rpb p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4

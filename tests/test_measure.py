@@ -19,7 +19,7 @@ def write(path, names, rows):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def transfer_table(path, vod, icm_shift, idd, ocm_by_period=None, cf=1e-12):
+def transfer_table(path, vod, icm_shift, idd, ocm_by_period=None, cf=1e-12, exn_error=0.0):
     """A channel run whose outputs hold vod through each transfer phase and return to zero in reset."""
     rows = []
     step = 1e-9
@@ -31,7 +31,8 @@ def transfer_table(path, vod, icm_shift, idd, ocm_by_period=None, cf=1e-12):
         ocm = 0.9 if ocm_by_period is None else ocm_by_period[min(period, len(ocm_by_period) - 1)]
         difference = vod if in_transfer else 0.0
         icm = 0.65 + (icm_shift if in_transfer else 0.0)
-        rows.append([time, icm, icm, ocm + difference / 2, ocm - difference / 2, -idd, cf])
+        exn = 0.9 + exn_error if phase < 480e-9 else 0.0
+        rows.append([time, icm, icm, ocm + difference / 2, ocm - difference / 2, -idd, cf, exn, 0.9])
     write(path, measure.TRANSFER_COLUMNS, rows)
 
 
@@ -79,6 +80,13 @@ def test_supply_current_takes_the_larger_run_in_either_order(folder, first, seco
     assert measure.transfer(folder)["idd_ma"] == pytest.approx(0.32, rel=1e-6)
 
 
+@pytest.mark.parametrize("first, second", [(-0.2e-3, 1.5e-3), (1.5e-3, -0.2e-3)])
+def test_exn_error_takes_the_larger_run_in_either_order(folder, first, second):
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, exn_error=first)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3, exn_error=second)
+    assert measure.transfer(folder)["exn_err_mv"] == pytest.approx(1.5, abs=1e-6)
+
+
 def test_transfer_reads_the_first_settled_period(folder):
     drift = [0.95, 0.93, 0.91, 0.905, 0.9049, 0.9049, 0.9049]
     transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, drift)
@@ -103,7 +111,7 @@ def test_transfer_garbled_table_fails(folder):
 
 def test_transfer_short_run_fails(folder):
     write(os.path.join(folder, "transfer_pos.dat"), measure.TRANSFER_COLUMNS,
-          [[0, 0.65, 0.65, 0.9, 0.9, 0, 1e-12], [1e-6, 0.65, 0.65, 0.9, 0.9, 0, 1e-12]])
+          [[0, 0.65, 0.65, 0.9, 0.9, 0, 1e-12, 0.9, 0.9], [1e-6, 0.65, 0.65, 0.9, 0.9, 0, 1e-12, 0.9, 0.9]])
     shutil.copy(os.path.join(folder, "transfer_pos.dat"), os.path.join(folder, "transfer_neg.dat"))
     with pytest.raises(measure.MeasureError):
         measure.transfer(folder)
@@ -213,3 +221,67 @@ def test_noise_short_span_fails(folder):
 def test_command_line_fails_without_tables(folder, capsys):
     assert measure.main(["transfer", folder]) == 1
     assert measure.main(["nokit", folder]) == 2
+
+
+def startup_table(path, constants, stuck=False):
+    """Each bias output rises after the ramp as 1 - exp(-(t - 10 us)/tau), with tau from constants."""
+    names = ["time"] + [f"v({name})" for name in measure.BIAS_OUTPUTS]
+    names += [f"ref_{name}" for name in measure.BIAS_OUTPUTS] + ["istart", "ref_iref"]
+    rows = []
+    for n in range(3001):
+        time = n * 10e-9
+        values = []
+        for name in measure.BIAS_OUTPUTS:
+            tau = constants[name]
+            rise = 0.0 if stuck or time < 10e-6 else 1 - math.exp(-(time - 10e-6) / tau)
+            values.append(0.8 * rise)
+        rows.append([time] + values + [0.8] * len(values) + [0.0 if stuck else 0.05e-6, 7.5e-6])
+    write(path, names, rows)
+
+
+@pytest.mark.parametrize("slow", ["vbn", "vicm"])
+def test_startup_takes_the_last_output_to_settle(folder, slow):
+    constants = {name: 0.5e-6 for name in measure.BIAS_OUTPUTS}
+    constants[slow] = 0.8e-6
+    startup_table(os.path.join(folder, "startup.dat"), constants)
+    figures = measure.startup(folder)
+    assert figures["settle_us"] == pytest.approx(0.8 * math.log(100), abs=0.01)
+    assert figures["startup_pct"] == pytest.approx(100 * 0.05 / 7.5, rel=1e-6)
+
+
+def test_stuck_bias_reads_the_run_length(folder):
+    startup_table(os.path.join(folder, "startup.dat"), {name: 0.5e-6 for name in measure.BIAS_OUTPUTS}, stuck=True)
+    assert measure.startup(folder)["settle_us"] == pytest.approx(30.0)
+
+
+def test_startup_missing_reference_fails(folder):
+    path = os.path.join(folder, "startup.dat")
+    startup_table(path, {name: 0.5e-6 for name in measure.BIAS_OUTPUTS})
+    with open(path) as handle:
+        lines = handle.readlines()
+    lines[0] = lines[0].replace("ref_vicm", "ref_other")
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(folder)
+
+
+@pytest.mark.parametrize("worst", [0, 14])
+def test_switches_take_each_worst_level(folder, worst):
+    rows = []
+    for k in range(15):
+        bump = 3000 if k == worst else 0
+        rows.append([0.5 + 0.05 * k, 1000 + bump, 900 + 10 * k, 800, 700 + bump / 2])
+    write(os.path.join(folder, "switches.dat"), ["levels", "ron_in", "ron_short", "ron_exn", "ron_pre"], rows)
+    figures = measure.switches(folder)
+    assert figures["ron_in_max_kohm"] == pytest.approx(4.0)
+    assert figures["ron_short_max_kohm"] == pytest.approx(1.04)
+    assert figures["ron_pre_max_kohm"] == pytest.approx(2.2)
+    assert figures["ron_max_kohm"] == pytest.approx(4.0)
+
+
+def test_switches_negative_resistance_fails(folder):
+    write(os.path.join(folder, "switches.dat"), ["levels", "ron_in", "ron_short", "ron_exn", "ron_pre"],
+          [[0.5, 1000, 1000, 1000, 1000], [0.55, -5, 1000, 1000, 1000]])
+    with pytest.raises(measure.MeasureError):
+        measure.switches(folder)

@@ -91,7 +91,7 @@ def mean(xs, ys, start, end):
 
 # charge transfer
 
-TRANSFER_COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "i(vsup)", "v(cfkit)"]
+TRANSFER_COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "i(vsup)", "v(cfkit)", "v(xdut.exn)", "v(vcm)"]
 
 
 def transfer_run(table):
@@ -119,6 +119,7 @@ def transfer_run(table):
         "icm_peak": max(abs(value - icm_reset) for value in excursion),
         "idd": -mean(time, table["i(vsup)"], start, start + PERIOD),
         "cf": at(time, table["v(cfkit)"], start + TRANSFER_READ),
+        "exn_error": at(time, table["v(xdut.exn)"], start + RESET_READ) - at(time, table["v(vcm)"], start + RESET_READ),
     }
 
 
@@ -147,6 +148,7 @@ def transfer(folder):
         "ocm_mv": 1e3 * (larger(positive["ocm"] - 0.9, negative["ocm"] - 0.9)),
         "vod_pos_mv": 1e3 * positive["vod"],
         "vod_neg_mv": 1e3 * negative["vod"],
+        "exn_err_mv": 1e3 * abs(larger(positive["exn_error"], negative["exn_error"])),
         "period_pos": positive["period"],
         "period_neg": negative["period"],
     }
@@ -252,7 +254,63 @@ def noise(folder):
     }
 
 
-BENCHES = {"transfer": transfer, "ota_ac": ota_ac, "loop": loop, "noise": noise}
+# bias start-up
+
+RAMP_END = 10e-6
+SETTLE_BAND = 0.01
+BIAS_OUTPUTS = ["vbn", "vbnc", "vbpc", "vbp", "vicm"]
+
+
+def startup(folder):
+    path = os.path.join(folder, "startup.dat")
+    columns = ["time"] + [f"v({name})" for name in BIAS_OUTPUTS]
+    columns += [f"ref_{name}" for name in BIAS_OUTPUTS] + ["istart", "ref_iref"]
+    table = read_table(path, columns)
+    time = table["time"]
+    if time[-1] <= RAMP_END:
+        raise MeasureError(f"{path}: the run ends before the ramp does")
+
+    # each output's entry into the band for good; one still outside at the end never settled
+    settled = 0.0
+    for name in BIAS_OUTPUTS:
+        values, reference = table[f"v({name})"], table[f"ref_{name}"][-1]
+        if reference == 0:
+            raise MeasureError(f"{path}: the reference of {name} is zero")
+        error = [abs(value / reference - 1) for value in values]
+        if error[-1] > SETTLE_BAND:
+            settled = time[-1]
+            break
+        last = max((k for k, value in enumerate(error) if value > SETTLE_BAND), default=None)
+        if last is None:
+            continue
+        share = (error[last] - SETTLE_BAND) / (error[last] - error[last + 1])
+        settled = max(settled, time[last] + share * (time[last + 1] - time[last]))
+    if table["ref_iref"][-1] <= 0:
+        raise MeasureError(f"{path}: the reference operating point has no current")
+    return {
+        "settle_us": time[-1] * 1e6 if settled >= time[-1] else max(0.0, settled - RAMP_END) * 1e6,
+        "startup_pct": 100 * table["istart"][-1] / table["ref_iref"][-1],
+    }
+
+
+# switches
+
+SWITCHES = ["in", "short", "exn", "pre"]
+
+
+def switches(folder):
+    path = os.path.join(folder, "switches.dat")
+    table = read_table(path, ["levels"] + [f"ron_{name}" for name in SWITCHES])
+    figures = {}
+    for name in SWITCHES:
+        if any(value <= 0 for value in table[f"ron_{name}"]):
+            raise MeasureError(f"{path}: a resistance of the {name} switch is not positive")
+        figures[f"ron_{name}_max_kohm"] = max(table[f"ron_{name}"]) / 1e3
+    figures["ron_max_kohm"] = max(figures.values())
+    return figures
+
+
+BENCHES = {"transfer": transfer, "ota_ac": ota_ac, "loop": loop, "noise": noise, "startup": startup, "switches": switches}
 
 
 def main(arguments):

@@ -1,0 +1,61 @@
+saptca bias start-up after a supply ramp, loaded by the core
+vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+rsupply supply vdd 1
+xbias vdd 0 vbn vbnc vbpc vbp vicm saptca_bias
+
+* core held in preset, so its control gate sits on vbn
+vvcm vcmsrc 0 0.9
+rvcm vcmsrc vcm 100
+rp1 p1 0 1k
+rp2 p2 0 1k
+rp1b p1b vdd 1k
+rp2b p2b vdd 1k
+rpre pre vdd 1k
+rpreb preb 0 1k
+xcore vdd 0 inp inn outp outn vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb saptca_core
+
+rinp vicm inp 2k
+rinn vicm inn 2k
+cloadp outp 0 3p
+cloadn outn 0 3p
+
+* dc paths for nodes that only capacitors reach
+rleakp outp vcm 1e12 noisy=0
+rleakn outn vcm 1e12 noisy=0
+rd1 xcore.xcmfb.rpt vbn 1e12 noisy=0
+rd2 xcore.xcmfb.rnt vbn 1e12 noisy=0
+rd3 xcore.xcmfb.rpb vcm 1e12 noisy=0
+rd4 xcore.xcmfb.rnb vcm 1e12 noisy=0
+
+.nodeset v(vbn)=0.68 v(vicm)=0.87 v(vbnc)=1.1 v(vbp)=0.7 v(vbpc)=0.4
+.save v(vbn) v(vbnc) v(vbpc) v(vbp) v(vicm)
+.save @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xbias.xms1.msky130_fd_pr__pfet_01v8[id]
+.save @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* reference at full supply, solved from the intended state
+op
+let ref_vbn = v(vbn)
+let ref_vbnc = v(vbnc)
+let ref_vbpc = v(vbpc)
+let ref_vbp = v(vbp)
+let ref_vicm = v(vicm)
+let ref_iref = @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+
+* tools/measure.py reads the ramp and its references from one table
+tran 10n 30u 0 10n
+let ref_vbn = 0*time + op1.ref_vbn
+let ref_vbnc = 0*time + op1.ref_vbnc
+let ref_vbpc = 0*time + op1.ref_vbpc
+let ref_vbp = 0*time + op1.ref_vbp
+let ref_vicm = 0*time + op1.ref_vicm
+let istart = @m.xbias.xms1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
+let ref_iref = 0*time + op1.ref_iref
+wrdata startup.dat v(vbn) v(vbnc) v(vbpc) v(vbp) v(vicm) ref_vbn ref_vbnc ref_vbpc ref_vbp ref_vicm istart ref_iref
+.endc
+.end
