@@ -247,6 +247,7 @@ def test_startup_takes_the_last_output_to_settle(folder, slow):
     figures = measure.startup(folder)
     assert figures["settle_us"] == pytest.approx(0.8 * math.log(100), abs=0.01)
     assert figures["startup_pct"] == pytest.approx(100 * 0.05 / 7.5, rel=1e-6)
+    assert figures["iref_ua"] == pytest.approx(7.5, rel=1e-6)
 
 
 def test_stuck_bias_reads_the_run_length(folder):

@@ -290,6 +290,7 @@ def startup(folder):
     return {
         "settle_us": time[-1] * 1e6 if settled >= time[-1] else max(0.0, settled - RAMP_END) * 1e6,
         "startup_pct": 100 * table["istart"][-1] / table["ref_iref"][-1],
+        "iref_ua": 1e6 * table["ref_iref"][-1],
     }
 
 

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first build, each time by reading it against the specification and working concrete cases through it. The table keeps every case that held, with the run or test that now covers it. Figures are from ``signoff run signoff/saptca.toml`` on the schematic unless a row says otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Only capacitors reach ``vcmfb``, so after power-up the CMFB starts far from its charge and keeps two thirds of its error each period with refresh capacitors of half the sense size. The input common-mode shift and the high output suffer.
+     - serious
+     - ``preset`` ties the outputs to ``vcm`` and ``vcmfb`` to ``vbn``. The CMFB runs from the ungated phases. The refresh capacitors were raised to the sense size, so each period halves the error. The transfer bench reads the first period whose output common mode is within 2 mV of the one before.
+     - ``transfer``: ``ocm_mv``, ``period_pos`` and ``period_neg`` at every corner (period 2 at tt and ss_hot, 4 at ff_hot, 5 at ss_cold). A run from an empty CMFB has not been made yet.
+   * - R2
+     - The input pair has no drain headroom at 125 C with the input common mode 27 mV high.
+     - serious
+     - ``vbnc`` comes from a replica on a PTAT drop, which puts X at 0.44 V at ss_hot and 0.45 V at ff_hot.
+     - ``ota_ac``: ``x_mv`` and the row ``input_pair_headroom`` (M1 at least 30 mV out of triode at the reset level; 72 mV worst, at ss_cold).
+   * - R3
+     - The PMOS loads have no headroom at ss_hot.
+     - serious
+     - gm7/gm1 near 0.7, ``vbpc`` from a replica that sets M7's VSD on a PTAT drop.
+     - ``ota_ac``: row ``load_headroom`` (54 mV worst, at ss_cold). ``transfer`` at dC = +0.5 pF at ss_hot. The crossing run at ss, 125 C with resistors low has not been made yet.
+   * - R4
+     - A strong-inversion beta multiplier doubles the current at the hot corners.
+     - serious
+     - The multiplier runs in weak inversion on ``res_high_po``.
+     - ``startup``: ``iref_ua`` (7.56 uA at tt, 5.44 at ss_cold, 8.07 at ss_hot, 10.97 at ff_hot, 0.72 to 1.45 of typical). ``ota_ac`` at ff_hot (68.3 dB).
+   * - R5
+     - The finite-gain budget used the nominal beta.
+     - serious
+     - Gain held at 67 dB or more at 125 C with beta 0.109.
+     - ``ota_ac`` (68.3 dB at ff_hot, 69.6 dB at ss_hot) and ``transfer`` at every corner.
+   * - R6
+     - The flicker allocation was impossible with a small input pair.
+     - serious
+     - Input pair of 150/0.5 um per side. Its input capacitance (0.49 to 0.52 pF, ``ota_ac`` ``cin_ff``) is carried in every bench through the real devices.
+     - ``noise`` at 125 C at every corner (292 to 334 uV). The input pair's share is not printed yet.
+   * - R7
+     - Regular-threshold switches are nearly off at mid-rail at ss_cold, and ``exn`` stops short of ``vcm``.
+     - serious
+     - Low-threshold transmission gates of 3/0.15 and 9/0.35 um.
+     - ``switches``: row ``switch_resistance`` (3.6 kOhm worst over 0.5 to 1.2 V, at ss_cold). ``transfer``: row ``exn_reset_error`` (0.017 mV worst).
+   * - R8
+     - The start-up figure could not fail on a stuck bias.
+     - serious
+     - Settling is judged against an operating point solved with ``.nodeset`` at the intended state, and a bias that never settles reads the run's length (30 us).
+     - ``tests/test_measure.py`` (a stuck bias reads 30 us). The planted fault that disables the start-up is not built yet and is listed in ``signoff/pending``.
+   * - R9
+     - ``exn`` and the excitation were 2 ns and one time constant apart, which dropped both inputs by over 0.2 V.
+     - serious
+     - ``vex`` rises on the ``ph2`` edge, and ``exn`` falls through a 1 kOhm resistor matched to the excitation's time constant.
+     - ``transfer``: ``icm_peak_mv`` (24 mV at tt, 40 mV at ss_cold).
+   * - R10
+     - The run-time estimate counted too few runs.
+     - serious
+     - Runs start from the preset state and read within six periods.
+     - The CI log's duration, given in the README.
+   * - m1
+     - The needed output range was misadded as 0.68 to 1.16 V.
+     - minor
+     - 0.63 to 1.17 V with the shorting residue.
+     - ``transfer`` at dC = +-0.5 pF at every corner.
+   * - m2
+     - With capacitors low, ``Cf`` falls with ``Ccan``, so the input common-mode shift is 27 mV, not 26 mV.
+     - minor
+     - Budget corrected. Each ``Ccan`` and ``Cf`` is one plate.
+     - ``transfer``: ``icm_shift_mv`` (25.7 mV at ff_hot).
+   * - m3
+     - gm3/Cx is about 320 MHz with cascodes of L = 1 um.
+     - minor
+     - Budget corrected.
+     - ``ota_ac``: ``pole2_mhz`` (342 to 443 MHz).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Each sensor arm sees Vex less the input common-mode shift dVi, so a shift of 25 mV is a gain error of 2.7 % to 3.0 % at the capacitor corners, which the end-point slope keeps.
+     - serious
+     - None yet. An input common-mode feedback that holds the transfer-phase shift within about 1 mV is needed, with dVi/Vex in the error budget and the model.
+     - ``transfer`` at every corner: 2.49 % at ss_cold, 2.38 % at ss_hot, 3.70 % at ff_hot. Listed in ``signoff/pending``.
+   * - S2
+     - A signed input common-mode shift passes the row at any negative value.
+     - serious
+     - ``icm_shift_mv`` is the larger magnitude of the two runs. The signed value is printed as ``icm_shift_signed_mv``.
+     - ``tests/test_measure.py``, both orders of unequal shifts.
+   * - S3
+     - With only 1 TOhm on ``vcmfb``, nothing senses the output common mode at DC in the ``.ac`` and ``.noise`` benches, so the outputs can rail and the noise read low.
+     - serious
+     - Those benches drive ``vcmfb`` from a follower of the output common mode less ``vcm - vbn``, through an inductor, because junction leakage drags a 1 TOhm node away at 125 C.
+     - Rows ``ac_output_cm``, ``loop_output_cm`` and ``noise_output_cm`` (within 20 mV of ``vcm``; 8.7 mV worst).
+   * - S4
+     - The sequencer ends preset after two periods, before the bias has to be settled, leaving up to 90 mV of output common-mode error when ``ready`` rises.
+     - serious
+     - The sequencer is not built yet. Its preset is to cover the first six of the eight reset periods, and ``rst_n`` may rise only once the supply is at its final value.
+     - Listed in ``signoff/pending`` with the rule, to be shown by one simulated power-up of the channel with the sequencer.

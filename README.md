@@ -1,0 +1,84 @@
+# Saptca
+
+Saptca is a fully differential switched-capacitor charge amplifier for a differential capacitive pressure or acceleration sensor, built at transistor level in SKY130 on one 1.8 V rail. The sensor's common plate is driven by the excitation `vex`, and its two stators sit on the inputs of a telescopic cascode OTA with 1 pF feedback capacitors. Two 2 pF cancellation capacitors, driven by the inverted excitation `exn`, remove the sensor's nominal charge, so only the imbalance dC reaches the feedback capacitors and the output after a transfer is Vod = -dC * Vex / Cf.
+
+```
+               vex, 0 to 0.9 V through 1 kOhm
+                          |
+            +-------------+-------------+
+            |                           |
+       Cs - dC/2                   Cs + dC/2          sensor, 2 pF arms
+            |                           |
+           inp                         inn            3 pF to ground each,
+            |                           |             Ccan 2 pF from each to exn
+     +------+---------------------------+------+
+     |  saptca_core                            |      Cf 1 pF: inp to outn,
+     |  telescopic OTA, switched-cap CMFB      |               inn to outp
+     +------+---------------------------+------+
+            |                           |
+          outp                        outn            2 pF load each
+
+     saptca_bias       beta multiplier and replicas: vbn, vbnc, vbpc, vbp, vicm
+     saptca_switches   phase buffers, input reset to vicm, output short and
+                       preset, exn to vcm in reset and down in transfer
+```
+
+The OTA's PMOS loads are high-swing cascode current sources whose gate bias comes from a replica with its load gate tied to the cascode drain. They are sized for gm7/gm1 near 0.7, which keeps the loads' share of noise and offset small. The reset phase (`ph1`) returns the inputs to their own reference `vicm`, shorts the outputs together and returns `exn` to `vcm`. The transfer phase (`ph2`) pulls `exn` down through a resistor whose time constant matches the excitation's, so both charges arrive together. The design's plan, its budgets and the faults found in it are in `doc/design_review.rst` and `doc/notes/`.
+
+## Results
+
+All figures come from `signoff run signoff/saptca.toml` on the schematic (no layout is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_hot (1.98 V, 125 C, low). The noise rows run at 125 C at every corner, and the mismatch row runs eight fixed-seed samples at tt.
+
+| Row | Limit | tt | Worst | Worst at | Status |
+|---|---|---|---|---|---|
+| Transfer error, dC of +-0.5 pF | at most 1.0 % | 0.24 % | 3.70 % | ff_hot | missed at the capacitor corners |
+| Transfer error, eight mismatch samples | at most 1.0 % | | 0.26 % | tt | met |
+| Input common-mode shift in transfer | at most 30 mV | 0.21 mV | 25.7 mV | ff_hot | met |
+| Supply current | at most 0.40 mA | 0.312 mA | | | met |
+| OTA DC gain | at least 64 dB | 72.0 dB | 68.3 dB | ff_hot | met (stretch 72 dB missed at the hot corners) |
+| Differential-loop phase margin | at least 60 deg | 89.0 deg | 89.0 deg | tt | met |
+| Common-mode loop phase margin | at least 60 deg | | 76.7 deg | ss_cold | met |
+| Output noise, 100 Hz to 100 MHz at 125 C (estimate from .noise) | at most 400 uV | 312 uV | 334 uV | ff_hot | met (stretch 250 uV missed) |
+| Bias settling after a 10 us ramp | at most 5 us | 0 us | 0 us | every corner | met |
+
+The transfer error at tt comes almost wholly from the OTA's finite gain. At the capacitor corners the cancellation capacitors are 11.5 % away from the sensor's 2 pF, the input common mode moves by about 25 mV during the transfer, and each sensor arm sees the excitation less that shift, which gives 2.4 % to 3.7 %. An input common-mode feedback is needed to meet the row there (see `doc/design_review.rst`). The sampled reset noise, about 220 uV rms on each output at 125 C, does not appear in `.noise` and is not in the noise figure.
+
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the capacitor corners of the transfer row, the drawn and extracted core, the real-number model, the sequencer and its flow, the datasheet, the crossing runs and the planted faults.
+
+## Tools
+
+The project needs ngspice, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with pytest, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the items in `signoff/pending` are still open.
+
+Run the whole channel on transistors at one condition, and print its transfer figures:
+
+    make sim CORNER=ss VDD=1.62 TEMP=-40
+
+`CORNER` takes tt, ss or ff (ss and ff bring their high and low resistors and capacitors), `VDD` 1.62 to 1.98 and `TEMP` -40 to 125. `make noise TEMP=125` prints the output noise, an estimate from `.noise`.
+
+Run the tests (measurement unit tests, then `signoff run` on every configuration in `signoff/`):
+
+    make check
+
+`.ci/run` installs pytest and runs `make check`. The whole run took RUNTIME on 8 cores, and the slowest bench run (one transfer run of two 7 us transients) about 20 s.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `spice/` | One hand-written subcircuit a block: `saptca_ota`, `saptca_cmfb`, `saptca_core` (the two joined), `saptca_bias`, `saptca_switches`, and the top level `saptca_channel` |
+| `benches/` | ngspice decks: `transfer`, `ota_ac`, `loop`, `noise`, `startup`, `switches`, and `channel_open.spice`, the channel with its core opened for loop breaking |
+| `tools/measure.py` | The figures of every bench, from the tables that the decks write |
+| `signoff/` | `saptca.toml`, the locked limits `saptca.limits.toml`, and `pending` |
+| `tests/` | Unit tests of the measurements and the make conditions, and their written inputs in `tests/cases/` |
+| `doc/` | The review table and the notes on design failures |
+
+## Channel ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+| `inp`, `inn` | analog | OTA inputs, where the sensor's stators connect |
+| `outp`, `outn` | analog | outputs, 0.9 V common mode, 2 pF load each |
+| `vcm` | analog in | 0.9 V output common-mode reference |
+| `ph1`, `ph2` | in | non-overlapping 1 MHz phases, reset and transfer, each high for 480 ns |
+| `preset` | in | high for the first period after power-up, sets the outputs to `vcm` and the CMFB to its steady charge |
