@@ -28,10 +28,11 @@ vjn oln oan 0
 
 * dc paths for nodes that only capacitors reach. They are inductors, not 1 TOhm, because
 * junction leakage at 125 C drags a 1 TOhm node away. The cmfb's follows the output
-* common mode less (vcm - vbn), as the switched cmfb settles
+* common mode less (vcm - vbn), as the switched cmfb settles. It stays within the rails,
+* so it can never forward-bias the switches on vcmfb and pull vbn down with it
 ldp inp xdut.vicm 1e9
 ldn inn xdut.vicm 1e9
-bcm cmdc 0 v=(v(olp)+v(oln))/2-v(vcm)+v(xdut.vbn)
+bcm cmdc 0 v=max(0, min(v(vdd), (v(olp)+v(oln))/2-v(vcm)+v(xdut.vbn)))
 lcm cmdc xdut.vcmfb 1e9
 
 .control

@@ -35,8 +35,9 @@ rfbn fbn vicm 1e12 noisy=0
 
 * cmfb at dc only: the control gate follows the output common mode less (vcm - vbn). The
 * path is an inductor, not 1 TOhm, because the cmfb switches' junction leakage at 125 C
-* drags a 1 TOhm node to ground and rails the outputs
-bcm cmdc 0 v=(v(outp)+v(outn))/2-v(vcm)+v(vbn)
+* drags a 1 TOhm node to ground and rails the outputs. The follower stays within the
+* rails, so it can never forward-bias the switches on vcmfb and pull vbn down with it
+bcm cmdc 0 v=max(0, min(v(vdd), (v(outp)+v(outn))/2-v(vcm)+v(vbn)))
 lcm cmdc xcore.vcmfb 1e9
 rrp xcore.xcmfb.rpt vbn 1e12 noisy=0
 rrn xcore.xcmfb.rnt vbn 1e12 noisy=0

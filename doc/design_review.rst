@@ -54,7 +54,7 @@ First review
      - The start-up figure could not fail on a stuck bias.
      - serious
      - Settling is judged against an operating point solved with ``.nodeset`` at the intended state, and a bias that never settles reads the run's length (30 us).
-     - ``tests/test_measure.py`` (a stuck bias reads 30 us). The planted fault that disables the start-up is not built yet and is listed in ``signoff/pending``.
+     - ``tests/test_measure.py`` (a stuck bias reads 30 us), and the planted fault ``tests/faults/no_startup.patch``, which holds the start-up injector off and must fail ``bias_settle``.
    * - R9
      - ``exn`` and the excitation were 2 ns and one time constant apart, which dropped both inputs by over 0.2 V.
      - serious

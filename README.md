@@ -41,9 +41,11 @@ All figures come from `signoff run signoff/saptca.toml` on the schematic (no lay
 | Output noise, 100 Hz to 100 MHz at 125 C (estimate from .noise) | at most 400 uV | 312 uV | 334 uV | ff_hot | met (stretch 250 uV missed) |
 | Bias settling after a 10 us ramp | at most 5 us | 0 us | 0 us | every corner | met |
 
+The blocks' own benches also run at six crossings of the specification's ranges (`signoff run signoff/saptca_crossings.toml`, schematic), where every block row is met. The tightest are the DC gain, 66.7 dB at ss, 1.62 V, 125 C with resistors and capacitors low, and M7's headroom, 43 mV at ss, 1.62 V, -40 C with them low.
+
 The transfer error at tt comes almost wholly from the OTA's finite gain. At the capacitor corners the cancellation capacitors are 11.5 % away from the sensor's 2 pF, the input common mode moves by about 25 mV during the transfer, and each sensor arm sees the excitation less that shift, which gives 2.4 % to 3.7 %. An input common-mode feedback is needed to meet the row there (see `doc/design_review.rst`). The sampled reset noise, about 220 uV rms on each output at 125 C, does not appear in `.noise` and is not in the noise figure.
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the capacitor corners of the transfer row, the drawn and extracted core, the real-number model, the sequencer and its flow, the datasheet, the crossing runs and the planted faults.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the capacitor corners of the transfer row, the drawn and extracted core, the real-number model, the sequencer and its flow, the datasheet and three of the four planted faults. The fourth, a start-up held off, is planted by `signoff run` and caught by the bias settling row.
 
 ## Tools
 
@@ -55,7 +57,7 @@ Run the whole channel on transistors at one condition, and print its transfer fi
 
 `CORNER` takes tt, ss or ff (ss and ff bring their high and low resistors and capacitors), `VDD` 1.62 to 1.98 and `TEMP` -40 to 125. `make noise TEMP=125` prints the output noise, an estimate from `.noise`.
 
-Run the tests (measurement unit tests, then `signoff run` on every configuration in `signoff/`):
+Run the tests (measurement unit tests, then `signoff run` on every configuration in `signoff/`: `saptca.toml` for the specification's rows and `saptca_crossings.toml` for the blocks' benches at the crossings of the specification's ranges):
 
     make check
 
