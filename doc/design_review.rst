@@ -19,7 +19,7 @@ First review
      - Only capacitors reach ``vcmfb``, so after power-up the CMFB starts far from its charge and keeps two thirds of its error each period with refresh capacitors of half the sense size. The input common-mode shift and the high output suffer.
      - serious
      - ``preset`` ties the outputs to ``vcm`` and ``vcmfb`` to ``vbn``. The CMFB runs from the ungated phases. The refresh capacitors were raised to the sense size, so each period halves the error. The transfer bench reads the first period whose output common mode is within 2 mV of the one before.
-     - ``transfer``: ``ocm_mv``, ``period_pos`` and ``period_neg`` at every corner (period 2 at tt and ss_hot, 4 at ff_hot, 5 at ss_cold). A run from an empty CMFB has not been made yet.
+     - ``transfer``: ``ocm_mv``, ``period_pos`` and ``period_neg`` at every corner (period 2 at tt and ss_hot, 4 at ff_hot, 5 at ss_cold). A run from an empty CMFB, made once from a copy of ``transfer`` with ``preset`` held low, settled only by the tenth or eleventh transfer (``doc/notes/cmfb-refresh.md``).
    * - R2
      - The input pair has no drain headroom at 125 C with the input common mode 27 mV high.
      - serious
