@@ -42,9 +42,12 @@ set wr_vecnames
 op
 let ocm_mv = 1e3*((v(olp) + v(oln))/2 - 0.9)
 print ocm_mv
-noise v(olp,oln) vsig dec 20 100 100meg
+* the summary argument (1) makes ngspice keep each device's spectrum, for the input pair's share
+noise v(olp,oln) vsig dec 20 100 100meg 1
 setplot noise1
-wrdata noise.dat onoise_spectrum inoise_spectrum
+let pair_p = onoise.m.xdut.xota.xm1.msky130_fd_pr__nfet_01v8
+let pair_n = onoise.m.xdut.xota.xm2.msky130_fd_pr__nfet_01v8
+wrdata noise.dat onoise_spectrum inoise_spectrum pair_p pair_n
 echo "note: out_noise_uv is an estimate from .noise, because ngspice has no periodic noise analysis"
 .endc
 .end

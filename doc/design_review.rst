@@ -44,7 +44,7 @@ First review
      - The flicker allocation was impossible with a small input pair.
      - serious
      - Input pair of 150/0.5 um per side. Its input capacitance (0.49 to 0.52 pF, ``ota_ac`` ``cin_ff``) is carried in every bench through the real devices.
-     - ``noise`` at 125 C at every corner (292 to 334 uV). The input pair's share is not printed yet.
+     - ``noise`` at 125 C at every corner (292 to 334 uV), with the input pair's share of the output noise power in ``pair_share_pct`` (82 %).
    * - R7
      - Regular-threshold switches are nearly off at mid-rail at ss_cold, and ``exn`` stops short of ``vcm``.
      - serious

@@ -194,9 +194,11 @@ def test_loop_without_common_mode_table_fails(folder):
         measure.loop(folder)
 
 
-def noise_table(path, density, start=100, stop=100e6):
-    rows = [[f, density(f), density(f) / 10] for f in sweep(start, stop, 20)]
-    write(path, ["frequency", "onoise_spectrum", "inoise_spectrum"], rows)
+def noise_table(path, density, start=100, stop=100e6, pair=0.5):
+    """The input pair's two devices each carry the given share of the output noise power."""
+    rows = [[f, density(f), density(f) / 10, density(f) * math.sqrt(pair / 2), density(f) * math.sqrt(pair / 2)]
+            for f in sweep(start, stop, 20)]
+    write(path, ["frequency", "onoise_spectrum", "inoise_spectrum", "pair_p", "pair_n"], rows)
 
 
 def test_noise_of_a_flat_spectrum(folder):
@@ -204,12 +206,18 @@ def test_noise_of_a_flat_spectrum(folder):
     figures = measure.noise(folder)
     assert figures["out_noise_uv"] == pytest.approx(1e6 * math.sqrt(1e-16 * (100e6 - 100)), rel=1e-6)
     assert figures["in_noise_nv"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["pair_share_pct"] == pytest.approx(50.0, rel=1e-6)
 
 
 def test_noise_of_a_flicker_spectrum(folder):
     noise_table(os.path.join(folder, "noise.dat"), lambda f: math.sqrt(1e-12 / f))
     expected = 1e6 * math.sqrt(1e-12 * math.log(1e6))
     assert measure.noise(folder)["out_noise_uv"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_noise_pair_share_of_a_flicker_spectrum(folder):
+    noise_table(os.path.join(folder, "noise.dat"), lambda f: math.sqrt(1e-12 / f), pair=0.8)
+    assert measure.noise(folder)["pair_share_pct"] == pytest.approx(80.0, rel=1e-6)
 
 
 def test_noise_short_span_fails(folder):

@@ -244,13 +244,18 @@ def power_law_integral(frequency, density):
 
 def noise(folder):
     path = os.path.join(folder, "noise.dat")
-    table = read_table(path, ["frequency", "onoise_spectrum", "inoise_spectrum"])
+    table = read_table(path, ["frequency", "onoise_spectrum", "inoise_spectrum", "pair_p", "pair_n"])
     frequency = table["frequency"]
     if frequency[0] > 100 * 1.001 or frequency[-1] < 100e6 * 0.999:
         raise MeasureError(f"{path}: the spectrum does not span 100 Hz to 100 MHz")
+    total = power_law_integral(frequency, table["onoise_spectrum"])
+    if total <= 0:
+        raise MeasureError(f"{path}: no output noise")
+    pair = power_law_integral(frequency, table["pair_p"]) + power_law_integral(frequency, table["pair_n"])
     return {
-        "out_noise_uv": 1e6 * math.sqrt(power_law_integral(frequency, table["onoise_spectrum"])),
+        "out_noise_uv": 1e6 * math.sqrt(total),
         "in_noise_nv": 1e9 * at(frequency, table["inoise_spectrum"], 1e6),
+        "pair_share_pct": 100 * pair / total,
     }
 
 
