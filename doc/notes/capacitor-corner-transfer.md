@@ -28,4 +28,4 @@ Three faults kept it from the row:
 - The loop through 0.5 pF in 9.5 pF has a feedback factor of 0.05, so with a 30 MHz amplifier it settles with a time constant of about 110 ns and was still moving when the transfer was read. A faster amplifier needs more second-stage current, and the supply current at tt was already 0.357 mA.
 - At ff_hot 0.85 % of error remains with no input common-mode shift at all. There the OTA's gain across the transfer's output swing is about 1,500 (63.7 dB, from the input differential voltage 10 ns before `ph2` falls), against 2,600 at the balanced operating point in `ota_ac`. The row therefore also needs more OTA gain at the hot corners.
 
-The extra 0.65 pF on each input also lowers the feedback factor from 0.118 to 0.108, which would raise the output noise at 125 C by about 9 %, to about 365 uV at ff_hot.
+The extra 0.65 pF on each input also lowers the feedback factor from 0.118 to 0.108, which would raise the output noise at 125 C by about 9 %, to about 365 uV at ff_hot. That figure is scaled from the `noise` run by the feedback factors and was not simulated.
