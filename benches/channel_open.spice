@@ -1,8 +1,7 @@
-* the channel of saptca_channel.spice with its core opened: the ota's gates (gp, gn) and
+* saptca_channel with its core opened, so that a bench can break the loops at the ota's
+* gates (gp, gn) and outputs (oap, oan) or join them with zero-volt sources
 .include ../spice/saptca_ota.spice
 .include ../spice/saptca_cmfb.spice
-* outputs (oap, oan) are separate from the nodes of the feedback network (inp, inn, olp, oln),
-* so a bench can break the loops there or join them with zero-volt sources
 
 .subckt saptca_channel_open vdd vss inp inn gp gn oap oan olp oln vcm ph1 ph2 preset
 xota vdd vss gp gn oap oan vbn vcmfb vbnc vbpc vbp saptca_ota

@@ -1,7 +1,10 @@
 saptca channel charge transfer
 .include ../spice/saptca_channel.spice
 
-.param dc=0.5e-12 cs=2e-12 cfw=22.21
+.param dc=0.5e-12 cs=2e-12
+
+* cfw is the width of cf in saptca_channel, for the kit's value of cf at this corner
+.param cfw=22.21
 .param cf_kit={sw_cap_mim_ca*(cfw+sw_cap_mim_dw*1e6)*(cfw+sw_cap_mim_dw*1e6)}
 
 * supply and references

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the Saptca benches, computed from the tables that each deck writes with wrdata.
-
-Usage: measure.py BENCH [FOLDER]. FOLDER defaults to $SIGNOFF_DIR. Figures are printed as
-'name = value'. Any missing file, column or unreadable row stops with a non-zero exit.
-"""
+"""Usage: measure.py BENCH [FOLDER], where FOLDER holds the deck's wrdata tables ($SIGNOFF_DIR)."""
 
 import cmath
 import math
