@@ -1,5 +1,7 @@
 # Bias replica levels
 
+Figures are from the schematic, in the bias block's development benches (not kept), which loaded the bias with the OTA.
+
 ## vicm moved by the reset charge
 
 Each reset moves up to 0.5 pC from the inputs into `vicm`. With a 15 uA replica branch this raised `vicm` by 9 to 11 mV. The branch now carries 22.5 uA on a 8.8 kOhm tail resistor, and the shift is 6 to 8 mV, which the transfer bench's reset-to-transfer reading removes.

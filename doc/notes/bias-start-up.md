@@ -1,5 +1,7 @@
 # Start-up of the bias
 
+Figures are from the schematic, in the bias block's development benches (not kept) unless a bench of the project is named.
+
 ## Pull-up left running
 
 The first start-up pull-up had its gate on `vss` and left 0.54 uA in the start-up branch, 7 % of the 7.5 uA reference. Its gate now goes to `vbn`, so it weakens as soon as the multiplier runs. The `startup` bench reads 0.5 % at tt and 1.7 % at ff_hot.

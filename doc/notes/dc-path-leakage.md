@@ -2,7 +2,7 @@
 
 ## Failure
 
-In the first `ota_ac` run at ss_hot the outputs sat 0.65 V above `vcm` and the PMOS loads were in triode, so the DC gain read 4 dB. The control gate `vcmfb`, tied to `vbn` through 1 TOhm as the plan asks for nodes that only capacitors reach, had fallen to 42 mV.
+In the first `ota_ac` run at ss_hot, on the schematic with an early bias made of ideal sources, the outputs sat 0.65 V above `vcm` and the PMOS loads were in triode, so the DC gain read 4 dB. The control gate `vcmfb`, tied to `vbn` through 1 TOhm as the plan asks for nodes that only capacitors reach, had fallen to 42 mV.
 
 ## Cause
 
