@@ -3,29 +3,22 @@ vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 xbias vdd 0 vbn vbnc vbpc vbp vicm saptca_bias
 
-* core held in preset, so its control gate sits on vbn
+* core and switches in the power-up state: preset and reset asserted, so the outputs sit
+* on vcm, the inputs on vicm and the cmfb's control gate on vbn, as in the channel
 vvcm vcmsrc 0 0.9
 rvcm vcmsrc vcm 100
-rp1 p1 0 1k
-rp2 p2 0 1k
-rp1b p1b vdd 1k
-rp2b p2b vdd 1k
-rpre pre vdd 1k
-rpreb preb 0 1k
+rph1 ph1 vdd 1k
+rph2 ph2 0 1k
+rpre preset vdd 1k
 xcore vdd 0 inp inn outp outn vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb saptca_core
+xsw vdd 0 ph1 ph2 ph1 ph2 preset inp inn outp outn vicm vcm exn p1 p1b p2 p2b pre preb saptca_switches
 
-rinp vicm inp 2k
-rinn vicm inn 2k
+* the channel's capacitors on each node
+cinp inp 0 8p
+cinn inn 0 8p
 cloadp outp 0 3p
 cloadn outn 0 3p
-
-* dc paths for nodes that only capacitors reach
-rleakp outp vcm 1e12 noisy=0
-rleakn outn vcm 1e12 noisy=0
-rd1 xcore.xcmfb.rpt vbn 1e12 noisy=0
-rd2 xcore.xcmfb.rnt vbn 1e12 noisy=0
-rd3 xcore.xcmfb.rpb vcm 1e12 noisy=0
-rd4 xcore.xcmfb.rnb vcm 1e12 noisy=0
+cexn exn 0 4p
 
 .nodeset v(vbn)=0.68 v(vicm)=0.87 v(vbnc)=1.1 v(vbp)=0.7 v(vbpc)=0.4
 .save v(vbn) v(vbnc) v(vbpc) v(vbp) v(vicm)

@@ -19,32 +19,32 @@ First review
      - Only capacitors reach ``vcmfb``, so after power-up the CMFB starts far from its charge and keeps two thirds of its error each period with refresh capacitors of half the sense size. The input common-mode shift and the high output suffer.
      - serious
      - ``preset`` ties the outputs to ``vcm`` and ``vcmfb`` to ``vbn``. The CMFB runs from the ungated phases. The refresh capacitors were raised to the sense size, so each period halves the error. The transfer bench reads the first period whose output common mode is within 2 mV of the one before.
-     - ``transfer``: ``ocm_mv``, ``period_pos`` and ``period_neg`` at every corner (period 2 at tt and ss_hot, 4 at ff_hot, 5 at ss_cold). A run from an empty CMFB, made once from a copy of ``transfer`` with ``preset`` held low, settled only by the tenth or eleventh transfer (``doc/notes/cmfb-refresh.md``).
+     - ``transfer``: ``ocm_mv``, ``period_pos`` and ``period_neg`` at every corner (period 2 at tt and ss_hot, 4 at ss_cold and ff_hot). A run from an empty CMFB, made once from a copy of ``transfer`` with ``preset`` held low, settled only by the tenth or eleventh transfer (``doc/notes/cmfb-refresh.md``).
    * - R2
      - The input pair has no drain headroom at 125 C with the input common mode 27 mV high.
      - serious
      - ``vbnc`` comes from a replica on a PTAT drop, which puts X at 0.44 V at ss_hot and 0.45 V at ff_hot.
-     - ``ota_ac``: ``x_mv`` and the row ``input_pair_headroom`` (M1 at least 30 mV out of triode at the reset level; 72 mV worst, at ss_cold).
+     - ``ota_ac``: ``x_mv`` and the row ``input_pair_headroom`` (M1 at least 30 mV out of triode at the reset level; 68 mV worst, at ss_cold).
    * - R3
      - The PMOS loads have no headroom at ss_hot.
      - serious
      - gm7/gm1 near 0.7, ``vbpc`` from a replica that sets M7's VSD on a PTAT drop.
-     - ``ota_ac``: row ``load_headroom`` (54 mV worst, at ss_cold). ``transfer`` at dC = +0.5 pF at ss_hot. The crossing run at ss, 125 C with resistors low has not been made yet.
+     - ``ota_ac``: row ``load_headroom`` (61 mV worst, at ss_cold). ``transfer`` at dC = +0.5 pF at ss_hot. The crossing run at ss, 125 C with resistors low has not been made yet.
    * - R4
      - A strong-inversion beta multiplier doubles the current at the hot corners.
      - serious
      - The multiplier runs in weak inversion on ``res_high_po``.
-     - ``startup``: ``iref_ua`` (7.56 uA at tt, 5.44 at ss_cold, 8.07 at ss_hot, 10.97 at ff_hot, 0.72 to 1.45 of typical). ``ota_ac`` at ff_hot (68.3 dB).
+     - ``startup``: ``iref_ua`` (7.56 uA at tt, 5.44 at ss_cold, 8.07 at ss_hot, 10.97 at ff_hot, 0.72 to 1.45 of typical). ``ota_ac`` at ff_hot (71.7 dB).
    * - R5
      - The finite-gain budget used the nominal beta.
      - serious
      - Gain held at 67 dB or more at 125 C with beta 0.109.
-     - ``ota_ac`` (68.3 dB at ff_hot, 69.6 dB at ss_hot) and ``transfer`` at every corner.
+     - ``ota_ac`` (71.7 dB at ff_hot, 72.3 dB at ss_hot) and ``transfer`` at every corner. The gain across the transfer's output swing fell to 54 dB at ff_hot until the cascodes were widened (``doc/notes/gain-at-swing-ends.md``).
    * - R6
      - The flicker allocation was impossible with a small input pair.
      - serious
-     - Input pair of 150/0.5 um per side. Its input capacitance (0.49 to 0.52 pF, ``ota_ac`` ``cin_ff``) is carried in every bench through the real devices.
-     - ``noise`` at 125 C at every corner (292 to 334 uV), with the input pair's share of the output noise power in ``pair_share_pct`` (82 %).
+     - Input pair of 150/0.5 um per side. Its input capacitance (0.47 to 0.51 pF, ``ota_ac`` ``cin_ff``) is carried in every bench through the real devices.
+     - ``noise`` at 125 C at every corner (290 to 333 uV), with the input pair's share of the output noise power in ``pair_share_pct`` (82 %).
    * - R7
      - Regular-threshold switches are nearly off at mid-rail at ss_cold, and ``exn`` stops short of ``vcm``.
      - serious
@@ -78,8 +78,8 @@ First review
    * - m3
      - gm3/Cx is about 320 MHz with cascodes of L = 1 um.
      - minor
-     - Budget corrected.
-     - ``ota_ac``: ``pole2_mhz`` (342 to 443 MHz).
+     - Budget corrected. The cascodes were later widened for gain, which lowered it.
+     - ``ota_ac``: ``pole2_mhz`` (234 to 328 MHz), with the phase margin above 88 degrees.
 
 Second review
 -------------
@@ -97,7 +97,7 @@ Second review
      - Each sensor arm sees Vex less the input common-mode shift dVi, so a shift of 25 mV is a gain error of 2.7 % to 3.0 % at the capacitor corners, which the end-point slope keeps.
      - serious
      - None yet. An input common-mode feedback that holds the transfer-phase shift within about 1 mV is needed, with dVi/Vex in the error budget and the model.
-     - ``transfer`` at every corner: 2.49 % at ss_cold, 2.38 % at ss_hot, 3.70 % at ff_hot. Listed in ``signoff/pending``.
+     - ``transfer`` at every corner: 2.48 % at ss_cold, 2.50 % at ss_hot, 3.27 % at ff_hot. Listed in ``signoff/pending``, with a first attempt in ``doc/notes/capacitor-corner-transfer.md``.
    * - S2
      - A signed input common-mode shift passes the row at any negative value.
      - serious

@@ -29,17 +29,17 @@ xrt tail vss vss sky130_fd_pr__res_high_po w=1.41 l=37 $ 8.8 kohm, 0.19 v tail a
 
 * vbnc = vgs of the cascode + drain level of the pair
 xmpc vbnc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
-xm3r vbnc vbnc pair_drain vss sky130_fd_pr__nfet_01v8 w=3.125 l=1 nf=1 ad=0.9062 as=0.9062 pd=6.83 ps=6.83 $ 1/16 of m3
+xm3r vbnc vbnc pair_drain vss sky130_fd_pr__nfet_01v8 w=9.375 l=1 nf=1 ad=2.719 as=2.719 pd=19.33 ps=19.33 $ 1/16 of m3
 xrx pair_drain vss vss sky130_fd_pr__res_high_po w=1.41 l=196 $ 45 kohm, x at 0.34 v at 27 c and 0.44 v at 125 c
 
 * vbpc = vdd - vsd of the load - vsg of the cascode
 xrp vdd load_drain vss sky130_fd_pr__res_high_po w=1.41 l=114 $ 27 kohm, m7 vsd of 0.19 v at 27 c
-xm5r vbpc vbpc load_drain vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1/16 of m5
+xm5r vbpc vbpc load_drain vdd sky130_fd_pr__pfet_01v8 w=22.5 l=1 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ 1/16 of m5
 xmnd vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xm0r
 
 * vbp, load replica with its gate on the cascode drain
 xm7r cascode vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18.75 l=1 nf=1 ad=5.438 as=5.438 pd=38.08 ps=38.08 $ 1/16 of m7
-xm5s vbp vbpc cascode vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1/16 of m5
+xm5s vbp vbpc cascode vdd sky130_fd_pr__pfet_01v8 w=22.5 l=1 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ 1/16 of m5
 xmne vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xm0r
 
 * decoupling

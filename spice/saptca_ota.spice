@@ -9,12 +9,12 @@ xm1 xp inp tail vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=21.75 
 xm2 xn inn tail vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=21.75 pd=159 ps=159 $ matches m1
 
 * nmos cascodes
-xm3 outn vbnc xp vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=4 ad=7.25 as=7.25 pd=53 ps=53 $ l of 1 um for gain, gm3/cx above 300 MHz
-xm4 outp vbnc xn vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=4 ad=7.25 as=7.25 pd=53 ps=53 $ matches m3
+xm3 outn vbnc xp vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=12 ad=21.75 as=21.75 pd=159 ps=159 $ wide for a low vdsat, so the gain holds at the 0.65 V output low end at 125 C
+xm4 outp vbnc xn vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=12 ad=21.75 as=21.75 pd=159 ps=159 $ matches m3
 
 * pmos cascodes
-xm5 outn vbpc yp vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=17.4 pd=128 ps=128 $ vdsat near 0.17 V leaves the high output at vdd - 0.44 V
-xm6 outp vbpc yn vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=17.4 pd=128 ps=128 $ matches m5
+xm5 outn vbpc yp vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=24 ad=52.2 as=52.2 pd=384 ps=384 $ wide for a low vdsat, so the gain holds at the high output end at 1.62 V
+xm6 outp vbpc yn vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=24 ad=52.2 as=52.2 pd=384 ps=384 $ matches m5
 
 * pmos loads
 xm7 yp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=20 ad=43.5 as=43.5 pd=318 ps=318 $ gm7/gm1 near 0.7 for noise, vdsat near 0.12 V

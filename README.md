@@ -31,19 +31,19 @@ All figures come from `signoff run signoff/saptca.toml` on the schematic (no lay
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
-| Transfer error, dC of +-0.5 pF | at most 1.0 % | 0.24 % | 3.70 % | ff_hot | missed at the capacitor corners |
-| Transfer error, eight mismatch samples | at most 1.0 % | 0.22 % to 0.26 % | 0.26 % | tt sample 3 | met |
-| Input common-mode shift in transfer | at most 30 mV | 0.21 mV | 25.7 mV | ff_hot | met |
-| Supply current | at most 0.40 mA | 0.312 mA | | | met |
-| OTA DC gain | at least 64 dB | 72.0 dB | 68.3 dB | ff_hot | met (stretch 72 dB missed at the hot corners) |
-| Differential-loop phase margin | at least 60 deg | 89.0 deg | 89.0 deg | tt | met |
-| Common-mode loop phase margin | at least 60 deg | 84.3 deg | 76.7 deg | ss_cold | met |
-| Output noise, 100 Hz to 100 MHz at 125 C (estimate from .noise) | at most 400 uV | 311 uV | 334 uV | ff_hot | met (stretch 250 uV missed) |
-| Bias settling after a 10 us ramp | at most 5 us | 0 us | 0 us | every corner | met |
+| Transfer error, dC of +-0.5 pF | at most 1.0 % | 0.20 % | 3.27 % | ff_hot | missed at the capacitor corners |
+| Transfer error, eight mismatch samples | at most 1.0 % | 0.18 % to 0.23 % | 0.23 % | tt sample 6 | met |
+| Input common-mode shift in transfer | at most 30 mV | 0.22 mV | 25.7 mV | ff_hot | met |
+| Supply current | at most 0.40 mA | 0.313 mA | | | met |
+| OTA DC gain | at least 64 dB | 73.3 dB | 71.7 dB | ff_hot | met (stretch 72 dB missed at ff_hot) |
+| Differential-loop phase margin | at least 60 deg | 88.4 deg | 88.4 deg | tt | met |
+| Common-mode loop phase margin | at least 60 deg | 83.5 deg | 75.9 deg | ss_cold | met |
+| Output noise, 100 Hz to 100 MHz at 125 C (estimate from .noise) | at most 400 uV | 310 uV | 333 uV | ff_hot | met (stretch 250 uV missed) |
+| Bias settling after a 10 us ramp | at most 5 us | 0 us | 0.46 us | ss_cold | met |
 
-The blocks' own benches also run at six crossings of the specification's ranges (`signoff run signoff/saptca_crossings.toml`, schematic), where every block row is met. The tightest are the DC gain, 66.7 dB at ss, 1.62 V, 125 C with resistors and capacitors low, and M7's headroom, 43 mV at ss, 1.62 V, -40 C with them low.
+The blocks' own benches also run at six crossings of the specification's ranges (`signoff run signoff/saptca_crossings.toml`, schematic), where every block row is met. The tightest are the DC gain, 70.6 dB at ss, 1.62 V, 125 C with resistors and capacitors low, and M7's headroom, 52 mV at ss, 1.62 V, -40 C with them low.
 
-The transfer error at tt comes mostly from the OTA's finite gain, which accounts for about 0.21 % by hand from the 72 dB gain and a feedback factor of 0.118. At the capacitor corners the cancellation capacitors are 11.5 % away from the sensor's 2 pF, the input common mode moves by about 25 mV during the transfer, and each sensor arm sees the excitation less that shift, which gives 2.4 % to 3.7 %. An input common-mode feedback is needed to meet the row there (see `doc/design_review.rst`). The sampled reset noise, about 220 uV rms on each output at 125 C by hand from sqrt(kT Ctot)/Cf with Ctot of 8.5 pF, does not appear in `.noise` and is not in the noise figure.
+The transfer error at tt comes mostly from the OTA's finite gain, which accounts for about 0.18 % by hand from the 73 dB gain and a feedback factor of 0.118. At the capacitor corners the cancellation capacitors are 11.5 % away from the sensor's 2 pF, the input common mode moves by about 25 mV during the transfer, and each sensor arm sees the excitation less that shift, which gives 2.5 % to 3.3 %. An input common-mode feedback is needed to meet the row there (see `doc/design_review.rst`). The sampled reset noise, about 220 uV rms on each output at 125 C by hand from sqrt(kT Ctot)/Cf with Ctot of 8.5 pF, does not appear in `.noise` and is not in the noise figure.
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the capacitor corners of the transfer row, the drawn and extracted core, the real-number model, the sequencer and its flow, the datasheet and three of the four planted faults. The fourth, a start-up held off, is planted by `signoff run` and caught by the bias settling row.
 
