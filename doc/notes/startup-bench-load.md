@@ -8,7 +8,7 @@ Once M5 and M6 were widened to 360 um, `bias_settle` read 5.14 us at tt against 
 
 ## Cause
 
-The bench held the core's control gate on `vbn` but left its outputs free, tied to `vcm` only through 1 TOhm. The OTA then ran open loop and its outputs slewed slowly to a rail after the ramp, kicking `vcmfb` and `vbpc` through the cascodes' gate overlap, which had tripled. In the channel the outputs never float at power-up, because `preset` ties them to `vcm`.
+The bench held the core's control gate on `vbn` but left its outputs free, tied to `vcm` only through 1 TOhm. The OTA then ran open loop and its outputs slewed slowly to a rail after the ramp, kicking `vbpc` through the PMOS cascodes' gate overlap, which had tripled. In the channel the outputs never float at power-up, because `preset` ties them to `vcm`.
 
 ## Fix
 
