@@ -20,22 +20,26 @@ cpn inn 0 3p
 clp olp 0 2p
 cln oln 0 2p
 
-xdut vdd 0 inp inn inp inn oap oan olp oln vcm ph1 ph2 preset saptca_channel_open
+xdut vdd 0 inp inn inp inn oap oan olp oln ia il vcm ph1 ph2 preset saptca_channel_open
 
-* injection: series sources from the ota (a) to its load (b), and currents into a
+* injection: series sources from each driver (a) to its load (b), and currents into a
 vinjp olp oap dc 0 ac 0
 vinjn oln oan dc 0 ac 0
 iinjp 0 oap dc 0 ac 0
 iinjn 0 oan dc 0 ac 0
+vinji il ia dc 0 ac 0
+iinji 0 ia dc 0 ac 0
 
 * dc paths for nodes that only capacitors reach. They are inductors, not 1 TOhm, because
 * junction leakage at 125 C drags a 1 TOhm node away. The cmfb's follows the output
-* common mode less (vcm - vbn), as the switched cmfb settles. It stays within the rails,
+* common mode less (vcm - vbn), as the switched cmfb settles, and the input common-mode
+* feedback's sense node follows its output, as the auto-zero leaves it. It stays within the rails,
 * so it can never forward-bias the switches on vcmfb and pull vbn down with it
 ldp inp xdut.vicm 1e9
 ldn inn xdut.vicm 1e9
 bcm cmdc 0 v=max(0, min(v(vdd), (v(olp)+v(oln))/2-v(vcm)+v(xdut.vbn)))
 lcm cmdc xdut.vcmfb 1e9
+lsn ia xdut.sense 1e9
 
 .control
 set num_threads=1
@@ -86,5 +90,22 @@ let tv_im = imag(ac3.tv)
 let ti_re = real(ti)
 let ti_im = imag(ti)
 wrdata loop_cm.dat tv_re tv_im ti_re ti_im
+
+* input common-mode feedback, single-ended; plots ac5 and ac6
+alter iinjp acmag=0
+alter iinjn acmag=0
+alter vinji acmag=1
+ac dec 40 1k 2g
+let tv = -v(ia)/v(il)
+alter vinji acmag=0
+alter iinji acmag=1
+ac dec 40 1k 2g
+let ib = -i(vinji)
+let ti = (1 - ib)/ib
+let tv_re = real(ac5.tv)
+let tv_im = imag(ac5.tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop_icm.dat tv_re tv_im ti_re ti_im
 .endc
 .end

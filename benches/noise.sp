@@ -21,19 +21,22 @@ clp olp 0 2p
 cln oln 0 2p
 
 * the loops are closed; vsig at the positive gate refers the noise to the ota input
-xdut vdd 0 inp inn gp inn oap oan olp oln vcm ph1 ph2 preset saptca_channel_open
+xdut vdd 0 inp inn gp inn oap oan olp oln ia il vcm ph1 ph2 preset saptca_channel_open
 vsig gp inp dc 0 ac 1
 vjp olp oap 0
 vjn oln oan 0
+vji il ia 0
 
 * dc paths for nodes that only capacitors reach. They are inductors, not 1 TOhm, because
 * junction leakage at 125 C drags a 1 TOhm node away. The cmfb's follows the output
-* common mode less (vcm - vbn), as the switched cmfb settles. It stays within the rails,
+* common mode less (vcm - vbn), as the switched cmfb settles, and the input common-mode
+* feedback's sense node follows its output, as the auto-zero leaves it. It stays within the rails,
 * so it can never forward-bias the switches on vcmfb and pull vbn down with it
 ldp inp xdut.vicm 1e9
 ldn inn xdut.vicm 1e9
 bcm cmdc 0 v=max(0, min(v(vdd), (v(olp)+v(oln))/2-v(vcm)+v(xdut.vbn)))
 lcm cmdc xdut.vcmfb 1e9
+lsn ia xdut.sense 1e9
 
 .control
 set num_threads=1

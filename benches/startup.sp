@@ -3,7 +3,7 @@ vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 xbias vdd 0 vbn vbnc vbpc vbp vicm saptca_bias
 
-* core and switches in the power-up state: preset and reset asserted, so the outputs sit
+* core, switches and input common-mode feedback in the power-up state: preset and reset asserted, so the outputs sit
 * on vcm, the inputs on vicm and the cmfb's control gate on vbn, as in the channel
 vvcm vcmsrc 0 0.9
 rvcm vcmsrc vcm 100
@@ -12,6 +12,11 @@ rph2 ph2 0 1k
 rpre preset vdd 1k
 xcore vdd 0 inp inn outp outn vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb saptca_core
 xsw vdd 0 ph1 ph2 ph1 ph2 preset inp inn outp outn vicm vcm exn p1 p1b p2 p2b pre preb saptca_switches
+xicm vdd 0 sense icmo icmo vbn ph1 saptca_icmfb
+xcsp sense inp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xcsn sense inn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xcip inp icmo sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcin inn icmo sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * the channel's capacitors on each node
 cinp inp 0 8p

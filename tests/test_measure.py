@@ -179,6 +179,7 @@ def loop_table(path, gain, pole1, pole2, ratio):
 def test_loop_margin_of_a_known_two_pole_loop(folder, ratio):
     loop_table(os.path.join(folder, "loop_dm.dat"), 400, 30e3, 60e6, ratio)
     loop_table(os.path.join(folder, "loop_cm.dat"), 2000, 5e3, 20e6, ratio)
+    loop_table(os.path.join(folder, "loop_icm.dat"), 100, 20e3, 8e6, ratio)
     figures = measure.loop(folder)
     ugf, phase_margin = expected_margin(400, 30e3, 60e6)
     assert figures["loop_ugf_mhz"] == pytest.approx(ugf / 1e6, rel=2e-3)
@@ -186,12 +187,39 @@ def test_loop_margin_of_a_known_two_pole_loop(folder, ratio):
     ugf, phase_margin = expected_margin(2000, 5e3, 20e6)
     assert figures["cm_ugf_mhz"] == pytest.approx(ugf / 1e6, rel=2e-3)
     assert figures["cm_pm_deg"] == pytest.approx(phase_margin, abs=0.2)
+    ugf, phase_margin = expected_margin(100, 20e3, 8e6)
+    assert figures["icm_ugf_mhz"] == pytest.approx(ugf / 1e6, rel=2e-3)
+    assert figures["icm_pm_deg"] == pytest.approx(phase_margin, abs=0.2)
 
 
 def test_loop_without_common_mode_table_fails(folder):
     loop_table(os.path.join(folder, "loop_dm.dat"), 400, 30e3, 60e6, lambda f: 0.05)
+    loop_table(os.path.join(folder, "loop_icm.dat"), 100, 20e3, 8e6, lambda f: 0.05)
     with pytest.raises(measure.MeasureError):
         measure.loop(folder)
+
+
+def test_icmfb_unity_gain_margin(folder):
+    rows = []
+    for f in sweep(10, 1e10):
+        gain = two_pole(f, 1000, 30e3, 40e6)
+        rows.append([f, gain.real, gain.imag])
+    write(os.path.join(folder, "icmfb_ac.dat"), ["frequency", "gain_re", "gain_im"], rows)
+    figures = measure.icmfb_ac(folder)
+    ugf, phase_margin = expected_margin(1000, 30e3, 40e6)
+    assert figures["az_gain_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["az_ugf_mhz"] == pytest.approx(ugf / 1e6, rel=2e-3)
+    assert figures["az_pm_deg"] == pytest.approx(phase_margin, abs=0.2)
+
+
+def test_icmfb_inverted_gain_fails(folder):
+    rows = []
+    for f in sweep(10, 1e10):
+        gain = -two_pole(f, 1000, 30e3, 40e6)
+        rows.append([f, gain.real, gain.imag])
+    write(os.path.join(folder, "icmfb_ac.dat"), ["frequency", "gain_re", "gain_im"], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.icmfb_ac(folder)
 
 
 def noise_table(path, density, start=100, stop=100e6, pair=0.5):

@@ -205,21 +205,42 @@ def margin(frequency, gain):
     magnitude = [20 * math.log10(abs(value)) for value in gain]
     phase = unwrapped_phase(gain)
     phase = [p - 360 * round(phase[0] / 360) for p in phase]
+    # tian's loop gain carries the feedback sign, so negative feedback starts near 0 degrees
+    if abs(phase[0]) > 135:
+        raise MeasureError("the loop gain starts near 180 degrees, which is positive feedback")
     ugf = crossing(frequency, magnitude, 0)
-    # tian's loop gain carries the feedback sign, so it starts near 0 degrees
     return ugf, 180 + at([math.log(f) for f in frequency], phase, math.log(ugf))
+
+
+LOOPS = [
+    ("dm", "pm_deg", "loop_ugf_mhz"),
+    ("cm", "cm_pm_deg", "cm_ugf_mhz"),
+    ("icm", "icm_pm_deg", "icm_ugf_mhz"),
+]
 
 
 def loop(folder):
     figures = {}
-    for mode, prefix in (("dm", ""), ("cm", "cm_")):
+    for mode, margin_name, ugf_name in LOOPS:
         path = os.path.join(folder, f"loop_{mode}.dat")
         table = read_table(path, ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"])
         gain = [tian(tv, ti) for tv, ti in zip(complex_column(table, "tv"), complex_column(table, "ti"))]
         ugf, phase_margin = margin(table["frequency"], gain)
-        figures[prefix + "pm_deg"] = phase_margin
-        figures[("loop_" if mode == "dm" else "cm_") + "ugf_mhz"] = ugf / 1e6
+        figures[margin_name] = phase_margin
+        figures[ugf_name] = ugf / 1e6
     return figures
+
+
+def icmfb_ac(folder):
+    path = os.path.join(folder, "icmfb_ac.dat")
+    table = read_table(path, ["frequency", "gain_re", "gain_im"])
+    gain = complex_column(table, "gain")
+    ugf, phase_margin = margin(table["frequency"], gain)
+    return {
+        "az_gain_db": 20 * math.log10(abs(at(table["frequency"], [abs(value) for value in gain], 10))),
+        "az_ugf_mhz": ugf / 1e6,
+        "az_pm_deg": phase_margin,
+    }
 
 
 def power_law_integral(frequency, density):
@@ -312,7 +333,7 @@ def switches(folder):
     return figures
 
 
-BENCHES = {"transfer": transfer, "ota_ac": ota_ac, "loop": loop, "noise": noise, "startup": startup, "switches": switches}
+BENCHES = {"transfer": transfer, "ota_ac": ota_ac, "loop": loop, "noise": noise, "startup": startup, "switches": switches, "icmfb_ac": icmfb_ac}
 
 
 def main(arguments):
