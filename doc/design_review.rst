@@ -44,7 +44,7 @@ First review
      - The flicker allocation was impossible with a small input pair.
      - serious
      - Input pair of 150/0.5 um per side. Its input capacitance (0.47 to 0.51 pF, ``ota_ac`` ``cin_ff``) is carried in every bench through the real devices.
-     - ``noise`` at 125 C at every corner (290 to 333 uV), with the input pair's share of the output noise power in ``pair_share_pct`` (82 %).
+     - ``noise`` at 125 C at every corner (305 to 348 uV), with the input pair's share of the output noise power in ``pair_share_pct`` (82 %).
    * - R7
      - Regular-threshold switches are nearly off at mid-rail at ss_cold, and ``exn`` stops short of ``vcm``.
      - serious
@@ -96,8 +96,8 @@ Second review
    * - S1
      - Each sensor arm sees Vex less the input common-mode shift dVi, so a shift of 25 mV is a gain error of 2.7 % to 3.0 % at the capacitor corners, which the end-point slope keeps.
      - serious
-     - None yet. An input common-mode feedback that holds the transfer-phase shift within about 1 mV is needed, with dVi/Vex in the error budget and the model.
-     - ``transfer`` at every corner: 2.48 % at ss_cold, 2.50 % at ss_hot, 3.27 % at ff_hot. Listed in ``signoff/pending``, with a first attempt in ``doc/notes/capacitor-corner-transfer.md``.
+     - An auto-zeroed input common-mode feedback, ``saptca_icmfb``, senses the inputs through 0.15 pF each and drives them through 0.5 pF each, so the shift stays under about 1 mV. dVi/Vex is to be carried in the model when it is built.
+     - ``transfer`` at every corner (0.17 % to 0.48 %, shift under 1 mV, against 2.5 % to 3.3 % before) and at the six crossings (0.20 % to 0.54 %). ``loop``: row ``icm_phase_margin`` (89 deg). ``icmfb_ac``: row ``auto_zero_phase_margin`` (58 deg worst). The attempts are in ``doc/notes/capacitor-corner-transfer.md``.
    * - S2
      - A signed input common-mode shift passes the row at any negative value.
      - serious
@@ -113,3 +113,8 @@ Second review
      - serious
      - The sequencer is not built yet. Its preset is to cover the first six of the eight reset periods, and ``rst_n`` may rise only once the supply is at its final value.
      - Listed in ``signoff/pending`` with the rule, to be shown by one simulated power-up of the channel with the sequencer.
+
+Changes after review
+--------------------
+
+The input common-mode feedback of S1 adds a block, ``saptca_icmfb``, and four capacitors to the plan's channel. It takes 45 uA, and its capacitors lower the transfer-phase feedback factor by about 7 %, which the gain and noise figures above include. This change has not had an independent review of its own, so that review is listed in ``signoff/pending``.

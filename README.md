@@ -1,6 +1,6 @@
 # Saptca
 
-Saptca is a fully differential switched-capacitor charge amplifier for a differential capacitive pressure or acceleration sensor, built at transistor level in SKY130 on one 1.8 V rail. The sensor's common plate is driven by the excitation `vex`, and its two stators sit on the inputs of a telescopic cascode OTA with 1 pF feedback capacitors. Two 2 pF cancellation capacitors, driven by the inverted excitation `exn`, remove the sensor's nominal charge, so only the imbalance dC reaches the feedback capacitors and the output after a transfer is Vod = -dC * Vex / Cf.
+Saptca is a fully differential switched-capacitor charge amplifier for a differential capacitive pressure or acceleration sensor, built at transistor level in SKY130 on one 1.8 V rail. The sensor's common plate is driven by the excitation `vex`, and its two stators sit on the inputs of a telescopic cascode OTA with 1 pF feedback capacitors. Two 2 pF cancellation capacitors, driven by the inverted excitation `exn`, remove the sensor's nominal charge, so only the imbalance dC reaches the feedback capacitors and the output after a transfer is Vod = -dC * Vex / Cf. An auto-zeroed input common-mode feedback holds the inputs' common mode through the transfer, because the cancellation capacitors are on-chip MIM, up to 11.5 % away from the sensor's 2 pF, and any shift of the inputs is a gain error.
 
 ```
                vex, 0 to 0.9 V through 1 kOhm
@@ -21,9 +21,11 @@ Saptca is a fully differential switched-capacitor charge amplifier for a differe
      saptca_bias       beta multiplier and replicas: vbn, vbnc, vbpc, vbp, vicm
      saptca_switches   phase buffers, input reset to vicm, output short and
                        preset, exn to vcm in reset and down in transfer
+     saptca_icmfb      senses inp and inn through 0.15 pF each and drives them
+                       through 0.5 pF each, auto-zeroed in reset
 ```
 
-The OTA's PMOS loads are high-swing cascode current sources whose gate bias comes from a replica with its load gate tied to the cascode drain. They are sized for gm7/gm1 near 0.7, which keeps the loads' share of noise and offset small. The reset phase (`ph1`) returns the inputs to their own reference `vicm`, shorts the outputs together and returns `exn` to `vcm`. The transfer phase (`ph2`) pulls `exn` down through a resistor whose time constant matches the excitation's, so both charges arrive together. The design's plan, its budgets and the faults found in it are in `doc/design_review.rst` and `doc/notes/`.
+The OTA's PMOS loads are high-swing cascode current sources whose gate bias comes from a replica with its load gate tied to the cascode drain. They are sized for gm7/gm1 near 0.7, which keeps the loads' share of noise and offset small. The reset phase (`ph1`) returns the inputs to their own reference `vicm`, shorts the outputs together and returns `exn` to `vcm`. The transfer phase (`ph2`) pulls `exn` down through a resistor whose time constant matches the excitation's, so both charges arrive together, and the input common-mode feedback returns the inputs' common mode to where the reset left it. The design's plan, its budgets and the faults found in it are in `doc/design_review.rst` and `doc/notes/`.
 
 ## Results
 
@@ -31,21 +33,23 @@ All figures come from `signoff run signoff/saptca.toml` on the schematic (no lay
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
-| Transfer error, dC of +-0.5 pF | at most 1.0 % | 0.20 % | 3.27 % | ff_hot | missed at the capacitor corners |
-| Transfer error, eight mismatch samples | at most 1.0 % | 0.18 % to 0.23 % | 0.23 % | tt sample 6 | met |
-| Input common-mode shift in transfer | at most 30 mV | 0.22 mV | 25.7 mV | ff_hot | met |
-| Supply current | at most 0.40 mA | 0.313 mA | | | met |
+| Transfer error, dC of +-0.5 pF | at most 1.0 % | 0.31 % | 0.48 % | ff_hot | met |
+| Transfer error, eight mismatch samples | at most 1.0 % | 0.23 % to 0.31 % | 0.31 % | tt sample 4 | met |
+| Input common-mode shift in transfer | at most 30 mV | 0.96 mV | 0.99 mV | ff_hot | met |
+| Supply current | at most 0.40 mA | 0.355 mA | | | met |
 | OTA DC gain | at least 64 dB | 73.3 dB | 71.7 dB | ff_hot | met (stretch 72 dB missed at ff_hot) |
-| Differential-loop phase margin | at least 60 deg | 88.4 deg | 88.4 deg | tt | met |
-| Common-mode loop phase margin | at least 60 deg | 83.5 deg | 75.9 deg | ss_cold | met |
-| Output noise, 100 Hz to 100 MHz at 125 C (estimate from .noise) | at most 400 uV | 310 uV | 333 uV | ff_hot | met (stretch 250 uV missed) |
-| Bias settling after a 10 us ramp | at most 5 us | 0 us | 0.46 us | ss_cold | met |
+| Differential-loop phase margin | at least 60 deg | 88.5 deg | 88.5 deg | tt | met |
+| Common-mode loop phase margin | at least 60 deg | 83.9 deg | 76.4 deg | ss_cold | met |
+| Output noise, 100 Hz to 100 MHz at 125 C (estimate from .noise) | at most 400 uV | 325 uV | 348 uV | ff_hot | met (stretch 250 uV missed) |
+| Bias settling after a 10 us ramp | at most 5 us | 0 us | 0.53 us | ss_cold | met |
+| Input common-mode feedback phase margin, transfer (project row) | at least 60 deg | 89.2 deg | 89.1 deg | ff_hot | met |
+| Input common-mode feedback at unity gain in reset (project row) | at least 45 deg | 63.7 deg | 57.9 deg | ss_cold | met |
 
-The blocks' own benches also run at six crossings of the specification's ranges (`signoff run signoff/saptca_crossings.toml`, schematic), where every block row is met. The tightest are the DC gain, 70.6 dB at ss, 1.62 V, 125 C with resistors and capacitors low, and M7's headroom, 52 mV at ss, 1.62 V, -40 C with them low.
+The blocks' own benches and the transfer also run at six crossings of the specification's ranges (`signoff run signoff/saptca_crossings.toml`, schematic), where every row is met. The transfer error there is 0.20 % to 0.54 %, and the tightest block figures are the DC gain, 70.6 dB at ss, 1.62 V, 125 C with resistors and capacitors low, and M7's headroom, 52 mV at ss, 1.62 V, -40 C with them low.
 
-The transfer error at tt comes mostly from the OTA's finite gain, which accounts for about 0.18 % by hand from the 73 dB gain and a feedback factor of 0.118. At the capacitor corners the cancellation capacitors are 11.5 % away from the sensor's 2 pF, the input common mode moves by about 25 mV during the transfer, and each sensor arm sees the excitation less that shift, which gives 2.5 % to 3.3 %. An input common-mode feedback is needed to meet the row there (see `doc/design_review.rst`). The sampled reset noise, about 220 uV rms on each output at 125 C by hand from sqrt(kT Ctot)/Cf with Ctot of 8.5 pF, does not appear in `.noise` and is not in the noise figure.
+The transfer error comes mostly from the OTA's finite gain, about 0.2 % by hand at tt from the 73 dB gain and a feedback factor of 0.11, and from the input common-mode shift that the feedback leaves, about 0.1 % at tt. Without the feedback the shift was 24 to 26 mV at the capacitor corners and the error 2.5 % to 3.3 % (`doc/notes/capacitor-corner-transfer.md`). The sampled reset noise, about 225 uV rms on each output at 125 C by hand from sqrt(kT Ctot)/Cf with Ctot of 9.2 pF, does not appear in `.noise` and is not in the noise figure.
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the capacitor corners of the transfer row, the drawn and extracted core, the real-number model, the sequencer and its flow, the datasheet and three of the four planted faults. The fourth, a start-up held off, is planted by `signoff run` and caught by the bias settling row.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the independent review of the input common-mode feedback, the drawn and extracted core, the real-number model, the sequencer and its flow, the datasheet and three of the four planted faults. The fourth, a start-up held off, is planted by `signoff run` and caught by the bias settling row.
 
 ## Tools
 
@@ -67,8 +71,8 @@ Run the tests (measurement unit tests, then `signoff run` on every configuration
 
 | Path | Contents |
 |---|---|
-| `spice/` | One hand-written subcircuit a block: `saptca_ota`, `saptca_cmfb`, `saptca_core` (the two joined), `saptca_bias`, `saptca_switches`, and the top level `saptca_channel` |
-| `benches/` | ngspice decks: `transfer`, `ota_ac`, `loop`, `noise`, `startup`, `switches`, and `channel_open.spice`, the channel with its core opened for loop breaking |
+| `spice/` | One hand-written subcircuit a block: `saptca_ota`, `saptca_cmfb`, `saptca_core` (the two joined), `saptca_bias`, `saptca_switches`, `saptca_icmfb`, and the top level `saptca_channel` |
+| `benches/` | ngspice decks: `transfer`, `ota_ac`, `loop`, `noise`, `startup`, `switches`, `icmfb_ac`, and `channel_open.spice`, the channel opened for loop breaking |
 | `tools/measure.py` | The figures of every bench, from the tables that the decks write |
 | `signoff/` | `saptca.toml`, the locked limits `saptca.limits.toml`, and `pending` |
 | `tests/` | Unit tests of the measurements and the make conditions, and their written inputs in `tests/cases/` |

@@ -10,7 +10,7 @@ The cancellation capacitors are MIM, 11.5 % above their nominal 2 pF at the ss c
 
 ## Fix
 
-None yet. An input common-mode feedback must hold the transfer-phase shift within about 1 mV at every corner, for example an auxiliary amplifier that drives a small capacitor on each input and is auto-zeroed in reset so that its own offset does not appear as dVi. That changes the architecture and is listed in `signoff/pending` until it is built and reviewed.
+An input common-mode feedback, `saptca_icmfb`, now holds the transfer-phase shift under about 1 mV at every corner (attempt 2 below). The two attempts are recorded here.
 
 ## Attempt 1: auto-zeroed input common-mode feedback
 
@@ -29,3 +29,21 @@ Three faults kept it from the row:
 - At ff_hot 0.85 % of error remains with no input common-mode shift at all. There the OTA's gain across the transfer's output swing is about 1,500 (63.7 dB, from the input differential voltage 10 ns before `ph2` falls), against 2,600 at the balanced operating point in `ota_ac`. The row therefore also needs more OTA gain at the hot corners. The cascodes were widened afterwards for that reason, and 0.41 % remains there (`gain-at-swing-ends.md`).
 
 The extra 0.65 pF on each input also lowers the feedback factor from 0.118 to 0.108, which would raise the output noise at 125 C by about 9 %, to about 365 uV at ff_hot. That figure is scaled from the `noise` run by the feedback factors and was not simulated.
+
+## Attempt 2: the input common-mode feedback in the channel
+
+The second attempt is the one in the channel. It keeps the structure of the first and mends its three faults:
+- The input pair is low-threshold and its reference is `vbn` instead of `vcm`, so the sense node sits near 0.7 V, where an NMOS switch conducts well at every corner. The auto-zero switch is a 2/0.15 um low-threshold NMOS with a half-size dummy on the sense node, driven by the complement, which takes back most of the channel charge.
+- The Miller capacitor is 0.5 pF with 10 kOhm in series, which puts its zero in the left half-plane near the second pole. With the switch's resistance in the loop, the first sizes (0.35 pF and 2.5 kOhm, a minimum switch) gave the amplifier only 20 to 26 degrees at unity gain in reset (`icmfb_ac`). It now has 58 to 67 degrees, and the transfer-phase loop has 89 degrees at 1.2 to 1.6 MHz (`loop`).
+- The sense capacitors stay at 0.15 pF and the drive capacitors at 0.5 pF on each input, which lowers the feedback factor by about 7 % and raises the output noise at 125 C to 305 to 348 uV (`noise`).
+
+From `signoff run` on the schematic:
+
+| Corner | Transfer error | Input common-mode shift | Supply current |
+|---|---|---|---|
+| tt | 0.31 % | 0.96 mV | 0.355 mA |
+| ss_cold | 0.19 % | 0.39 mV | 0.250 mA |
+| ss_hot | 0.17 % | 0.67 mV | 0.377 mA |
+| ff_hot | 0.48 % | 0.99 mV | 0.523 mA |
+
+The eight mismatch samples at tt read 0.23 % to 0.31 %, and the six crossing corners of `signoff/saptca_crossings.toml` 0.20 % to 0.54 %. The amplifier's output must swing by up to 0.45 V from its auto-zero level, down to 0.21 V at ff_hot and up to 1.08 V at ss_cold (a copy of `transfer` that saved it, run once and not kept). The low end is close to its sink's saturation. The shift left at tt (0.96 mV, 0.1 % of gain error) is mostly the auto-zero switch's charge that the dummy does not take back.
