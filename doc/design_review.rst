@@ -19,7 +19,7 @@ First review
      - Only capacitors reach ``vcmfb``, so after power-up the CMFB starts far from its charge and keeps two thirds of its error each period with refresh capacitors of half the sense size. The input common-mode shift and the high output suffer.
      - serious
      - ``preset`` ties the outputs to ``vcm`` and ``vcmfb`` to ``vbn``. The CMFB runs from the ungated phases. The refresh capacitors were raised to the sense size, so each period halves the error. The transfer bench reads the first period whose output common mode is within 2 mV of the one before.
-     - ``transfer``: ``ocm_mv``, ``period_pos`` and ``period_neg`` at every corner (period 2 at tt and ss_hot, 4 at ss_cold and ff_hot). A run from an empty CMFB, made once from a copy of ``transfer`` with ``preset`` held low, settled only by the tenth or eleventh transfer (``doc/notes/cmfb-refresh.md``).
+     - ``transfer``: ``ocm_mv``, ``period_pos`` and ``period_neg`` at every corner (period 2 at tt and ss_hot, 4 at ff_hot, 5 at ss_cold). A run from an empty CMFB, made once from a copy of ``transfer`` with ``preset`` held low, settled only by the tenth or eleventh transfer (``doc/notes/cmfb-refresh.md``).
    * - R2
      - The input pair has no drain headroom at 125 C with the input common mode 27 mV high.
      - serious
@@ -59,7 +59,7 @@ First review
      - ``exn`` and the excitation were 2 ns and one time constant apart, which dropped both inputs by over 0.2 V.
      - serious
      - ``vex`` rises on the ``ph2`` edge, and ``exn`` falls through a 1 kOhm resistor matched to the excitation's time constant.
-     - ``transfer``: ``icm_peak_mv`` (24 mV at tt, 40 mV at ss_cold).
+     - ``transfer``: ``icm_peak_mv`` (24 mV at tt, 41 mV at ss_cold).
    * - R10
      - The run-time estimate counted too few runs.
      - serious
@@ -74,7 +74,7 @@ First review
      - With capacitors low, ``Cf`` falls with ``Ccan``, so the input common-mode shift is 27 mV, not 26 mV.
      - minor
      - Budget corrected. Each ``Ccan`` and ``Cf`` is one plate.
-     - ``transfer``: ``icm_shift_mv`` (25.7 mV at ff_hot).
+     - ``transfer``: ``icm_shift_mv`` (25.7 mV at ff_hot before the input common-mode feedback of S1, under 1 mV with it).
    * - m3
      - gm3/Cx is about 320 MHz with cascodes of L = 1 um.
      - minor
