@@ -74,7 +74,7 @@ Run the tests (measurement unit tests, then `signoff run` on every configuration
 | `spice/` | One hand-written subcircuit a block: `saptca_ota`, `saptca_cmfb`, `saptca_core` (the two joined), `saptca_bias`, `saptca_switches`, `saptca_icmfb`, and the top level `saptca_channel` |
 | `benches/` | ngspice decks: `transfer`, `ota_ac`, `loop`, `noise`, `startup`, `switches`, `icmfb_ac`, and `channel_open.spice`, the channel opened for loop breaking |
 | `tools/measure.py` | The figures of every bench, from the tables that the decks write |
-| `signoff/` | `saptca.toml`, the locked limits `saptca.limits.toml`, and `pending` |
+| `signoff/` | `saptca.toml`, the locked limits `saptca.limits.toml`, the crossing corners `saptca_crossings.toml`, and `pending` |
 | `tests/` | Unit tests of the measurements and the make conditions, and their written inputs in `tests/cases/` |
 | `doc/` | The review table and the notes on design failures |
 
