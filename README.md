@@ -65,7 +65,7 @@ Run the tests (measurement unit tests, then `signoff run` on every configuration
 
     make check
 
-`.ci/run` installs pytest and runs `make check`. The whole run took 56 s on 8 cores, and the slowest bench run, one `transfer` run of two 7 us transients, 21 s at ss_cold.
+`.ci/run` installs pytest and runs `make check`. The whole run took 97 s on 8 cores, and the slowest bench run, one `transfer` run of two 7 us transients, 29 s at tt.
 
 ## Files
 
