@@ -31,10 +31,10 @@ vinji il ia dc 0 ac 0
 iinji 0 ia dc 0 ac 0
 
 * dc paths for nodes that only capacitors reach. They are inductors, not 1 TOhm, because
-* junction leakage at 125 C drags a 1 TOhm node away. The cmfb's follows the output
-* common mode less (vcm - vbn), as the switched cmfb settles, and the input common-mode
-* feedback's sense node follows its output, as the auto-zero leaves it. It stays within the rails,
-* so it can never forward-bias the switches on vcmfb and pull vbn down with it
+* junction leakage at 125 C drags a 1 TOhm node away. The cmfb's comes from a follower of
+* the output common mode less (vcm - vbn), as the switched cmfb settles, clamped to the
+* rails so that it never forward-biases the switches on vcmfb. The input common-mode
+* feedback's sense node follows its output, as the auto-zero leaves it
 ldp inp xdut.vicm 1e9
 ldn inn xdut.vicm 1e9
 bcm cmdc 0 v=max(0, min(v(vdd), (v(olp)+v(oln))/2-v(vcm)+v(xdut.vbn)))

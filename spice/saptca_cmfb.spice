@@ -1,6 +1,6 @@
 .subckt saptca_cmfb vdd vss outp outn vcm vbn vcmfb p1 p1b p2 p2b pre preb
 
-* sense capacitors, 100 fF: a fifth of the tail gate, so the loop keeps most of M0b's gm
+* sense capacitors, 100 fF each, a light load beside the outputs' 3 pF
 xcsp vcmfb outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcsn vcmfb outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
