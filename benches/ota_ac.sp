@@ -23,13 +23,14 @@ rsn sn inn 100
 xcore vdd 0 inp inn outp outn vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb saptca_core
 xbias vdd 0 vbn vbnc vbpc vbp vicm saptca_bias
 
-* transfer-phase load: 2 pF, and cf into the input network (sensor, pad and cancellation)
+* transfer-phase load: 2 pF, and cf into the input network (sensor, pad, cancellation and
+* the input common-mode feedback's capacitors)
 clp outp 0 2p
 cln outn 0 2p
 xcfp fbn outn sky130_fd_pr__cap_mim_m3_1 w={cfw} l={cfw}
 xcfn fbp outp sky130_fd_pr__cap_mim_m3_1 w={cfw} l={cfw}
-cfbp fbp 0 7p
-cfbn fbn 0 7p
+cfbp fbp 0 7.65p
+cfbn fbn 0 7.65p
 rfbp fbp vicm 1e12 noisy=0
 rfbn fbn vicm 1e12 noisy=0
 
