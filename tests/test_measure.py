@@ -96,6 +96,15 @@ def test_transfer_reads_the_first_settled_period(folder):
     assert figures["ocm_mv"] == pytest.approx(4.9, abs=1e-6)
 
 
+def test_transfer_reads_the_sixth_period_when_never_settled(folder):
+    drift = [0.99, 0.96, 0.93, 0.90, 0.87, 0.84, 0.81]
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, drift)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3, drift)
+    figures = measure.transfer(folder)
+    assert figures["period_pos"] == 6
+    assert figures["ocm_mv"] == pytest.approx(-60.0, abs=1e-6)
+
+
 def test_transfer_missing_run_fails(folder):
     transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3)
     with pytest.raises(measure.MeasureError):
