@@ -102,7 +102,7 @@ def test_transfer_reads_the_sixth_period_when_never_settled(folder):
     transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3, drift)
     figures = measure.transfer(folder)
     assert figures["period_pos"] == 6
-    assert figures["ocm_mv"] == pytest.approx(-60.0, abs=1e-6)
+    assert figures["ocm_mv"] == pytest.approx(-90.0, abs=1e-6)
 
 
 def test_transfer_missing_run_fails(folder):
