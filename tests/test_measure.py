@@ -87,22 +87,16 @@ def test_exn_error_takes_the_larger_run_in_either_order(folder, first, second):
     assert measure.transfer(folder)["exn_err_mv"] == pytest.approx(1.5, abs=1e-6)
 
 
-def test_transfer_reads_the_first_settled_period(folder):
-    drift = [0.95, 0.93, 0.91, 0.905, 0.9049, 0.9049, 0.9049]
+@pytest.mark.parametrize("drift, period, ocm", [
+    ([0.95, 0.93, 0.91, 0.905, 0.9049, 0.9049, 0.9049], 4, 4.9),
+    ([0.99, 0.96, 0.93, 0.90, 0.87, 0.84, 0.81], 6, -90.0),
+])
+def test_transfer_reads_the_first_settled_period_or_the_sixth(folder, drift, period, ocm):
     transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, drift)
     transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3, drift)
     figures = measure.transfer(folder)
-    assert figures["period_pos"] == 4
-    assert figures["ocm_mv"] == pytest.approx(4.9, abs=1e-6)
-
-
-def test_transfer_reads_the_sixth_period_when_never_settled(folder):
-    drift = [0.99, 0.96, 0.93, 0.90, 0.87, 0.84, 0.81]
-    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, drift)
-    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3, drift)
-    figures = measure.transfer(folder)
-    assert figures["period_pos"] == 6
-    assert figures["ocm_mv"] == pytest.approx(-90.0, abs=1e-6)
+    assert figures["period_pos"] == period
+    assert figures["ocm_mv"] == pytest.approx(ocm, abs=1e-6)
 
 
 def test_transfer_missing_run_fails(folder):
