@@ -1,5 +1,7 @@
 # False operating point of the .ac bench at ff, 1.62 V, 125 C
 
+Figures are from the schematic, in `signoff run signoff/saptca_crossings.toml` and a development copy of `ota_ac` that printed the bias currents (not kept).
+
 ## Failure
 
 The crossing run at ff, 1.62 V and 125 C with resistors and capacitors low stopped in `ota_ac`: the outputs sat at 68 mV, `vbn` at 27 mV, and the measured gain never fell through 0 dB. The start-up injector was on and the multiplier core ran at 36 uA, yet no current reached the OTA.
