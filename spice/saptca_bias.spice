@@ -40,7 +40,8 @@ xmnd vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10
 * vbp, load replica with its gate on the cascode drain
 xm7r cascode vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18.75 l=1 nf=1 ad=5.438 as=5.438 pd=38.08 ps=38.08 $ 1/16 of m7
 xm5s vbp vbpc cascode vdd sky130_fd_pr__pfet_01v8 w=22.5 l=1 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ 1/16 of m5
-xmne vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xm0r
+xmne sink_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xm0r
+xmnc vbp vicm sink_drain vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1 ad=5.438 as=5.438 pd=38.58 ps=38.58 $ m1 density, holds the sink at the tail level
 
 * decoupling
 xcn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ about 7 pf to vss

@@ -99,6 +99,15 @@ def test_transfer_reads_the_first_settled_period_or_the_sixth(folder, drift, per
     assert figures["ocm_mv"] == pytest.approx(ocm, abs=1e-6)
 
 
+def test_transfer_prints_the_output_common_mode_of_each_period(folder):
+    steps = [0.9, 0.93, 0.91, 0.905, 0.8995, 0.899, 0.899]
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, steps)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3)
+    figures = measure.transfer(folder)
+    assert [figures[f"ocm_period{k}_mv"] for k in range(1, 7)] == pytest.approx([30, 10, 5, -0.5, -1, -1], abs=1e-6)
+    assert "ocm_period7_mv" not in figures
+
+
 def test_transfer_missing_run_fails(folder):
     transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3)
     with pytest.raises(measure.MeasureError):

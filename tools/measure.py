@@ -109,6 +109,7 @@ def transfer_run(table):
     excursion = window(time, icm, start + TRANSFER_START, start + TRANSFER_END)
     return {
         "period": pick,
+        "ocm_periods": readings,
         "vod": at(time, vod, start + TRANSFER_READ),
         "ocm": readings[pick - 1],
         "icm_shift": at(time, icm, start + TRANSFER_READ) - icm_reset,
@@ -147,6 +148,7 @@ def transfer(folder):
         "exn_err_mv": 1e3 * abs(larger(positive["exn_error"], negative["exn_error"])),
         "period_pos": positive["period"],
         "period_neg": negative["period"],
+        **{f"ocm_period{k}_mv": 1e3 * (value - 0.9) for k, value in enumerate(positive["ocm_periods"], start=1)},
     }
 
 

@@ -4,7 +4,7 @@ Figures are from the `transfer` bench on the schematic, whose tables give the ou
 
 With refresh capacitors of half the sense size, each period removes a third of the CMFB's error. After preset the output common mode was still moving by more than 2 mV a period until the sixth transfer at ss_cold, and until the fifth at ff_hot, so the transfer bench had to read its last allowed period. The refresh capacitors are now equal to the sense capacitors (100 fF), and each period halves the error. The bench then read the fifth period at ss_cold and the fourth at ff_hot, as it still does with the input common-mode feedback in the channel.
 
-The error that remains after preset is larger than the steady output common-mode offset that the CMFB leaves (-5.6 to +8.8 mV, `ota_ac` `ocm_mv`), about 25 mV at ss_cold. Its source has not been traced yet. Charge from the preset switches as they open is the likely one.
+The error that remained after preset was four to five times the steady output common-mode offset that the CMFB leaves. Its cause, a tail that did not copy the bias unit's current, and its fix are in `cmfb-preset-residue.md`.
 
 ## Start from an empty CMFB
 
