@@ -43,6 +43,20 @@ lcm cmdc xcore.vcmfb 1e9
 rrp xcore.xcmfb.rpt vbn 1e12 noisy=0
 rrn xcore.xcmfb.rnt vbn 1e12 noisy=0
 
+* saturation probes: single fingers of m0a, m1 and m7 driven to the ota's own node
+* voltages, so that the margins come from node voltages and run on an extracted ota too
+emg0 g0 0 vbn 0 1
+emd0 d0 0 xcore.xota.tail 0 1
+xprobe0 d0 g0 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+emg1 g1 0 inp 0 1
+emd1 d1 0 xcore.xota.xp 0 1
+ems1 s1 0 xcore.xota.tail 0 1
+xprobe1 d1 g1 s1 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+emg7 g7 0 vbp 0 1
+emd7 d7 0 xcore.xota.yp 0 1
+emv7 s7 0 vdd 0 1
+xprobe7 d7 g7 s7 s7 sky130_fd_pr__pfet_01v8 w=18.75 l=1 ad=5.438 as=5.438 pd=38.08 ps=38.08
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -51,9 +65,11 @@ op
 let ocm_mv = 1e3*((v(outp) + v(outn))/2 - 0.9)
 let tail_mv = 1e3*v(xcore.xota.tail)
 let x_mv = 1e3*v(xcore.xota.xp)
-let m1_margin_mv = 1e3*(@m.xcore.xota.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-let m7_margin_mv = 1e3*(abs(@m.xcore.xota.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xm7.msky130_fd_pr__pfet_01v8[vdsat]))
-print ocm_mv tail_mv x_mv m1_margin_mv m7_margin_mv
+let y_mv = 1e3*v(xcore.xota.yp)
+let m0_margin_mv = 1e3*(v(xcore.xota.tail) - @m.xprobe0.msky130_fd_pr__nfet_01v8[vdsat])
+let m1_margin_mv = 1e3*(v(xcore.xota.xp) - v(xcore.xota.tail) - @m.xprobe1.msky130_fd_pr__nfet_01v8[vdsat])
+let m7_margin_mv = 1e3*(v(vdd) - v(xcore.xota.yp) - abs(@m.xprobe7.msky130_fd_pr__pfet_01v8[vdsat]))
+print ocm_mv tail_mv x_mv y_mv m0_margin_mv m1_margin_mv m7_margin_mv
 
 ac dec 40 1 10g
 let vod_re = real(v(outp) - v(outn))
