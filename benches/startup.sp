@@ -1,4 +1,5 @@
 saptca bias start-up after a supply ramp, loaded by the core
+.include ../spice/saptca_core.spice
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 xbias vdd 0 vbn vbnc vbpc vbp vicm saptca_bias

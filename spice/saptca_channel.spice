@@ -1,3 +1,5 @@
+.include saptca_core.spice
+
 .subckt saptca_channel vdd vss inp inn outp outn vcm ph1 ph2 preset
 xcore vdd vss inp inn outp outn vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb saptca_core
 xbias vdd vss vbn vbnc vbpc vbp vicm saptca_bias

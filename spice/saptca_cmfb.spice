@@ -32,10 +32,4 @@ xs4np rnt p2b vcmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.1
 xs5 vcmfb pre vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xs5p vcmfb preb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* estimated wire loads
-cw_vcmfb vcmfb vss 10f
-cw_rpt rpt vss 3f
-cw_rnt rnt vss 3f
-cw_rpb rpb vss 3f
-cw_rnb rnb vss 3f
 .ends

@@ -1,33 +1,43 @@
 .subckt saptca_ota vdd vss inp inn outp outn vbn vcmfb vbnc vbpc vbp
 
-* tail, split so the cmfb controls half of it
-xm0a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=11.6 pd=84 ps=84 $ 120 uA with vdsat near 0.11 V; 5 um fingers as the bias unit, so it copies the unit's current
-xm0b tail vcmfb vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=11.6 pd=84 ps=84 $ equal to m0a, so vcmfb settles near vbn
+* each device is split into the units of its drawn row, so that lvs and the
+* mismatch samples see the drawn devices; wiring loads come from the extraction
 
-* input pair
-xm1 xp inp tail vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=21.75 pd=159 ps=159 $ gm/id near 20 for low white noise, area for flicker
-xm2 xn inn tail vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=21.75 pd=159 ps=159 $ matches m1
+* tail, split so the cmfb controls half of it; drawn M0a M0b M0b M0a
+* m0a and m0b each 80/1: 120 uA with vdsat near 0.11 V, fits 0.2 V of tail headroom,
+* in 5 um fingers as the bias unit so that they copy its current; m0b equal to m0a,
+* so vcmfb settles near vbn
+xm0a1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=6.525 as=7.25 pd=51.6 ps=60.4 $ half of m0a, 40/1 nf=8
+xm0a2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=6.525 as=7.25 pd=51.6 ps=60.4 $ half of m0a, 40/1 nf=8
+xm0b1 tail vcmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=6.525 as=7.25 pd=51.6 ps=60.4 $ half of m0b, 40/1 nf=8
+xm0b2 tail vcmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=6.525 as=7.25 pd=51.6 ps=60.4 $ half of m0b, 40/1 nf=8
 
-* nmos cascodes
-xm3 outn vbnc xp vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=12 ad=21.75 as=21.75 pd=159 ps=159 $ wide for a low vdsat, so the gain holds at the 0.65 V output low end at 125 C
-xm4 outp vbnc xn vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=12 ad=21.75 as=21.75 pd=159 ps=159 $ matches m3
+* input pair, common centroid: dummy M1 M2 M2 M1 dummy (the dummies are on vss, not listed)
+* m1 and m2 each 150/0.5 nf=10: gm/id near 20 for low white noise, area for flicker
+xm1a xp inp tail vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=5 ad=10.875 as=10.875 pd=79.5 ps=79.5 $ half of m1, 75/0.5 nf=5
+xm1b xp inp tail vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=5 ad=10.875 as=10.875 pd=79.5 ps=79.5 $ half of m1, 75/0.5 nf=5
+xm2a xn inn tail vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=5 ad=10.875 as=10.875 pd=79.5 ps=79.5 $ half of m2, 75/0.5 nf=5
+xm2b xn inn tail vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=5 ad=10.875 as=10.875 pd=79.5 ps=79.5 $ half of m2, 75/0.5 nf=5
 
-* pmos cascodes
-xm5 outn vbpc yp vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=24 ad=52.2 as=52.2 pd=384 ps=384 $ wide for a low vdsat, so the gain holds at the high output end at 1.62 V
-xm6 outp vbpc yn vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=24 ad=52.2 as=52.2 pd=384 ps=384 $ matches m5
+* nmos cascodes, drawn M3 M4 M4 M3
+* m3 and m4 each 150/1 nf=12: wide for a low vdsat, so the gain holds at the 0.65 V output low end at 125 C
+xm3a outn vbnc xp vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=6 ad=10.875 as=10.875 pd=79.5 ps=79.5 $ half of m3, 75/1 nf=6
+xm3b outn vbnc xp vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=6 ad=10.875 as=10.875 pd=79.5 ps=79.5 $ half of m3, 75/1 nf=6
+xm4a outp vbnc xn vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=6 ad=10.875 as=10.875 pd=79.5 ps=79.5 $ half of m4, 75/1 nf=6
+xm4b outp vbnc xn vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=6 ad=10.875 as=10.875 pd=79.5 ps=79.5 $ half of m4, 75/1 nf=6
 
-* pmos loads
-xm7 yp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=16 ad=43.5 as=43.5 pd=318 ps=318 $ gm7/gm1 near 0.7 for noise; 18.75 um fingers as its replica
-xm8 yn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=16 ad=43.5 as=43.5 pd=318 ps=318 $ matches m7
+* pmos cascodes, drawn M5 M6 M6 M5
+* m5 and m6 each 360/1 nf=24: wide for a low vdsat, so the gain holds at the high output end at 1.62 V
+xm5a outn vbpc yp vdd sky130_fd_pr__pfet_01v8 w=180 l=1 nf=12 ad=26.1 as=26.1 pd=192 ps=192 $ half of m5, 180/1 nf=12
+xm5b outn vbpc yp vdd sky130_fd_pr__pfet_01v8 w=180 l=1 nf=12 ad=26.1 as=26.1 pd=192 ps=192 $ half of m5, 180/1 nf=12
+xm6a outp vbpc yn vdd sky130_fd_pr__pfet_01v8 w=180 l=1 nf=12 ad=26.1 as=26.1 pd=192 ps=192 $ half of m6, 180/1 nf=12
+xm6b outp vbpc yn vdd sky130_fd_pr__pfet_01v8 w=180 l=1 nf=12 ad=26.1 as=26.1 pd=192 ps=192 $ half of m6, 180/1 nf=12
 
-* estimated wire loads
-cw_tail tail vss 20f
-cw_xp xp vss 10f
-cw_xn xn vss 10f
-cw_yp yp vss 15f
-cw_yn yn vss 15f
-cw_outp outp vss 20f
-cw_outn outn vss 20f
-cw_inp inp vss 10f
-cw_inn inn vss 10f
+* pmos loads, drawn M7 M8 M8 M7
+* m7 and m8 each 300/1: gm7/gm1 near 0.7 for noise, vdsat near 0.12 V, in 18.75 um
+* fingers as their replica
+xm7a yp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=8 ad=21.75 as=24.47 pd=160.3 ps=180.3 $ half of m7, 150/1 nf=8
+xm7b yp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=8 ad=21.75 as=24.47 pd=160.3 ps=180.3 $ half of m7, 150/1 nf=8
+xm8a yn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=8 ad=21.75 as=24.47 pd=160.3 ps=180.3 $ half of m8, 150/1 nf=8
+xm8b yn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=8 ad=21.75 as=24.47 pd=160.3 ps=180.3 $ half of m8, 150/1 nf=8
 .ends

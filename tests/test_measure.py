@@ -108,6 +108,22 @@ def test_transfer_prints_the_output_common_mode_of_each_period(folder):
     assert "ocm_period7_mv" not in figures
 
 
+@pytest.mark.parametrize("vod", [3e-3, -5e-3])
+def test_offset_reads_the_differential_output_with_its_sign(folder, vod):
+    transfer_table(os.path.join(folder, "offset.dat"), vod, 0.0, 0.3e-3)
+    figures = measure.offset(folder)
+    assert figures["out_offset_mv"] == pytest.approx(1e3 * vod, abs=1e-6)
+    assert figures["offset_period"] == 2
+
+
+def test_offset_missing_or_garbled_run_fails(folder):
+    with pytest.raises(measure.MeasureError):
+        measure.offset(folder)
+    shutil.copy(os.path.join(CASES, "transfer_garbled.dat"), os.path.join(folder, "offset.dat"))
+    with pytest.raises(measure.MeasureError):
+        measure.offset(folder)
+
+
 def test_transfer_missing_run_fails(folder):
     transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3)
     with pytest.raises(measure.MeasureError):
@@ -246,7 +262,7 @@ def test_noise_of_a_flat_spectrum(folder):
     figures = measure.noise(folder)
     assert figures["out_noise_uv"] == pytest.approx(1e6 * math.sqrt(1e-16 * (100e6 - 100)), rel=1e-6)
     assert figures["in_noise_nv"] == pytest.approx(1.0, rel=1e-6)
-    assert figures["pair_share_pct"] == pytest.approx(50.0, rel=1e-6)
+    assert "pair_share_pct" not in figures
 
 
 def test_noise_of_a_flicker_spectrum(folder):
@@ -255,9 +271,19 @@ def test_noise_of_a_flicker_spectrum(folder):
     assert measure.noise(folder)["out_noise_uv"] == pytest.approx(expected, rel=1e-6)
 
 
-def test_noise_pair_share_of_a_flicker_spectrum(folder):
-    noise_table(os.path.join(folder, "noise.dat"), lambda f: math.sqrt(1e-12 / f), pair=0.8)
-    assert measure.noise(folder)["pair_share_pct"] == pytest.approx(80.0, rel=1e-6)
+@pytest.mark.parametrize("pair", [0.8, 0.5])
+def test_noise_pair_share_of_a_flicker_spectrum(folder, pair):
+    noise_table(os.path.join(folder, "noise_pair.dat"), lambda f: math.sqrt(1e-12 / f), pair=pair)
+    figures = measure.noise_pair(folder)
+    assert figures["pair_share_pct"] == pytest.approx(100 * pair, rel=1e-6)
+    assert figures["out_noise_uv"] == pytest.approx(1e6 * math.sqrt(1e-12 * math.log(1e6)), rel=1e-6)
+
+
+def test_noise_pair_without_the_pair_columns_fails(folder):
+    write(os.path.join(folder, "noise_pair.dat"), ["frequency", "onoise_spectrum", "inoise_spectrum"],
+          [[f, 1e-8, 1e-9] for f in sweep(100, 100e6, 20)])
+    with pytest.raises(measure.MeasureError):
+        measure.noise_pair(folder)
 
 
 def test_noise_short_span_fails(folder):

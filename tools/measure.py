@@ -152,6 +152,11 @@ def transfer(folder):
     }
 
 
+def offset(folder):
+    run = transfer_run(read_table(os.path.join(folder, "offset.dat"), TRANSFER_COLUMNS))
+    return {"out_offset_mv": 1e3 * run["vod"], "offset_period": run["period"]}
+
+
 # frequency responses
 
 def complex_column(table, name):
@@ -261,21 +266,30 @@ def power_law_integral(frequency, density):
     return total
 
 
-def noise(folder):
-    path = os.path.join(folder, "noise.dat")
-    table = read_table(path, ["frequency", "onoise_spectrum", "inoise_spectrum", "pair_p", "pair_n"])
+def noise_figures(path, pair_columns):
+    table = read_table(path, ["frequency", "onoise_spectrum", "inoise_spectrum"] + pair_columns)
     frequency = table["frequency"]
     if frequency[0] > 100 * 1.001 or frequency[-1] < 100e6 * 0.999:
         raise MeasureError(f"{path}: the spectrum does not span 100 Hz to 100 MHz")
     total = power_law_integral(frequency, table["onoise_spectrum"])
     if total <= 0:
         raise MeasureError(f"{path}: no output noise")
-    pair = power_law_integral(frequency, table["pair_p"]) + power_law_integral(frequency, table["pair_n"])
-    return {
+    figures = {
         "out_noise_uv": 1e6 * math.sqrt(total),
         "in_noise_nv": 1e9 * at(frequency, table["inoise_spectrum"], 1e6),
-        "pair_share_pct": 100 * pair / total,
     }
+    if pair_columns:
+        pair = sum(power_law_integral(frequency, table[name]) for name in pair_columns)
+        figures["pair_share_pct"] = 100 * pair / total
+    return figures
+
+
+def noise(folder):
+    return noise_figures(os.path.join(folder, "noise.dat"), [])
+
+
+def noise_pair(folder):
+    return noise_figures(os.path.join(folder, "noise_pair.dat"), ["pair_p", "pair_n"])
 
 
 # bias start-up
@@ -335,7 +349,7 @@ def switches(folder):
     return figures
 
 
-BENCHES = {"transfer": transfer, "ota_ac": ota_ac, "loop": loop, "noise": noise, "startup": startup, "switches": switches, "icmfb_ac": icmfb_ac}
+BENCHES = {"transfer": transfer, "offset": offset, "ota_ac": ota_ac, "loop": loop, "noise": noise, "noise_pair": noise_pair, "startup": startup, "switches": switches, "icmfb_ac": icmfb_ac}
 
 
 def main(arguments):

@@ -1,0 +1,46 @@
+* channel testbench shared by transfer and offset: sensor of two arms cs -+ dc/2
+.include ../spice/saptca_channel.spice
+.param cs=2e-12
+
+* cfw is the width of cf in saptca_channel, for the kit's value of cf at this corner
+.param cfw=22.21
+.param cf_kit={sw_cap_mim_ca*(cfw+sw_cap_mim_dw*1e6)*(cfw+sw_cap_mim_dw*1e6)}
+
+* supply and references
+vsup sup 0 {vdd}
+rsup sup vdd 1
+vvcm vcmsrc 0 0.9
+rvcm vcmsrc vcm 100
+
+* phases, 1 MHz with 20 ns gaps, through the clock driver's impedance
+vph1 ph1src 0 pulse({vdd} 0 480n 1n 1n 519n 1u)
+vph2 ph2src 0 pulse(0 {vdd} 500n 1n 1n 479n 1u)
+vpre presrc 0 pwl(0 {vdd} 990n {vdd} 991n 0)
+rph1 ph1src ph1 100
+rph2 ph2src ph2 100
+rpre presrc preset 100
+
+* excitation through 1 kOhm, up with ph2 and down with ph1
+vex exsrc 0 pulse(0 0.9 500n 1n 1n 499n 1u)
+rex exsrc plate 1k
+
+* sensor arms, pad and wiring, output load
+csa plate inp {cs-dc/2}
+csb plate inn {cs+dc/2}
+cpp inp 0 3p
+cpn inn 0 3p
+clp outp 0 2p
+cln outn 0 2p
+vcf cfkit 0 {cf_kit}
+
+xdut vdd 0 inp inn outp outn vcm ph1 ph2 preset saptca_channel
+
+* dc paths for nodes that only capacitors reach
+rdp inp xdut.vicm 1e12 noisy=0
+rdn inn xdut.vicm 1e12 noisy=0
+rdc xdut.xcore.vcmfb xdut.vbn 1e12 noisy=0
+rde xdut.exn vcm 1e12 noisy=0
+rd1 xdut.xcore.xcmfb.rpt xdut.vbn 1e12 noisy=0
+rd2 xdut.xcore.xcmfb.rnt xdut.vbn 1e12 noisy=0
+rd3 xdut.xcore.xcmfb.rpb vcm 1e12 noisy=0
+rd4 xdut.xcore.xcmfb.rnb vcm 1e12 noisy=0
