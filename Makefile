@@ -27,15 +27,45 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-layout drc lvs pex model-check tempsweep:
-	@echo "make $@: the core's layout and the real-number model are not built yet (see signoff/pending)" >&2
+# layout of the core: two leaves, then the core that places and joins them
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS := build/gds/saptca_ota.gds build/gds/saptca_cmfb.gds build/gds/saptca_core.gds
+
+layout: $(GDS)
+
+build/gds/saptca_core.gds: build/gds/saptca_ota.gds build/gds/saptca_cmfb.gds
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds build/logs
+	$(MAGIC) $< > build/logs/$*.magic.log 2>&1 || { tail -20 build/logs/$*.magic.log; exit 1; }
+	@test -s $@ || { echo "make: $< wrote no $@" >&2; exit 1; }
+
+drc lvs: layout
+	signoff run signoff/saptca_core.toml --only $@
+	@echo "reports: build/signoff/saptca_core/"
+
+# the transfer with the flat extracted core against the two extracted leaves; a
+# difference above 0.05 points means a join that the leaves' extractions miss
+pex: layout
+	signoff run signoff/saptca_core.toml --only pex
+	signoff extract signoff/saptca_core.toml saptca_core
+	@echo "extracted core: build/extracted/saptca_core.spice"
+	@for corner in tt ff_hot; do \
+	  for config in signoff/saptca.toml signoff/saptca_flat.toml; do \
+	    signoff sim $$config transfer --corner $$corner --samples 0 > build/logs/pex_$$corner.log 2>&1 || { cat build/logs/pex_$$corner.log; exit 1; }; \
+	    echo "$$config $$corner: $$(grep -o 'error_signed_pct=[-0-9.e]*' build/logs/pex_$$corner.log)"; \
+	  done; \
+	done
+
+model-check tempsweep:
+	@echo "make $@: the real-number model is not built yet (see signoff/pending)" >&2
 	@exit 1
 
 clean:

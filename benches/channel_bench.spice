@@ -35,12 +35,8 @@ vcf cfkit 0 {cf_kit}
 
 xdut vdd 0 inp inn outp outn vcm ph1 ph2 preset saptca_channel
 
-* dc paths for nodes that only capacitors reach
+* dc paths for nodes that only capacitors reach; the cmfb needs none, because preset
+* and p1 hold its control gate and plates at the start of the run
 rdp inp xdut.vicm 1e12 noisy=0
 rdn inn xdut.vicm 1e12 noisy=0
-rdc xdut.xcore.vcmfb xdut.vbn 1e12 noisy=0
 rde xdut.exn vcm 1e12 noisy=0
-rd1 xdut.xcore.xcmfb.rpt xdut.vbn 1e12 noisy=0
-rd2 xdut.xcore.xcmfb.rnt xdut.vbn 1e12 noisy=0
-rd3 xdut.xcore.xcmfb.rpb vcm 1e12 noisy=0
-rd4 xdut.xcore.xcmfb.rnb vcm 1e12 noisy=0
