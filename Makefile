@@ -9,7 +9,7 @@ corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_hot
 
-.PHONY: sim noise check test signoff condition layout drc lvs pex model-check tempsweep clean
+.PHONY: sim noise check test signoff condition layout drc lvs pex png model-check tempsweep clean
 
 condition:
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "CORNER=$(CORNER) is not a corner; use tt, ss or ff" >&2; exit 2;; esac
@@ -40,7 +40,7 @@ GDS := build/gds/saptca_ota.gds build/gds/saptca_cmfb.gds build/gds/saptca_core.
 
 layout: $(GDS)
 
-build/gds/saptca_core.gds: build/gds/saptca_ota.gds build/gds/saptca_cmfb.gds
+build/gds/saptca_core.gds: build/gds/saptca_ota.gds build/gds/saptca_cmfb.gds layout/saptca_core.tcl
 
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds build/logs
@@ -63,6 +63,10 @@ pex: layout
 	    echo "$$config $$corner: $$(grep -o 'error_signed_pct=[-0-9.e]*' build/logs/pex_$$corner.log)"; \
 	  done; \
 	done
+
+# the committed picture of the core in doc/
+png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/gds/saptca_core.gds doc/saptca_core.png
 
 model-check tempsweep:
 	@echo "make $@: the real-number model is not built yet (see signoff/pending)" >&2

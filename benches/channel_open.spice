@@ -20,4 +20,7 @@ xcip inp il sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcin inn il sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 cw_exn exn vss 30f
 cw_vicm vicm vss 20f
+cw_joinp olp vss 5.6f
+cw_joinn oln vss 6.5f
+cw_joinb vbn vss 0.7f
 .ends

@@ -26,4 +26,12 @@ xcin inn icmo sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * estimated wire loads
 cw_exn exn vss 30f
 cw_vicm vicm vss 20f
+
+* the drawn core's joins between its two leaves, from the extraction of the assembled
+* core less the leaves' own. They stand here because an ideal element in the core's own
+* netlist would fail its lvs. vcmfb's join (0.7 fF against about 470 fF on that node) has
+* no net at this level and is left out
+cw_joinp outp vss 5.6f
+cw_joinn outn vss 6.5f
+cw_joinb vbn vss 0.7f
 .ends
