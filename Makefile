@@ -59,8 +59,9 @@ pex: layout
 	@echo "extracted core: build/extracted/saptca_core.spice"
 	@for corner in tt ff_hot; do \
 	  for config in signoff/saptca.toml signoff/saptca_flat.toml; do \
-	    signoff sim $$config transfer --corner $$corner --samples 0 > build/logs/pex_$$corner.log 2>&1 || { cat build/logs/pex_$$corner.log; exit 1; }; \
-	    echo "$$config $$corner: $$(grep -o 'error_signed_pct=[-0-9.e]*' build/logs/pex_$$corner.log)"; \
+	    signoff sim $$config transfer --corner $$corner --samples 0 > build/logs/pex_$$corner.log 2>&1; \
+	    figure=$$(grep -o 'error_signed_pct=[-0-9.e]*' build/logs/pex_$$corner.log) || { cat build/logs/pex_$$corner.log; exit 1; }; \
+	    echo "$$config $$corner: $$figure"; \
 	  done; \
 	done
 
