@@ -13,7 +13,7 @@ xcfp inp oln sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcfn inn olp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xccp inp exn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xccn inn exn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xicm vdd vss sense ia ia vbn ph1 saptca_icmfb
+xicm vdd vss sense ia ia vbn vcm ph1 saptca_icmfb
 xcsp sense inp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xcsn sense inn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xcip inp il sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

@@ -6,7 +6,8 @@ cbias vbn 0 7p
 
 * reset state: the loop runs through the auto-zero switch, opened between out and az
 vrst rst 0 {vdd}
-xicm vdd 0 sense out az vbn rst saptca_icmfb
+xicm vdd 0 sense out az vbn vcm rst saptca_icmfb
+vvcm vcm 0 0.9
 
 * the sense node's capacitors to the held inputs, and the output's to the inputs
 xcsp sense 0 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51

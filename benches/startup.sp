@@ -12,7 +12,7 @@ rph2 ph2 0 1k
 rpre preset vdd 1k
 xcore vdd 0 inp inn outp outn vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb saptca_core
 xsw vdd 0 ph1 ph2 ph1 ph2 preset inp inn outp outn vicm vcm exn p1 p1b p2 p2b pre preb saptca_switches
-xicm vdd 0 sense icmo icmo vbn ph1 saptca_icmfb
+xicm vdd 0 sense icmo icmo vbn vcm ph1 saptca_icmfb
 xcsp sense inp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xcsn sense inn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xcip inp icmo sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

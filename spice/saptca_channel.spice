@@ -15,7 +15,7 @@ xccn inn exn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * input common-mode feedback: senses the inputs through 0.15 pF each and drives them
 * through 0.5 pF each, so the transfer leaves the input common mode where reset put it
-xicm vdd vss sense icmo icmo vbn ph1 saptca_icmfb
+xicm vdd vss sense icmo icmo vbn vcm ph1 saptca_icmfb
 xcsp sense inp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xcsn sense inn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xcip inp icmo sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
