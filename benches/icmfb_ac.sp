@@ -1,13 +1,15 @@
 saptca input common-mode feedback amplifier in its auto-zero loop, open
 vsup vdd 0 {vdd}
-vbias vbnsrc 0 0.68
-rbias vbnsrc vbn 10k
-cbias vbn 0 7p
+vvcm vcmsrc 0 0.9
+rvcm vcmsrc vcm 100
+
+* vbn from the bias block, as in the channel
+xbias vdd 0 vbn vbnc vbpc vbp vicm saptca_bias
+.nodeset v(vbn)=0.68 v(vicm)=0.87 v(vbnc)=1.1 v(vbp)=0.7 v(vbpc)=0.4
 
 * reset state: the loop runs through the auto-zero switch, opened between out and az
 vrst rst 0 {vdd}
 xicm vdd 0 sense out az vbn vcm rst saptca_icmfb
-vvcm vcm 0 0.9
 
 * the sense node's capacitors to the held inputs, and the output's to the inputs
 xcsp sense 0 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
@@ -25,6 +27,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+let vbn_v = v(vbn)
+print vbn_v
 ac dec 40 10 10g
 let gain_re = real(-v(out)/v(az))
 let gain_im = imag(-v(out)/v(az))
