@@ -306,22 +306,32 @@ def test_startup_missing_reference_fails(folder):
         measure.startup(folder)
 
 
+SWITCH_COLUMNS = ["levels", "ron_in", "ron_short", "ron_exn", "ron_pre", "ron_az"]
+
+
 @pytest.mark.parametrize("worst", [0, 14])
 def test_switches_take_each_worst_level(folder, worst):
     rows = []
     for k in range(15):
         bump = 3000 if k == worst else 0
-        rows.append([0.5 + 0.05 * k, 1000 + bump, 900 + 10 * k, 800, 700 + bump / 2])
-    write(os.path.join(folder, "switches.dat"), ["levels", "ron_in", "ron_short", "ron_exn", "ron_pre"], rows)
+        rows.append([0.5 + 0.05 * k, 1000 + bump, 900 + 10 * k, 800, 700 + bump / 2, 600 + bump / 4])
+    write(os.path.join(folder, "switches.dat"), SWITCH_COLUMNS, rows)
     figures = measure.switches(folder)
     assert figures["ron_in_max_kohm"] == pytest.approx(4.0)
     assert figures["ron_short_max_kohm"] == pytest.approx(1.04)
     assert figures["ron_pre_max_kohm"] == pytest.approx(2.2)
+    assert figures["ron_az_max_kohm"] == pytest.approx(1.35)
     assert figures["ron_max_kohm"] == pytest.approx(4.0)
 
 
+def test_switches_worst_can_be_the_auto_zero_gate(folder):
+    rows = [[0.5 + 0.05 * k, 1000, 1000, 1000, 1000, 5200 if k == 8 else 1500] for k in range(15)]
+    write(os.path.join(folder, "switches.dat"), SWITCH_COLUMNS, rows)
+    assert measure.switches(folder)["ron_max_kohm"] == pytest.approx(5.2)
+
+
 def test_switches_negative_resistance_fails(folder):
-    write(os.path.join(folder, "switches.dat"), ["levels", "ron_in", "ron_short", "ron_exn", "ron_pre"],
-          [[0.5, 1000, 1000, 1000, 1000], [0.55, -5, 1000, 1000, 1000]])
+    write(os.path.join(folder, "switches.dat"), SWITCH_COLUMNS,
+          [[0.5, 1000, 1000, 1000, 1000, 1000], [0.55, -5, 1000, 1000, 1000, 1000]])
     with pytest.raises(measure.MeasureError):
         measure.switches(folder)

@@ -318,7 +318,7 @@ def startup(folder):
 
 # switches
 
-SWITCHES = ["in", "short", "exn", "pre"]
+SWITCHES = ["in", "short", "exn", "pre", "az"]
 
 
 def switches(folder):
