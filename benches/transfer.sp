@@ -50,16 +50,16 @@ rd4 xdut.xcore.xcmfb.rnb vcm 1e12 noisy=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit) v(xdut.exn) v(vcm)
+save v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit) v(xdut.exn) v(vcm) v(xdut.icmo)
 
 * the figures come from tools/measure.py, which reads these two tables
 alterparam dc = 0.5e-12
 reset
 tran 0.5n 7u
-wrdata transfer_pos.dat v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit) v(xdut.exn) v(vcm)
+wrdata transfer_pos.dat v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit) v(xdut.exn) v(vcm) v(xdut.icmo)
 alterparam dc = -0.5e-12
 reset
 tran 0.5n 7u
-wrdata transfer_neg.dat v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit) v(xdut.exn) v(vcm)
+wrdata transfer_neg.dat v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit) v(xdut.exn) v(vcm) v(xdut.icmo)
 .endc
 .end

@@ -19,8 +19,12 @@ def write(path, names, rows):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def transfer_table(path, vod, icm_shift, idd, ocm_by_period=None, cf=1e-12, exn_error=0.0):
-    """A channel run whose outputs hold vod through each transfer phase and return to zero in reset."""
+def transfer_table(path, vod, icm_shift, idd, ocm_by_period=None, cf=1e-12, exn_error=0.0, icmo_swing=(0.0, 0.0),
+                   icmo_reset=0.9):
+    """A channel run whose outputs hold vod through each transfer phase and return to zero in reset.
+
+    In each transfer the feedback's output dips from 0.9 V by the first of icmo_swing, and then
+    rises above 0.9 V by the second. In reset it sits at icmo_reset."""
     rows = []
     step = 1e-9
     for n in range(7001):
@@ -32,7 +36,12 @@ def transfer_table(path, vod, icm_shift, idd, ocm_by_period=None, cf=1e-12, exn_
         difference = vod if in_transfer else 0.0
         icm = 0.65 + (icm_shift if in_transfer else 0.0)
         exn = 0.9 + exn_error if phase < 480e-9 else 0.0
-        rows.append([time, icm, icm, ocm + difference / 2, ocm - difference / 2, -idd, cf, exn, 0.9])
+        icmo = 0.9 if in_transfer else icmo_reset
+        if 600e-9 <= phase < 700e-9:
+            icmo -= icmo_swing[0]
+        elif 800e-9 <= phase < 900e-9:
+            icmo += icmo_swing[1]
+        rows.append([time, icm, icm, ocm + difference / 2, ocm - difference / 2, -idd, cf, exn, 0.9, icmo])
     write(path, measure.TRANSFER_COLUMNS, rows)
 
 
@@ -99,6 +108,61 @@ def test_transfer_reads_the_first_settled_period_or_the_sixth(folder, drift, per
     assert figures["ocm_mv"] == pytest.approx(ocm, abs=1e-6)
 
 
+def test_icmfb_output_extremes_of_a_known_run(folder):
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, icmo_swing=(0.45, 0.2))
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3, icmo_swing=(0.45, 0.2))
+    figures = measure.transfer(folder)
+    assert figures["icmfb_out_min_v"] == pytest.approx(0.45, abs=1e-9)
+    assert figures["icmfb_out_max_v"] == pytest.approx(1.1, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [((0.5, 0.1), (0.2, 0.4)), ((0.2, 0.4), (0.5, 0.1))])
+def test_icmfb_output_extremes_take_each_worst_run_in_either_order(folder, first, second):
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, icmo_swing=first)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3, icmo_swing=second)
+    figures = measure.transfer(folder)
+    assert figures["icmfb_out_min_v"] == pytest.approx(0.4, abs=1e-9)
+    assert figures["icmfb_out_max_v"] == pytest.approx(1.3, abs=1e-9)
+
+
+def test_icmfb_output_in_reset_is_ignored(folder):
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, icmo_swing=(0.1, 0.1), icmo_reset=0.05)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3, icmo_swing=(0.1, 0.1), icmo_reset=1.75)
+    figures = measure.transfer(folder)
+    assert figures["icmfb_out_min_v"] == pytest.approx(0.8, abs=1e-9)
+    assert figures["icmfb_out_max_v"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_transfer_without_the_icmfb_output_fails(folder):
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3)
+    path = os.path.join(folder, "transfer_neg.dat")
+    with open(path) as handle:
+        lines = handle.readlines()
+    header = lines[0].split()
+    column = header.index("v(xdut.icmo)")
+    lines = [" ".join(field for k, field in enumerate(line.split()) if k != column) + "\n" for line in lines]
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    with pytest.raises(measure.MeasureError):
+        measure.transfer(folder)
+
+
+def test_transfer_with_a_garbled_icmfb_output_fails(folder):
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3)
+    path = os.path.join(folder, "transfer_pos.dat")
+    with open(path) as handle:
+        lines = handle.readlines()
+    fields = lines[3700].split()
+    fields[-1] = "nan"
+    lines[3700] = " ".join(fields) + "\n"
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    with pytest.raises(measure.MeasureError):
+        measure.transfer(folder)
+
+
 def test_transfer_missing_run_fails(folder):
     transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3)
     with pytest.raises(measure.MeasureError):
@@ -114,7 +178,7 @@ def test_transfer_garbled_table_fails(folder):
 
 def test_transfer_short_run_fails(folder):
     write(os.path.join(folder, "transfer_pos.dat"), measure.TRANSFER_COLUMNS,
-          [[0, 0.65, 0.65, 0.9, 0.9, 0, 1e-12, 0.9, 0.9], [1e-6, 0.65, 0.65, 0.9, 0.9, 0, 1e-12, 0.9, 0.9]])
+          [[0, 0.65, 0.65, 0.9, 0.9, 0, 1e-12, 0.9, 0.9, 0.9], [1e-6, 0.65, 0.65, 0.9, 0.9, 0, 1e-12, 0.9, 0.9, 0.9]])
     shutil.copy(os.path.join(folder, "transfer_pos.dat"), os.path.join(folder, "transfer_neg.dat"))
     with pytest.raises(measure.MeasureError):
         measure.transfer(folder)

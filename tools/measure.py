@@ -87,7 +87,7 @@ def mean(xs, ys, start, end):
 
 # charge transfer
 
-TRANSFER_COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "i(vsup)", "v(cfkit)", "v(xdut.exn)", "v(vcm)"]
+TRANSFER_COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "i(vsup)", "v(cfkit)", "v(xdut.exn)", "v(vcm)", "v(xdut.icmo)"]
 
 
 def transfer_run(table):
@@ -107,6 +107,7 @@ def transfer_run(table):
     start = pick * PERIOD
     icm_reset = at(time, icm, start + RESET_READ)
     excursion = window(time, icm, start + TRANSFER_START, start + TRANSFER_END)
+    feedback = window(time, table["v(xdut.icmo)"], start + TRANSFER_START, start + TRANSFER_END)
     return {
         "period": pick,
         "vod": at(time, vod, start + TRANSFER_READ),
@@ -116,6 +117,8 @@ def transfer_run(table):
         "idd": -mean(time, table["i(vsup)"], start, start + PERIOD),
         "cf": at(time, table["v(cfkit)"], start + TRANSFER_READ),
         "exn_error": at(time, table["v(xdut.exn)"], start + RESET_READ) - at(time, table["v(vcm)"], start + RESET_READ),
+        "icmo_min": min(feedback),
+        "icmo_max": max(feedback),
     }
 
 
@@ -145,6 +148,8 @@ def transfer(folder):
         "vod_pos_mv": 1e3 * positive["vod"],
         "vod_neg_mv": 1e3 * negative["vod"],
         "exn_err_mv": 1e3 * abs(larger(positive["exn_error"], negative["exn_error"])),
+        "icmfb_out_min_v": min(positive["icmo_min"], negative["icmo_min"]),
+        "icmfb_out_max_v": max(positive["icmo_max"], negative["icmo_max"]),
         "period_pos": positive["period"],
         "period_neg": negative["period"],
     }
