@@ -97,7 +97,7 @@ Second review
      - Each sensor arm sees Vex less the input common-mode shift dVi, so a shift of 25 mV is a gain error of 2.7 % to 3.0 % at the capacitor corners, which the end-point slope keeps.
      - serious
      - An auto-zeroed input common-mode feedback, ``saptca_icmfb``, senses the inputs through 0.15 pF each and drives them through 0.5 pF each, so the shift stays under about 1 mV. dVi/Vex is to be carried in the model when it is built.
-     - ``transfer`` at every corner (0.17 % to 0.48 %, shift under 1 mV, against 2.5 % to 3.3 % before) and at the six crossings (0.20 % to 0.54 %). ``loop``: row ``icm_phase_margin`` (89 deg). ``icmfb_ac``: row ``auto_zero_phase_margin`` (58 deg worst). The attempts are in ``doc/notes/capacitor-corner-transfer.md``.
+     - ``transfer`` at every corner (0.11 % to 0.47 %, shift 1.06 mV at worst, against 2.5 % to 3.3 % before) and at the six crossings (0.08 % to 0.47 %). ``loop``: row ``icm_phase_margin`` (90 deg). ``icmfb_ac``: row ``auto_zero_phase_margin`` (52.9 deg worst). The attempts are in ``doc/notes/capacitor-corner-transfer.md``.
    * - S2
      - A signed input common-mode shift passes the row at any negative value.
      - serious
@@ -118,3 +118,9 @@ Changes after review
 --------------------
 
 The input common-mode feedback of S1 adds a block, ``saptca_icmfb``, and four capacitors to the plan's channel. It takes 45 uA, and its capacitors lower the transfer-phase feedback factor by about 7 %, which the gain and noise figures above include. This change has not had an independent review of its own, so that review is listed in ``signoff/pending``.
+
+Three findings on the input common-mode feedback itself are closed, with figures from ``signoff sim`` of each bench at the four corners:
+
+- R11: the amplifier compared ``s`` with ``vbn``, so its output rested near 0.70 V and clipped at ff_hot with a sensor 10 % above nominal. It now compares ``s`` with ``vcm``, and its output rests within a few millivolts of 0.9 V. ``transfer`` prints the output's extremes in the transfer phase, held by the rows ``icmfb_output_low`` (at least 0.25 V) and ``icmfb_output_high`` (at most 1.55 V). They read 0.44 V at ff_hot and 1.27 V at ss_cold.
+- R19: with ``s`` near 0.9 V, the single low-threshold NMOS auto-zero switch was nearly off at ss_cold. It is now a low-threshold transmission gate of 2.7 kOhm at 0.9 V at ss_cold, read by ``switches`` as ``ron_az_max_kohm`` (3.6 kOhm at worst over 0.5 to 1.2 V), and ``auto_zero_phase_margin`` is 52.9 degrees or more. Its dummies and the isolation of its far end are in ``doc/notes/auto-zero-charge.md``.
+- R12: ``icmfb_ac`` held ``vbn`` at an ideal 0.68 V. It now takes ``vbn`` from ``saptca_bias`` and prints it as ``vbn_v`` (0.651 to 0.716 V).
