@@ -6,8 +6,8 @@ saptca channel output offset at dc = 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit) v(xdut.exn) v(vcm)
+save v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit) v(xdut.exn) v(vcm) v(xdut.icmo)
 tran 0.5n 7u
-wrdata offset.dat v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit) v(xdut.exn) v(vcm)
+wrdata offset.dat v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit) v(xdut.exn) v(vcm) v(xdut.icmo)
 .endc
 .end
