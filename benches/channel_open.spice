@@ -16,8 +16,8 @@ xccn inn exn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xicm vdd vss sense ia ia vbn vcm ph1 saptca_icmfb
 xcsp sense inp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xcsn sense inn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcip inp il sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcin inn il sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcip inp il sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+xcin inn il sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 cw_exn exn vss 30f
 cw_vicm vicm vss 20f
 cw_joinp olp vss 5.6f

@@ -14,8 +14,8 @@ xicm vdd 0 sense out az vbn vcm rst saptca_icmfb
 * the sense node's capacitors to the held inputs, and the output's to the inputs
 xcsp sense 0 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xcsn sense 0 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcip 0 out sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcin 0 out sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcip 0 out sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+xcin 0 out sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 
 * the loop stays closed at dc through the inductor and is driven at ac
 lfb out fb 1e9

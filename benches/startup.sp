@@ -16,8 +16,8 @@ xsw vdd 0 ph1 ph2 ph1 ph2 preset inp inn outp outn vicm vcm exn p1 p1b p2 p2b pr
 xicm vdd 0 sense icmo icmo vbn vcm ph1 saptca_icmfb
 xcsp sense inp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xcsn sense inn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcip inp icmo sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcin inn icmo sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcip inp icmo sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+xcin inn icmo sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 
 * the channel's capacitors on each node
 cinp inp 0 8p

@@ -16,12 +16,14 @@ xccp inp exn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xccn inn exn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * input common-mode feedback: senses the inputs through 0.15 pF each and drives them
-* through 0.5 pF each, so the transfer leaves the input common mode where reset put it
+* through 0.6 pF each, so the transfer leaves the input common mode where reset put it. The
+* drive is 0.6 pF rather than 0.5 pF so that the amplifier keeps 30 % of its range in
+* reserve at the capacitor corners
 xicm vdd vss sense icmo icmo vbn vcm ph1 saptca_icmfb
 xcsp sense inp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xcsn sense inn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcip inp icmo sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcin inn icmo sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcip inp icmo sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+xcin inn icmo sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 
 * estimated wire loads
 cw_exn exn vss 30f
