@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build, each time by reading it against the specification and working concrete cases through it. The table keeps every case that held, with the run or test that now covers it. Figures are from ``signoff run signoff/saptca.toml`` on the schematic unless a row says otherwise.
+The plan was reviewed twice before and during the first build, and its input common-mode feedback and drawn core once more, each time by reading it against the specification and working concrete cases through it. The tables keep every case that held, with the run or test that now covers it. Figures in the first two tables are from ``signoff run signoff/saptca.toml`` on the schematic at the time of each fix, unless a row says otherwise, and the third table's from the extracted OTA and CMFB.
 
 First review
 ------------
@@ -117,10 +117,94 @@ Second review
 Changes after review
 --------------------
 
-The input common-mode feedback of S1 adds a block, ``saptca_icmfb``, and four capacitors to the plan's channel. It takes 45 uA, and its capacitors lower the transfer-phase feedback factor by about 7 %, which the gain and noise figures above include. This change has not had an independent review of its own, so that review is listed in ``signoff/pending``.
+The input common-mode feedback of S1 adds a block, ``saptca_icmfb``, and four capacitors to the plan's channel. It takes 45 uA, and its capacitors lower the transfer-phase feedback factor by about 8 %, which the gain and noise figures above include. The change and the plan for the drawn core were reviewed in turn, below.
 
-Three findings on the input common-mode feedback itself are closed, with figures from ``signoff sim`` of each bench at the four corners:
+Review of the input common-mode feedback and the drawn core
+-----------------------------------------------------------
 
-- R11: the amplifier compared ``s`` with ``vbn``, so its output rested near 0.70 V and clipped at ff_hot with a sensor 10 % above nominal. It now compares ``s`` with ``vcm``, and its output rests within a few millivolts of 0.9 V. ``transfer`` prints the output's extremes in the transfer phase, held by the rows ``icmfb_output_low`` (at least 0.25 V) and ``icmfb_output_high`` (at most 1.55 V). They read 0.44 V at ff_hot and 1.27 V at ss_cold.
-- R19: with ``s`` near 0.9 V, the single low-threshold NMOS auto-zero switch was nearly off at ss_cold. It is now a low-threshold transmission gate of 2.7 kOhm at 0.9 V at ss_cold, read by ``switches`` as ``ron_az_max_kohm`` (3.6 kOhm at worst over 0.5 to 1.2 V), and ``auto_zero_phase_margin`` is 52.9 degrees or more. Its dummies and the isolation of its far end are in ``doc/notes/auto-zero-charge.md``.
-- R12: ``icmfb_ac`` held ``vbn`` at an ideal 0.68 V. It now takes ``vbn`` from ``saptca_bias`` and prints it as ``vbn_v`` (0.651 to 0.716 V).
+Figures are from the CI run of ``signoff run signoff/saptca.toml``, with the OTA and the CMFB extracted from their layouts and the other blocks as schematics, unless a row names another run. The crossings are ``signoff/saptca_crossings.toml`` in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The input common-mode feedback compared ``s`` with ``vbn``, so its output rested near 0.70 V, and with a sensor 10 % above nominal at ff_hot it clipped and the transfer error reached 1.7 %.
+     - serious
+     - The amplifier compares ``s`` with ``vcm``, so its output rests at 0.9 V. The drive capacitors went from 0.5 to 0.6 pF, which keeps 40 % of the range below mid-rail at ff_hot (``doc/notes/icmfb-range.md``). The low-threshold PMOS mirror and second stage keep its gain at ss_cold (``doc/notes/icmfb-mirror-threshold.md``).
+     - ``transfer``: rows ``icmfb_output_low`` (0.51 V at ff_hot) and ``icmfb_output_high`` (1.21 V at ss_cold), 0.50 to 1.22 V at the crossings. With the sensor's arms 10 % off nominal at the opposite capacitor corner (``signoff sim ... --at cs=...``), the shift stays under 1.5 mV and the error at 0.54 %, but the output reaches 0.18 V at ff_hot.
+   * - R12
+     - ``icmfb_ac`` held ``vbn`` at an ideal 0.68 V.
+     - serious
+     - The bench takes ``vbn`` from ``saptca_bias`` and prints it.
+     - ``icmfb_ac``: ``vbn_v`` 0.651 to 0.716 V, row ``auto_zero_phase_margin`` 51.3 degrees worst at the corners and 48.1 degrees at the crossings.
+   * - R13
+     - The headroom figures of ``ota_ac`` read device parameters, which an extracted OTA renumbers.
+     - serious
+     - ``ota_ac`` drives single-finger copies of M0a, M1 and M7 from the OTA's own node voltages and reads their Vdsat, so the margins come from node voltages. The device-parameter figures moved to ``ota_op`` and the input pair's noise share to ``noise_pair``, both in ``signoff/saptca_schematic.toml``, which simulates every block as its schematic.
+     - ``ota_ac`` on the extracted OTA: ``input_pair_headroom`` 69.3 mV and ``load_headroom`` 65.8 mV worst, at ss_cold. ``ota_op`` on the schematic reads 69.2 and 65.6 mV there.
+   * - R14
+     - One drawn core would hide the loops that the benches break.
+     - serious
+     - ``saptca_ota`` and ``saptca_cmfb`` are drawn as two leaves and placed and joined by the core's script. ``signoff/saptca.toml`` lists the two leaves with their layouts, and ``saptca_core`` stays a schematic parent.
+     - ``loop`` on the two extracted leaves: ``phase_margin`` 88.5 degrees and ``cm_phase_margin`` 76.4 degrees worst. ``signoff/saptca_core.toml`` (kind analog): zero DRC errors in Magic and KLayout, an LVS match, and ``core_dc_gain`` 72.0 to 73.6 dB.
+   * - R15
+     - The output common mode sat about 25 mV from 0.9 V after preset at ss_cold.
+     - serious
+     - The tail and load replicas now copy their devices' finger widths, and the sink of the ``vbp`` replica sits at the tail's drain level, so the CMFB's steady control lands within 3.3 mV of ``vbn`` (``doc/notes/cmfb-preset-residue.md``).
+     - ``transfer``: row ``output_common_mode`` (within 10 mV), 0.5 to 3.3 mV at the corners and 1.5 to 3.6 mV at the crossings, with ``ocm_period1_mv`` to ``ocm_period6_mv`` printed for every period after preset.
+   * - R16
+     - The transfer budget took beta at its typical value and left out the input common-mode residue.
+     - serious
+     - Budget with the capacitors low: beta is 0.100 with 0.6 pF drive capacitors, and 72.0 dB of balanced gain (``ota_ac`` at ff_hot) costs 0.25 %, 65 dB at the swing ends about 0.56 %. The residue at the sampling instant is held to 1 mV, 0.11 %.
+     - ``transfer`` at ff_hot: 0.47 % with ``icm_shift_mv`` 0.85 mV, and at the crossing ``ff_hot_low_supply``: 0.46 % with 0.47 mV. The largest residue is 0.87 mV, at ``ff_hot_low_supply_passives_high``.
+   * - R17
+     - A model without dVi/Vex and the coupling across ``Cf`` would miss the transistors by up to 0.44 points.
+     - serious
+     - To be carried by the model, which is not built yet.
+     - Open, listed as ``model`` and ``saptca:spec:model_agreement`` in ``signoff/pending``.
+   * - R18
+     - Wires drawn by the core's script would never be simulated.
+     - serious
+     - The core's inputs and outputs are the OTA leaf's own pins, and the script draws only the joins between the leaves. Their capacitance from the extraction of the assembled core (outp 5.6 fF, outn 6.5 fF, ``vbn`` 0.7 fF) is carried in ``saptca_channel`` and ``benches/channel_open.spice``, because an ideal element in the core's own netlist would fail its LVS. The 0.7 fF on ``vcmfb`` has no net at that level and is left out.
+     - ``signoff/saptca_flat.toml``, the transfer with the flat extracted core: 0.2344 % at tt and 0.4691 % at ff_hot, against 0.2344 % and 0.4693 % with the two leaves. ``make pex`` prints both. The extracted OTA couples its inputs to its outputs by 0.016 fF in all.
+   * - R19
+     - The single NMOS auto-zero switch was nearly off at 0.9 V at ss_cold.
+     - serious
+     - A low-threshold transmission gate (3/0.15 and 9/0.35 um) driven from the ``rst`` port, with dummies sized over the corners and 1 kOhm and 0.3 pF between it and the amplifier's output, so that its charge splits evenly (``doc/notes/auto-zero-charge.md``).
+     - ``switches``: ``ron_az_max_kohm`` 3.6 kOhm worst over 0.5 to 1.2 V (2.7 kOhm at 0.9 V) at ss_cold, in the row ``switch_resistance``. ``auto_zero_phase_margin`` as for R12.
+   * - R20
+     - The swing budget took ``Cf`` at its nominal value, so the low output end at the fast, hot, 1.62 V crossing with capacitors low had no room.
+     - serious
+     - The swing budget takes the kit's low ``Cf`` (0.885 pF, 0.254 V a side). Lowering ``vbnc`` to put X at 0.41 V cost 3 dB of gain and raised the transfer error at both hot fast conditions, so X stays at 0.44 V (``doc/notes/input-pair-drain-level.md``).
+     - At ff_hot and ``ff_hot_low_supply``: ``input_pair_headroom`` 91.4 and 85.9 mV, ``load_headroom`` 116.6 and 99.3 mV, transfer error 0.47 % and 0.46 %.
+
+.. list-table:: Minor findings
+   :header-rows: 1
+   :widths: 6 36 29 29
+
+   * - Case
+     - Finding
+     - Fix
+     - Covered by
+   * - m4
+     - The auto-zero followed the raw ``ph1``, so a held reset would leave it in the ``ph2`` halves.
+     - The auto-zero gate is driven from ``saptca_icmfb``'s ``rst`` port. The channel ties it to the reset phase until a sequencer gates the reset.
+     - Not yet shown: the power-up bench with the sequencer is not built (``sequencer`` in ``signoff/pending``).
+   * - m5
+     - No bench gave the untrimmed offset.
+     - The ``offset`` bench at dC = 0 with 30 fixed-seed samples, and the row ``output_offset_sigma`` at 8 mV against a Pelgrom estimate of 6.0 mV (``doc/notes/offset-samples.md``).
+     - 6.18 mV extracted. The schematic reads 8.75 mV with its own 30 samples, which is not judged.
+   * - m6
+     - The sampled reset noise is absent from ``.noise``.
+     - To be stated in the datasheet beside the ``.noise`` estimate.
+     - Open, listed as ``datasheet`` in ``signoff/pending``.
+   * - m7
+     - The thinnest margins are noise and supply current, and the drawn core must not spend them.
+     - The OTA's wiring at X and the outputs is short and symmetric. Its extraction holds 52 fF on each X and 93 to 96 fF on each output, most of it inside the generators' fingers.
+     - ``output_noise`` 347.6 uV extracted at ff_hot, 125 C (351.0 uV on the schematic in ``signoff/saptca_schematic.toml``), ``supply_current`` 0.341 mA at tt.

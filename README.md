@@ -22,41 +22,60 @@ Saptca is a fully differential switched-capacitor charge amplifier for a differe
      saptca_switches   phase buffers, input reset to vicm, output short and
                        preset, exn to vcm in reset and down in transfer
      saptca_icmfb      senses inp and inn through 0.15 pF each against vcm and
-                       drives them through 0.5 pF each, auto-zeroed in reset
+                       drives them through 0.6 pF each, auto-zeroed in reset
 ```
+
+![The drawn core: the OTA on the left, its input pair in the middle row, and the CMFB on the right](doc/saptca_core.png)
 
 The OTA's PMOS loads are high-swing cascode current sources whose gate bias comes from a replica with its load gate tied to the cascode drain. They are sized for gm7/gm1 near 0.7, which keeps the loads' share of noise and offset small. The reset phase (`ph1`) returns the inputs to their own reference `vicm`, shorts the outputs together and returns `exn` to `vcm`. The transfer phase (`ph2`) pulls `exn` down through a resistor whose time constant matches the excitation's, so both charges arrive together, and the input common-mode feedback returns the inputs' common mode to where the reset left it. The design's plan, its budgets and the faults found in it are in `doc/design_review.rst` and `doc/notes/`.
 
 ## Results
 
-The figures are from the schematic (no layout is drawn yet). The OTA's DC gain comes from `signoff run signoff/saptca.toml`, and the rest from `signoff sim signoff/saptca.toml` of each bench at each corner, run after the input common-mode feedback took `vcm` as its reference. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_hot (1.98 V, 125 C, low). The noise rows run at 125 C at every corner, and the mismatch row runs eight fixed-seed samples at tt.
+The extracted figures come from the CI run of `signoff run signoff/saptca.toml`, in which the OTA and the CMFB are simulated from their extracted layouts (capacitance only) and the bias, switches and input common-mode feedback from their schematics. The schematic figures come from one `signoff run` of a copy of that configuration without the two layout keys. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_hot (1.98 V, 125 C, low). The noise rows run at 125 C at every corner, and the mismatch rows at tt.
 
-| Row | Limit | tt | Worst | Worst at | Status |
-|---|---|---|---|---|---|
-| Transfer error, dC of +-0.5 pF | at most 1.0 % | 0.18 % | 0.47 % | ff_hot | met |
-| Transfer error, eight mismatch samples | at most 1.0 % | 0.16 % to 0.29 % | 0.29 % | tt sample 3 | met |
-| Input common-mode shift in transfer | at most 30 mV | 0.55 mV | 1.06 mV | ss_hot | met |
-| Supply current | at most 0.40 mA | 0.358 mA | | | met |
-| OTA DC gain | at least 64 dB | 73.3 dB | 71.7 dB | ff_hot | met (stretch 72 dB missed at ff_hot) |
-| Differential-loop phase margin | at least 60 deg | 88.5 deg | 88.5 deg | tt | met |
-| Common-mode loop phase margin | at least 60 deg | 83.9 deg | 76.4 deg | ss_cold | met |
-| Output noise, 100 Hz to 100 MHz at 125 C (estimate from .noise) | at most 400 uV | 325 uV | 348 uV | ff_hot | met (stretch 250 uV missed) |
-| Bias settling after a 10 us ramp | at most 5 us | 0 us | 0.53 us | ss_cold | met |
-| Input common-mode feedback phase margin, transfer (project row) | at least 60 deg | 90.3 deg | 90.1 deg | ff_hot | met |
-| Input common-mode feedback at unity gain in reset (project row) | at least 45 deg | 57.7 deg | 52.9 deg | ff_hot | met |
-| Input common-mode feedback output in transfer, low (project row) | at least 0.25 V | 0.88 V | 0.44 V | ff_hot | met |
-| Input common-mode feedback output in transfer, high (project row) | at most 1.55 V | 0.92 V | 1.27 V | ss_cold | met |
-| Switch resistance, 0.5 to 1.2 V (project row) | at most 5 kOhm | 0.90 kOhm | 3.6 kOhm | ss_cold | met |
+| Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
+|---|---|---|---|---|---|---|
+| Transfer error, dC of +-0.5 pF | at most 1.0 % | 0.20 % | 0.46 % (ff_hot) | 0.23 % | 0.47 % (ff_hot) | met |
+| Transfer error, eight mismatch samples | at most 1.0 % | 0.17 to 0.25 % | 0.25 % | 0.13 to 0.23 % | 0.23 % | met |
+| Input common-mode shift in transfer | at most 30 mV | 0.43 mV | 0.99 mV (ff_hot) | 0.04 mV | 0.85 mV (ff_hot) | met |
+| Supply current | at most 0.40 mA | 0.341 mA | | 0.341 mA | | met |
+| OTA DC gain | at least 64 dB | 73.7 dB | 72.0 dB (ff_hot) | 73.7 dB | 72.0 dB (ff_hot) | met, stretch 72 dB missed at ff_hot by 0.02 dB |
+| Differential-loop phase margin | at least 60 deg | 88.5 deg | 88.5 deg (tt) | 88.5 deg | 88.5 deg (tt) | met |
+| Common-mode loop phase margin | at least 60 deg | 84.2 deg | 76.7 deg (ss_cold) | 84.1 deg | 76.4 deg (ss_cold) | met |
+| Output noise, 100 Hz to 100 MHz at 125 C (estimate from .noise) | at most 400 uV | 327.5 uV | 351.0 uV (ff_hot) | 324.3 uV | 347.6 uV (ff_hot) | met, stretch 250 uV missed |
+| Bias settling after a 10 us ramp | at most 5 us | 0 us | 0.53 us (ss_cold) | 0 us | 0.52 us (ss_cold) | met |
+| Output common mode after preset (project row) | within 10 mV | 3.8 mV | 6.4 mV (ff_hot) | 1.7 mV | 3.3 mV (ss_hot) | met |
+| Input common-mode feedback output in transfer (project rows) | 0.25 to 1.55 V | 0.89 to 0.92 V | 0.52 to 1.21 V | 0.89 to 0.92 V | 0.51 to 1.21 V | met |
+| Input common-mode feedback phase margin, transfer (project row) | at least 60 deg | 89.5 deg | 89.1 deg (ff_hot) | 89.5 deg | 89.1 deg (ff_hot) | met |
+| Input common-mode feedback at unity gain in reset (project row) | at least 45 deg | 56.0 deg | 51.3 deg (ff_hot) | 56.0 deg | 51.3 deg (ff_hot) | met |
+| Untrimmed output offset, sigma of 30 samples (project row) | at most 8 mV | 8.75 mV | | 6.18 mV | | met extracted, missed on the schematic |
 
-The blocks' own benches and the transfer also run at six crossings of the specification's ranges (`signoff/saptca_crossings.toml`, schematic), where every row is met. There the transfer error is 0.08 % to 0.47 % and the phase margin in reset at least 49.9 degrees, at ss, 1.62 V, 125 C with resistors and capacitors low (`signoff sim`). The tightest OTA figures, from `signoff run`, are the DC gain, 70.6 dB at ss, 1.62 V, 125 C with resistors and capacitors low, and M7's headroom, 52 mV at ss, 1.62 V, -40 C with them low.
+The transfer with the assembled core extracted flat, joins included (`signoff/saptca_flat.toml`), reads 0.2344 % at tt and 0.4691 % at ff_hot, against 0.2344 % and 0.4693 % with the two extracted leaves, so the joins carry no coupling that the leaves miss. `make pex` prints the two side by side.
 
-The transfer error comes mostly from the OTA's finite gain, about 0.2 % by hand at tt from the 73 dB gain and a feedback factor of 0.11, and from the input common-mode shift that the feedback leaves, about 0.06 % at tt. Without the feedback the shift was 24 to 26 mV at the capacitor corners and the error 2.5 % to 3.3 % (`doc/notes/capacitor-corner-transfer.md`). The sampled reset noise, about 225 uV rms on each output at 125 C by hand from sqrt(kT Ctot)/Cf with Ctot of 9.2 pF, does not appear in `.noise` and is not in the noise figure.
+The transfer error comes mostly from the OTA's finite gain at the swing ends, about 0.25 % at ff_hot from the balanced gain of 72 dB and a feedback factor of 0.100 with the capacitors low, and more where the outputs approach their limits. The input common-mode residue adds under 0.1 %. The untrimmed offset's Pelgrom estimate is 6.0 mV at the output (`doc/notes/offset-samples.md`). The sampled reset noise, about 225 uV rms on each output at 125 C by hand from sqrt(kT Ctot)/Cf with Ctot of 9.3 pF, does not appear in `.noise` and is not in the noise figure.
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the independent review of the input common-mode feedback, the drawn and extracted core, the real-number model, the sequencer and its flow, the datasheet and three of the four planted faults. The fourth, a start-up held off, is planted by `signoff run` and caught by the bias settling row.
+The blocks' own benches and the transfer also run at seven crossings of the specification's ranges in `signoff/saptca_crossings.toml`, with the OTA and the CMFB extracted, where every row is met. The transfer error there is 0.10 % to 0.46 %, the tightest block figures are the DC gain, 70.9 dB at ss and at ff, 1.62 V, 125 C with passives low, and M7's headroom, 57 mV at ss, 1.62 V, -40 C with them low. The same crossings on the schematic miss one row: the output common mode reads 11.2 mV at ff, 1.62 V, 125 C with passives low, where the extracted CMFB reads 2.7 mV. That case is listed in `signoff/pending`.
+
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the real-number model, the sequencer with its benches and flow, the datasheet, two of the four planted faults, and the two schematic cases above. The other two planted faults are a start-up held off, caught by the bias settling row, and an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core.
+
+## Layout
+
+The core is drawn by three Magic Tcl scripts in `layout/` from the kit's device generators and measures 100.9 by 106.7 um. `saptca_ota.tcl` draws the OTA in rows from the ground rail up: the tail halves interdigitated as M0a M0b M0b M0a, the input pair as a common-centroid row M1 M2 M2 M1 with a dummy at each end, then the NMOS cascodes, the PMOS cascodes and the loads, each interdigitated the same way and ringed by its own taps. `saptca_cmfb.tcl` draws the CMFB's four capacitors as one column of equal plates, with the sense pair in the middle, and its switches as a mirror-symmetric array. `saptca_core.tcl` places the two and draws only the joins between them (outputs, `vcmfb`, `vbn` and the rails), so the core's inputs and outputs are the OTA's own pins.
+
+| Figure | Value | Source |
+|---|---|---|
+| core area | 10,756 um2 | `signoff run signoff/saptca_core.toml` |
+| wiring capacitance of the OTA, CMFB and core | 894.6, 103.9 and 1019.4 fF | `signoff extract` |
+| capacitance on X (each side) and on each output, in the OTA | 52 fF, 93 to 96 fF | `build/extracted/saptca_ota.spice` |
+| added by the core's joins | 5.6 fF on outp, 6.5 fF on outn, 0.7 fF on `vcmfb` and `vbn` | core extraction less the leaves' |
+| input to output coupling | 0.016 fF in all | `build/extracted/saptca_ota.spice` |
+| open-loop DC gain of the extracted core | 73.6 dB at tt, 73.2 dB at ss_cold, 72.0 dB at ff_hot | `signoff run signoff/saptca_core.toml`, `benches/core_ac.sp` |
+
+`signoff/saptca_core.toml` (kind analog) judges the assembled core: zero DRC errors in Magic and KLayout, an LVS match in netgen, and the core's gain in a bench of its own. The planted layout fault, `tests/faults/ota_input_gate.patch`, puts one unit of M1 on the `inn` track and is caught by that LVS.
 
 ## Tools
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with pytest, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the items in `signoff/pending` are still open.
+The project needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with pytest, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the items in `signoff/pending` are still open.
 
 Run the whole channel on transistors at one condition, and print its transfer figures:
 
@@ -64,22 +83,37 @@ Run the whole channel on transistors at one condition, and print its transfer fi
 
 `CORNER` takes tt, ss or ff (ss and ff bring their high and low resistors and capacitors), `VDD` 1.62 to 1.98 and `TEMP` -40 to 125. The command exits non-zero when a row of the specification is missed at that condition. `make noise TEMP=125` prints the output noise, an estimate from `.noise`.
 
-Run the tests (measurement unit tests, then `signoff run` on every configuration in `signoff/`: `saptca.toml` for the specification's rows and `saptca_crossings.toml` for the blocks' benches at the crossings of the specification's ranges):
+Draw the core, check it and extract it:
+
+    make layout drc lvs pex
+
+`make layout` writes `build/gds/saptca_ota.gds`, `saptca_cmfb.gds` and `saptca_core.gds`. `make drc` and `make lvs` run those checks of `signoff/saptca_core.toml` and name the report folder, and `make pex` extracts the core and prints the transfer at tt and ff_hot with the flat core beside the two leaves. `make png` redraws `doc/saptca_core.png` with KLayout's Python module (`$PYTHON_EXE`).
+
+Run the tests (measurement unit tests, the layouts, then `signoff run` on every configuration in `signoff/`):
 
     make check
 
-`.ci/run` installs pytest and runs `make check`. The whole run took 97 s on 8 cores, and the slowest bench run, one `transfer` run of two 7 us transients, 29 s at tt.
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `saptca.toml` | models | the specification's rows and the project's, with the OTA and the CMFB extracted |
+| `saptca_core.toml` | analog | the assembled core's DRC, LVS and gain, and the layout fault |
+| `saptca_crossings.toml` | models | the blocks' benches and the transfer at seven crossings of the specification's ranges, extracted |
+| `saptca_flat.toml` | models | the transfer with the flat extracted core, joins included |
+| `saptca_schematic.toml` | models | figures that read device parameters by name (`ota_op`, the input pair's noise share), and the noise on the schematic |
+
+`.ci/run` installs pytest and runs `make check`. The whole run took 254 s on 8 cores, and the slowest bench run, one `transfer` run of two 7 us transients, about 40 s.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `spice/` | One hand-written subcircuit a block: `saptca_ota`, `saptca_cmfb`, `saptca_core` (the two joined), `saptca_bias`, `saptca_switches`, `saptca_icmfb`, and the top level `saptca_channel` |
-| `benches/` | ngspice decks: `transfer`, `ota_ac`, `loop`, `noise`, `startup`, `switches`, `icmfb_ac`, and `channel_open.spice`, the channel opened for loop breaking |
-| `tools/measure.py` | The figures of every bench, from the tables that the decks write |
-| `signoff/` | `saptca.toml`, the locked limits `saptca.limits.toml`, the crossing corners `saptca_crossings.toml`, and `pending` |
-| `tests/` | Unit tests of the measurements and the make conditions, and their written inputs in `tests/cases/` |
-| `doc/` | The review table and the notes on design failures |
+| `spice/` | One hand-written subcircuit a block: `saptca_ota` and `saptca_cmfb` (split into their drawn units), `saptca_core` (the two joined), `saptca_bias`, `saptca_switches`, `saptca_icmfb`, and the top level `saptca_channel` |
+| `layout/` | Magic Tcl scripts of the OTA, the CMFB and the core |
+| `benches/` | ngspice decks: `transfer`, `offset`, `ota_ac`, `ota_op`, `loop`, `noise`, `noise_pair`, `startup`, `switches`, `icmfb_ac`, `core_ac`, and the shared circuits they include (`channel_bench.spice`, `ota_bench.spice`, `noise_bench.spice`, and `channel_open.spice`, the channel opened for loop breaking) |
+| `tools/` | `measure.py`, the figures of every bench from the tables that the decks write, and `layout_png.py`, the core's picture |
+| `signoff/` | the five configurations, the locked limits `saptca.limits.toml`, and `pending` |
+| `tests/` | Unit tests of the measurements and the make conditions, their written inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | The review table, the notes on design failures, and the core's picture |
 
 ## Channel ports
 
