@@ -434,3 +434,70 @@ def test_switches_negative_resistance_fails(folder):
           [[0.5, 1000, 1000, 1000, 1000, 1000], [0.55, -5, 1000, 1000, 1000, 1000]])
     with pytest.raises(measure.MeasureError):
         measure.switches(folder)
+
+
+def range_tables(folder, icm_edges=(0.65, 0.93), out_edges=(-200e-6, 250e-6), reset_level=0.87):
+    """Gains that fall linearly from 1000 at the centre to 0 at twice each edge's distance, so each edge is a half point."""
+    def gain(x, centre, low, high):
+        span = 2 * ((centre - low) if x < centre else (high - centre))
+        return max(0.0, 1000 * (1 - abs(x - centre) / span))
+    icm = [reset_level - 0.3 + 0.01 * k for k in range(61)]
+    write(os.path.join(folder, "ota_icm_range.dat"), ["icm", "icm_gain"],
+          [[x, gain(x, reset_level, *icm_edges)] for x in icm])
+    vid = [-600e-6 + 10e-6 * k for k in range(121)]
+    write(os.path.join(folder, "ota_out_range.dat"), ["vid", "outp_v", "outn_v", "out_gain"],
+          [[x, 0.9 + 1000 * x, 0.9 - 1000 * x, gain(x, 0.0, *out_edges)] for x in vid])
+
+
+def test_ota_range_finds_the_half_gain_points(folder):
+    range_tables(folder)
+    figures = measure.ota_range(folder)
+    assert figures["icm_low_v"] == pytest.approx(0.65, abs=1e-9)
+    assert figures["icm_high_v"] == pytest.approx(0.93, abs=1e-9)
+    assert figures["icm_room_mv"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["output_low_v"] == pytest.approx(0.65, abs=1e-9)
+    assert figures["output_high_v"] == pytest.approx(1.15, abs=1e-9)
+
+
+def test_ota_range_with_the_edges_swapped_in_size(folder):
+    range_tables(folder, icm_edges=(0.80, 0.97), out_edges=(-250e-6, 200e-6))
+    figures = measure.ota_range(folder)
+    assert figures["icm_low_v"] == pytest.approx(0.80, abs=1e-9)
+    assert figures["icm_room_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["output_low_v"] == pytest.approx(0.65, abs=1e-9)
+    assert figures["output_high_v"] == pytest.approx(1.15, abs=1e-9)
+
+
+def test_ota_range_without_a_falling_gain_fails(folder):
+    range_tables(folder, icm_edges=(0.65, 2.0))
+    with pytest.raises(measure.MeasureError):
+        measure.ota_range(folder)
+
+
+def test_ota_range_missing_table_fails(folder):
+    range_tables(folder)
+    os.remove(os.path.join(folder, "ota_out_range.dat"))
+    with pytest.raises(measure.MeasureError):
+        measure.ota_range(folder)
+
+
+def slew_table(folder, rate, start=20e-9):
+    """Outputs that part at rate (volts a second, differential) from start until the rails."""
+    rows = []
+    for n in range(4001):
+        time = n * 0.1e-9
+        half = min(0.75, max(0.0, rate * (time - start) / 2))
+        rows.append([time, 0.9 + half, 0.9 - half])
+    write(os.path.join(folder, "ota_slew.dat"), ["time", "v(outp)", "v(outn)"], rows)
+
+
+@pytest.mark.parametrize("rate", [60e6, 120e6])
+def test_ota_slew_of_a_known_ramp(folder, rate):
+    slew_table(folder, rate)
+    assert measure.ota_slew(folder)["slew_v_per_us"] == pytest.approx(rate / 1e6, rel=1e-6)
+
+
+def test_ota_slew_without_a_step_fails(folder):
+    slew_table(folder, 60e6, start=1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.ota_slew(folder)

@@ -209,6 +209,63 @@ def ota_ac(folder):
     }
 
 
+def band_edges(xs, gains, reference_x):
+    """The span around reference_x over which the gain stays at or above half its value there."""
+    centre = min(range(len(xs)), key=lambda k: abs(xs[k] - reference_x))
+    half = gains[centre] / 2
+    if half <= 0:
+        raise MeasureError("no gain at the reference point")
+    edges = []
+    for step in (-1, 1):
+        k = centre
+        while 0 <= k + step < len(xs) and gains[k + step] >= half:
+            k += step
+        if not 0 <= k + step < len(xs):
+            raise MeasureError("the gain stays above half to the end of the sweep")
+        share = (gains[k] - half) / (gains[k] - gains[k + step])
+        edges.append(xs[k] + share * (xs[k + step] - xs[k]))
+    return edges
+
+
+def ota_range(folder):
+    icm_table = read_table(os.path.join(folder, "ota_icm_range.dat"), ["icm", "icm_gain"])
+    out_table = read_table(os.path.join(folder, "ota_out_range.dat"), ["vid", "outp_v", "outn_v", "out_gain"])
+    icm, icm_gain = icm_table["icm"], icm_table["icm_gain"]
+    # the sweep is centred on the reset level
+    reset_level = icm[len(icm) // 2]
+    icm_low, icm_high = band_edges(icm, icm_gain, reset_level)
+    vid = out_table["vid"]
+    low_edge, high_edge = band_edges(vid, out_table["out_gain"], 0.0)
+    ends = [at(vid, out_table[name], edge) for name in ("outp_v", "outn_v") for edge in (low_edge, high_edge)]
+    return {
+        "icm_low_v": icm_low,
+        "icm_high_v": icm_high,
+        "icm_room_mv": 1e3 * (icm_high - reset_level),
+        "output_low_v": min(ends),
+        "output_high_v": max(ends),
+    }
+
+
+SLEW_WINDOW = (0.6, 1.2)
+SLEW_STEP_END = 300e-9
+
+
+def ota_slew(folder):
+    """Steepest differential slope while both outputs are inside the window, on the step's rising edge."""
+    table = read_table(os.path.join(folder, "ota_slew.dat"), ["time", "v(outp)", "v(outn)"])
+    time, outp, outn = table["time"], table["v(outp)"], table["v(outn)"]
+    slopes = []
+    for k in range(1, len(time)):
+        if time[k] > SLEW_STEP_END or time[k] == time[k - 1]:
+            continue
+        inside = all(SLEW_WINDOW[0] <= value <= SLEW_WINDOW[1] for value in (outp[k - 1], outp[k], outn[k - 1], outn[k]))
+        if inside:
+            slopes.append(abs((outp[k] - outn[k]) - (outp[k - 1] - outn[k - 1])) / (time[k] - time[k - 1]))
+    if len(slopes) < 3 or max(slopes) <= 0:
+        raise MeasureError("the outputs never slewed through the window")
+    return {"slew_v_per_us": max(slopes) / 1e6}
+
+
 def tian(tv, ti):
     return (tv * ti - 1) / (tv + ti + 2)
 
@@ -354,7 +411,7 @@ def switches(folder):
     return figures
 
 
-BENCHES = {"transfer": transfer, "offset": offset, "ota_ac": ota_ac, "loop": loop, "noise": noise, "noise_pair": noise_pair, "startup": startup, "switches": switches, "icmfb_ac": icmfb_ac}
+BENCHES = {"transfer": transfer, "offset": offset, "ota_ac": ota_ac, "ota_range": ota_range, "ota_slew": ota_slew, "loop": loop, "noise": noise, "noise_pair": noise_pair, "startup": startup, "switches": switches, "icmfb_ac": icmfb_ac}
 
 
 def main(arguments):
