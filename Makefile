@@ -9,7 +9,7 @@ corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_hot
 
-.PHONY: sim noise check test signoff condition layout drc lvs pex png model-check tempsweep clean
+.PHONY: sim noise check test signoff condition layout drc lvs pex png flow logic model-check tempsweep clean
 
 condition:
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "CORNER=$(CORNER) is not a corner; use tt, ss or ff" >&2; exit 2;; esac
@@ -68,6 +68,18 @@ pex: layout
 # the committed picture of the core in doc/
 png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/gds/saptca_core.gds doc/saptca_core.png
+
+# the sequencer's place and route on sky130hd, which leaves its gate netlist of kit cells
+FLOW_NETLIST := build/flow/results/sky130hd/saptca_seq/base/6_final.v
+
+flow:
+	tools/flow.sh
+	@echo "gate netlist: $(FLOW_NETLIST)"
+
+# the sequencer's Verilator testbench around the model, then its Icarus reset test
+logic:
+	tools/logic_bench.sh
+	tools/reset_test.sh
 
 model-check tempsweep:
 	@echo "make $@: the real-number model is not built yet (see signoff/pending)" >&2
