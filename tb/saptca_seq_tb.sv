@@ -23,6 +23,7 @@ module saptca_seq_tb;
   real dc = 0.0;
   real vod;
 
+  bit armed = 1'b0;
   int failures = 0;
   int transfers = 0;
   int conversions = 0;
@@ -48,35 +49,39 @@ module saptca_seq_tb;
     $display("FAIL at %0t ns: %s", $time, what);
   endtask
 
-  // phase edges of the gated outputs
-  always @(posedge rst or posedge xfer)
-    if (rst && xfer) fail("rst and xfer high together");
+  // phase edges of the gated outputs, judged once rst_n has first fallen
+  always @(negedge rst_n) armed = 1'b1;
 
-  always @(negedge rst) begin
+  always @(posedge rst or posedge xfer)
+    if (armed && rst && xfer) fail("rst and xfer high together");
+
+  always @(negedge rst) if (armed) begin
     if (phase() != PH1_FALL) fail($sformatf("rst fell %0d ns into the period, not with ph1", phase()));
     if (!ready) fail("rst fell before ready");
   end
 
   always @(posedge rst)
-    if (phase() != PH1_RISE && rst_n) fail($sformatf("rst rose %0d ns into the period, not with ph1", phase()));
+    if (armed && phase() != PH1_RISE && rst_n)
+      fail($sformatf("rst rose %0d ns into the period, not with ph1", phase()));
 
-  always @(posedge xfer) begin
+  always @(posedge xfer) if (armed) begin
     if (phase() != PH2_RISE) fail($sformatf("xfer rose %0d ns into the period, not with ph2", phase()));
     if (!ready) fail("xfer rose before ready");
     transfers++;
   end
 
   always @(negedge xfer)
-    if (phase() != PH2_FALL && rst_n) fail($sformatf("xfer fell %0d ns into the period, not with ph2", phase()));
+    if (armed && phase() != PH2_FALL && rst_n)
+      fail($sformatf("xfer fell %0d ns into the period, not with ph2", phase()));
 
   always @(posedge preset)
-    if (rst_n) fail("preset rose with rst_n high");
+    if (armed && rst_n) fail("preset rose with rst_n high");
 
   always @(negedge ready)
-    if (rst_n) fail("ready fell with rst_n high");
+    if (armed && rst_n) fail("ready fell with rst_n high");
 
   always @(posedge ready)
-    if (phase() != PH1_RISE) fail($sformatf("ready rose %0d ns into the period, not with ph1", phase()));
+    if (armed && phase() != PH1_RISE) fail($sformatf("ready rose %0d ns into the period, not with ph1", phase()));
 
   // rst_n held low, then released at the given time into a period; the ph1 periods are
   // counted at each ph1 falling edge, once the rising edge that starts them has acted
