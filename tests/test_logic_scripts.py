@@ -3,8 +3,6 @@ import re
 import shutil
 import subprocess
 
-import pytest
-
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 
 
@@ -25,7 +23,6 @@ def unknown_outputs(output):
     return int(counts[0])
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_reset_test_clean(tmp_path):
     result = run(project_copy(tmp_path), "reset_test.sh")
     assert result.returncode == 0, result.stderr
@@ -33,7 +30,6 @@ def test_reset_test_clean(tmp_path):
 
 
 # ready left out of the reset stays unknown, and rst and xfer follow it
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_reset_test_counts_unreset_register(tmp_path):
     root = project_copy(tmp_path)
     rtl = root / "rtl" / "saptca_seq.sv"
