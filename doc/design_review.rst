@@ -111,8 +111,8 @@ Second review
    * - S4
      - The sequencer ends preset after two periods, before the bias has to be settled, leaving up to 90 mV of output common-mode error when ``ready`` rises.
      - serious
-     - The sequencer is not built yet. Its preset is to cover the first six of the eight reset periods, and ``rst_n`` may rise only once the supply is at its final value.
-     - Listed in ``signoff/pending`` with the rule, to be shown by one simulated power-up of the channel with the sequencer.
+     - ``rtl/saptca_seq.sv`` holds preset over the first six of the eight reset periods, and ``rst_n`` may rise only once the supply is at its final value.
+     - ``logic_bench`` counts exactly six preset periods and eight reset periods after each release of ``rst_n`` (with a stand-in of the model), and the planted fault ``tests/faults/preset_off_by_one.patch`` is caught there. The simulated power-up of the channel with the sequencer is listed in ``signoff/pending``.
 
 Changes after review
 --------------------

@@ -56,7 +56,7 @@ The transfer error comes mostly from the OTA's finite gain at the swing ends, ab
 
 The blocks' own benches and the transfer also run at seven crossings of the specification's ranges in `signoff/saptca_crossings.toml`, with the OTA and the CMFB extracted, where every row is met. The transfer error there is 0.10 % to 0.46 %, the tightest block figures are the DC gain, 70.9 dB at ss and at ff, 1.62 V, 125 C with passives low, and M7's headroom, 57 mV at ss, 1.62 V, -40 C with them low. The same crossings on the schematic miss one row: the output common mode reads 11.2 mV at ff, 1.62 V, 125 C with passives low, where the extracted CMFB reads 2.7 mV. That case is listed in `signoff/pending`.
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the real-number model, the sequencer with its benches and flow, the datasheet, two of the four planted faults, and the two schematic cases above. The other two planted faults are a start-up held off, caught by the bias settling row, and an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the real-number model, which the sequencer's testbench and its planted fault wait for, the simulated power-up of the channel with the sequencer, the datasheet, the model's planted fault, and the two schematic cases above. The three other planted faults are a start-up held off, caught by the bias settling row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
 
 ## Layout
 
@@ -73,9 +73,34 @@ The core is drawn by three Magic Tcl scripts in `layout/` from the kit's device 
 
 `signoff/saptca_core.toml` (kind analog) judges the assembled core: zero DRC errors in Magic and KLayout, an LVS match in netgen, and the core's gain in a bench of its own. The planted layout fault, `tests/faults/ota_input_gate.patch`, puts one unit of M1 on the `inn` track and is caught by that LVS.
 
+## Sequencer
+
+`rtl/saptca_seq.sv` gates the channel's reset and transfer phases after power-up. It counts ph1 periods from the release of `rst_n`, holds `rst` high and `xfer` low for eight of them with `preset` high over the first six, and then passes `ph1` to `rst` and `ph2` to `xfer` and raises `ready`. While `rst_n` is low, `rst` and `preset` are high and `ready` is low. `rst_n` must rise only once the supply is at its final value, because the six preset periods are what covers the bias settling (5 us at most). `ready` changes only on a rising edge of ph1, while ph1 is high and ph2 low, so neither gated phase can glitch.
+
+| Port | Direction | Description |
+|---|---|---|
+| `ph1`, `ph2` | in | the channel's phases, ph1 being the only register clock |
+| `rst_n` | in | asynchronous reset, active low |
+| `rst` | out | the channel's reset phase, high through the hold, then ph1 |
+| `xfer` | out | the channel's transfer phase, low through the hold, then ph2 |
+| `preset` | out | high while `rst_n` is low and over the first six periods after it rises |
+| `ready` | out | high once the phases are passed |
+
+The testbench `tb/saptca_seq_tb.sv` runs the sequencer around the real-number model `model/saptca_model.sv` in Verilator (`tools/logic_bench.sh`, row `logic_bench`). It releases `rst_n` twice, once during ph2 and once during ph1 after a reset in mid-transfer, and counts the preset and hold periods after each release. It checks every edge of `rst`, `xfer` and `ready` against the phases, and reads the model's output 470 ns into each reset and transfer at dC of -0.5, -0.2, 0, +0.3, +0.5, +0.1 and -0.05 pF, where it must lie within 1 % of -dC Vex / Cf or 2 mV, whichever is larger. The model's parameters come from `tests/cases/saptca_model_typical.params` unless `SAPTCA_MODEL_PARAMS` names another file. They are typical values for the testbench, not a corner's figures. The reset test `tb/saptca_seq_reset_tb.sv` runs in Icarus (`tools/reset_test.sh`, row `logic_reset`). It starts the phases and `rst_n` unknown, pulls `rst_n` low with the phases running, and counts the outputs that are unknown or floating at any phase edge from then on.
+
+`tools/flow.sh` (`make flow`) takes the sequencer through the stock OpenROAD-flow-scripts flow on sky130hd in `build/flow`, with the configuration and constraints in `flow/`, and prints the violations and the worst slack over its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries with a 5 % derate. The constraints give every output 20 ns from the phase edge that moves it, which is the phases' gap. `rst_n` is not timed, because after its release only the count's lowest bit has a next value unlike its reset value, so a release on a ph1 edge delays the count by one period at most. The stock flow redefines the clock without its 480 ns high time after global routing, so `flow/constraints.tcl` reads the constraints again there, after the clock tree and before the final timing. The flow leaves the sequencer's gate netlist of kit cells in `build/flow/results/sky130hd/saptca_seq/base/6_final.v`.
+
+| Figure | Value | Source |
+|---|---|---|
+| outputs unknown after reset | 0 | `signoff sim signoff/saptca.toml reset_test` |
+| cells of the gate netlist | 41, of them 6 flip-flops | `build/flow/.../6_final.v` |
+| routing, antenna, slew, capacitance and fanout violations | 0 | `signoff sim signoff/saptca.toml flow` |
+| worst setup slack, slow and fast | 17.36 and 18.98 ns | same run |
+| worst hold slack, slow and fast | 1.06 and 0.20 ns | same run |
+
 ## Tools
 
-The project needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with pytest, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the items in `signoff/pending` are still open.
+The project needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), Verilator 5.046, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with pytest, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the items in `signoff/pending` are still open.
 
 Run the whole channel on transistors at one condition, and print its transfer figures:
 
@@ -89,19 +114,24 @@ Draw the core, check it and extract it:
 
 `make layout` writes `build/gds/saptca_ota.gds`, `saptca_cmfb.gds` and `saptca_core.gds`. `make drc` and `make lvs` run those checks of `signoff/saptca_core.toml` and name the report folder, and `make pex` extracts the core and prints the transfer at tt and ff_hot with the flat core beside the two leaves. `make png` redraws `doc/saptca_core.png` with KLayout's Python module (`$PYTHON_EXE`).
 
-Run the tests (measurement unit tests, the layouts, then `signoff run` on every configuration in `signoff/`):
+Run the sequencer's testbench and reset test, or take it through the flow and name its gate netlist:
+
+    make logic
+    make flow
+
+Run the tests (unit tests of the measurements and scripts, the layouts, then `signoff run` on every configuration in `signoff/`):
 
     make check
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `saptca.toml` | models | the specification's rows and the project's, with the OTA and the CMFB extracted |
+| `saptca.toml` | models | the specification's rows and the project's, with the OTA and the CMFB extracted, and the sequencer's testbench, reset test and flow |
 | `saptca_core.toml` | analog | the assembled core's DRC, LVS and gain, and the layout fault |
 | `saptca_crossings.toml` | models | the blocks' benches and the transfer at seven crossings of the specification's ranges, extracted |
 | `saptca_flat.toml` | models | the transfer with the flat extracted core, joins included |
 | `saptca_schematic.toml` | models | figures that read device parameters by name (`ota_op`, the input pair's noise share), and the noise on the schematic |
 
-`.ci/run` installs pytest and runs `make check`. The whole run took 254 s on 8 cores, and the slowest bench run, one `transfer` run of two 7 us transients, about 40 s.
+`.ci/run` installs pytest and runs `make check`. The whole run took 254 s on 8 cores before the sequencer's benches were added, and the slowest bench run, one `transfer` run of two 7 us transients, about 40 s. The sequencer's flow adds 52 s on two threads, its testbench 5 s and its reset test under a second.
 
 ## Files
 
@@ -109,10 +139,13 @@ Run the tests (measurement unit tests, the layouts, then `signoff run` on every 
 |---|---|
 | `spice/` | One hand-written subcircuit a block: `saptca_ota` and `saptca_cmfb` (split into their drawn units), `saptca_core` (the two joined), `saptca_bias`, `saptca_switches`, `saptca_icmfb`, and the top level `saptca_channel` |
 | `layout/` | Magic Tcl scripts of the OTA, the CMFB and the core |
+| `rtl/` | The sequencer `saptca_seq` |
+| `tb/` | The sequencer's Verilator testbench around the model and its Icarus reset test |
+| `flow/` | The sequencer's OpenROAD-flow-scripts configuration, constraints and step scripts |
 | `benches/` | ngspice decks: `transfer`, `offset`, `ota_ac`, `ota_op`, `loop`, `noise`, `noise_pair`, `startup`, `switches`, `icmfb_ac`, `core_ac`, and the shared circuits they include (`channel_bench.spice`, `ota_bench.spice`, `noise_bench.spice`, and `channel_open.spice`, the channel opened for loop breaking) |
-| `tools/` | `measure.py`, the figures of every bench from the tables that the decks write, and `layout_png.py`, the core's picture |
+| `tools/` | `measure.py`, the figures of every bench from the tables that the decks write, `layout_png.py`, the core's picture, the sequencer's bench scripts `logic_bench.sh`, `reset_test.sh` and `flow.sh`, and `flow_figures.py`, the flow's figures from its reports |
 | `signoff/` | the five configurations, the locked limits `saptca.limits.toml`, and `pending` |
-| `tests/` | Unit tests of the measurements and the make conditions, their written inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | Unit tests of the measurements, the make conditions and the sequencer's scripts, their written inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | The review table, the notes on design failures, and the core's picture |
 
 ## Channel ports
