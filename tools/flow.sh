@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# Takes the sequencer through OpenROAD-flow-scripts on sky130hd into build/flow, and prints
-# its violations and its worst setup and hold slack over the slow and fast corners.
+# Takes the sequencer through OpenROAD-flow-scripts on sky130hd in build/flow.
 set -euo pipefail
 
 root=$(pwd)

@@ -1,4 +1,5 @@
-"""Violations and worst slack of the sequencer's flow run, read from its reports and logs."""
+#!/usr/bin/env python3
+"""Usage: flow_figures.py WORK_HOME, the violations and worst slack of the sequencer's flow run."""
 
 import os
 import re

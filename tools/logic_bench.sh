@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# Builds the sequencer and the real-number model under Verilator and runs the testbench.
-# SAPTCA_MODEL and SAPTCA_MODEL_PARAMS choose another model source or parameter file.
+# Usage: [SAPTCA_MODEL=FILE] [SAPTCA_MODEL_PARAMS=FILE] tools/logic_bench.sh
 set -euo pipefail
 
 model=${SAPTCA_MODEL:-model/saptca_model.sv}
