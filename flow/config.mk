@@ -11,8 +11,8 @@ export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
 export PLACE_DENSITY = 0.35
 
-# timing at the slow and fast corners; the supply's 1.62 to 1.98 V and -40 to 125 C lie
-# between the closest libraries of the kit
+# the kit's libraries closest to 1.62 V at 125 C and 1.98 V at -40 C, since it has none
+# at 125 C or at 1.98 V
 export LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib

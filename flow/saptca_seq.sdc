@@ -14,8 +14,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {ph1 ph2 rst_n}]
 set_load 0.02 [all_outputs]
 
 # rst_n is asynchronous and is not timed. After its release, only the count's lowest bit
-# has a next value unlike its reset value, so a release on a ph1 edge delays the count
-# by one period at most; the assertion acts through the clear pins at once
+# has a next value unlike its reset value, so a release on a ph1 edge delays the count by
+# one period at most, and a metastable bit has a whole period to settle. The assertion
+# acts at once through the clear and set pins.
 set_false_path -from [get_ports rst_n]
 
 set_timing_derate -early 0.95

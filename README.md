@@ -88,7 +88,7 @@ The core is drawn by three Magic Tcl scripts in `layout/` from the kit's device 
 
 The testbench `tb/saptca_seq_tb.sv` runs the sequencer around the real-number model `model/saptca_model.sv` in Verilator (`tools/logic_bench.sh`, row `logic_bench`). It releases `rst_n` twice, once during ph2 and once during ph1 after a reset in mid-transfer, and counts the preset and hold periods after each release. It checks every edge of `rst`, `xfer` and `ready` against the phases, and reads the model's output 470 ns into each reset and transfer at dC of -0.5, -0.2, 0, +0.3, +0.5, +0.1 and -0.05 pF, where it must lie within 1 % of -dC Vex / Cf or 2 mV, whichever is larger. The model's parameters come from `tests/cases/saptca_model_typical.params` unless `SAPTCA_MODEL_PARAMS` names another file. They are typical values for the testbench, not a corner's figures. The reset test `tb/saptca_seq_reset_tb.sv` runs in Icarus (`tools/reset_test.sh`, row `logic_reset`). It starts the phases and `rst_n` unknown, pulls `rst_n` low with the phases running, and counts the outputs that are unknown or floating at any phase edge from then on.
 
-`tools/flow.sh` (`make flow`) takes the sequencer through the stock OpenROAD-flow-scripts flow on sky130hd in `build/flow`, with the configuration and constraints in `flow/`, and prints the violations and the worst slack over its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries with a 5 % derate. The constraints give every output 20 ns from the phase edge that moves it, which is the phases' gap. `rst_n` is not timed, because after its release only the count's lowest bit has a next value unlike its reset value, so a release on a ph1 edge delays the count by one period at most. The stock flow redefines the clock without its 480 ns high time after global routing, so `flow/constraints.tcl` reads the constraints again there, after the clock tree and before the final timing. The flow leaves the sequencer's gate netlist of kit cells in `build/flow/results/sky130hd/saptca_seq/base/6_final.v`.
+`tools/flow.sh` (`make flow`) takes the sequencer through the stock OpenROAD-flow-scripts flow on sky130hd in `build/flow`, with the configuration and constraints in `flow/`, and prints the violations and the worst slack over its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries with a 5 % derate. The constraints give every output 20 ns from the phase edge that moves it, which is the phases' gap. `rst_n` is not timed, because after its release only the count's lowest bit has a next value unlike its reset value, so a release on a ph1 edge delays the count by one period at most and a metastable bit has a whole period to settle. The stock flow redefines the clock without its 480 ns high time after global routing, so `flow/constraints.tcl` reads the constraints again there, after the clock tree and before the final timing. The flow leaves the sequencer's gate netlist of kit cells in `build/flow/results/sky130hd/saptca_seq/base/6_final.v`.
 
 | Figure | Value | Source |
 |---|---|---|
