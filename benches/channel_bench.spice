@@ -33,7 +33,8 @@ clp outp 0 2p
 cln outn 0 2p
 vcf cfkit 0 {cf_kit}
 
-xdut vdd 0 inp inn outp outn vcm ph1 ph2 preset saptca_channel
+* rst and xfer follow the phases, as the sequencer passes them once ready
+xdut vdd 0 inp inn outp outn vcm ph1 ph2 ph1 ph2 preset saptca_channel
 
 * dc paths for nodes that only capacitors reach; the cmfb needs none, because preset
 * and p1 hold its control gate and plates at the start of the run

@@ -1,11 +1,12 @@
 .include saptca_core.spice
 
-.subckt saptca_channel vdd vss inp inn outp outn vcm ph1 ph2 preset
+.subckt saptca_channel vdd vss inp inn outp outn vcm ph1 ph2 rst xfer preset
 xcore vdd vss inp inn outp outn vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb saptca_core
 xbias vdd vss vbn vbnc vbpc vbp vicm saptca_bias
 
-* rst and xfer follow the phases until a sequencer gates them
-xsw vdd vss ph1 ph2 ph1 ph2 preset inp inn outp outn vicm vcm exn p1 p1b p2 p2b pre preb saptca_switches
+* the cmfb runs from the ungated phases, the input and output switches from the
+* sequencer's rst and xfer
+xsw vdd vss ph1 ph2 rst xfer preset inp inn outp outn vicm vcm exn p1 p1b p2 p2b pre preb saptca_switches
 
 * feedback, 1 pF each, one plate so the edge term dw moves it least
 xcfp inp outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -19,7 +20,7 @@ xccn inn exn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * through 0.6 pF each, so the transfer leaves the input common mode where reset put it. The
 * drive is 0.6 pF rather than 0.5 pF so that the amplifier keeps 30 % of its range in
 * reserve at the capacitor corners
-xicm vdd vss sense icmo icmo vbn vcm ph1 saptca_icmfb
+xicm vdd vss sense icmo icmo vbn vcm rst saptca_icmfb
 xcsp sense inp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xcsn sense inn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xcip inp icmo sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
