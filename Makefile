@@ -9,7 +9,7 @@ corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_hot
 
-.PHONY: sim noise check test signoff condition layout drc lvs pex png model-check tempsweep clean
+.PHONY: sim noise check test signoff condition layout drc lvs pex png seq-spice model-check tempsweep clean
 
 condition:
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "CORNER=$(CORNER) is not a corner; use tt, ss or ff" >&2; exit 2;; esac
@@ -27,7 +27,7 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: layout
+signoff: layout seq-spice
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test signoff
@@ -64,6 +64,25 @@ pex: layout
 	    echo "$$config $$corner: $$figure"; \
 	  done; \
 	done
+
+# the sequencer as kit cells, for the power-up bench. SEQ_NETLIST may name the flow's
+# routed netlist in place of this synthesis
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SEQ_NETLIST ?= build/seq/saptca_seq.v
+SEQ_PORTS := ph1 ph2 rst_n rst xfer preset ready
+
+seq-spice: build/seq/saptca_seq.spice
+
+build/seq/saptca_seq.spice: $(SEQ_NETLIST) tools/netlist_spice.py
+	$(PYTHON) tools/netlist_spice.py $(SEQ_NETLIST) $(HD)/spice/sky130_fd_sc_hd.spice $@ $(SEQ_PORTS)
+
+# the low-power cells are kept out, as the flow keeps them out
+build/seq/saptca_seq.v: rtl/saptca_seq.sv
+	@mkdir -p build/seq
+	yosys -q -l build/seq/yosys.log -p "read_slang $<; synth -top saptca_seq; \
+	  dfflibmap -liberty $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; \
+	  abc -liberty $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib -dont_use *lpflow*; opt_clean; \
+	  write_verilog -noattr $@"
 
 # the committed picture of the core in doc/
 png: layout

@@ -354,7 +354,69 @@ def switches(folder):
     return figures
 
 
-BENCHES = {"transfer": transfer, "offset": offset, "ota_ac": ota_ac, "loop": loop, "noise": noise, "noise_pair": noise_pair, "startup": startup, "switches": switches, "icmfb_ac": icmfb_ac}
+# power-up under the sequencer
+
+POWERUP_DC = 0.5e-12
+POWERUP_COLUMNS = ["time", "v(vdd)", "v(outp)", "v(outn)", "v(ready)", "v(rst)", "v(xfer)", "v(preset)", "v(cfkit)"]
+
+
+def edges(time, values, supply, start, sign=1):
+    """Times after start at which values rises (sign 1) or falls (-1) through half the supply."""
+    found = []
+    for k in range(1, len(time)):
+        if time[k] <= start:
+            continue
+        previous, now = sign * (values[k - 1] - supply[k - 1] / 2), sign * (values[k] - supply[k] / 2)
+        if previous < 0 <= now:
+            found.append(time[k - 1] + previous / (previous - now) * (time[k] - time[k - 1]))
+    return found
+
+
+def powerup(folder):
+    path = os.path.join(folder, "powerup.dat")
+    table = read_table(path, POWERUP_COLUMNS)
+    time, supply = table["time"], table["v(vdd)"]
+    if time[-1] <= RAMP_END:
+        raise MeasureError(f"{path}: the run ends before the ramp does")
+
+    # ready counts from its last rise, and only if it stays up to the end
+    ready = edges(time, table["v(ready)"], supply, RAMP_END)
+    if not ready or table["v(ready)"][-1] < supply[-1] / 2:
+        raise MeasureError(f"{path}: ready never rises after the ramp")
+    ready_time = ready[-1]
+    if at(time, table["v(rst)"], ready_time) < at(time, supply, ready_time) / 2:
+        raise MeasureError(f"{path}: rst is low when ready rises")
+    transfers = edges(time, table["v(xfer)"], supply, RAMP_END)
+    early = [edge for edge in transfers if edge < ready_time]
+    later = [edge for edge in transfers if edge >= ready_time]
+    if not later:
+        raise MeasureError(f"{path}: no transfer after ready")
+    read = later[0] + TRANSFER_READ - TRANSFER_START
+    if read > time[-1]:
+        raise MeasureError(f"{path}: the run ends before the first transfer is read")
+
+    cf = at(time, table["v(cfkit)"], read)
+    if cf <= 0:
+        raise MeasureError("the kit's cf is not positive")
+    vod = at(time, table["v(outp)"], read) - at(time, table["v(outn)"], read)
+    ocm = (at(time, table["v(outp)"], read) + at(time, table["v(outn)"], read)) / 2
+    error = 100 * (vod / (-POWERUP_DC * VEX / cf) - 1)
+    preset = edges(time, table["v(preset)"], supply, RAMP_END, -1)
+    if not preset:
+        raise MeasureError(f"{path}: preset never falls after the ramp")
+    return {
+        "ready_us": 1e6 * ready_time,
+        "preset_end_us": 1e6 * preset[-1],
+        "early_transfers": len(early),
+        "first_transfer_us": 1e6 * later[0],
+        "first_vod_mv": 1e3 * vod,
+        "first_ocm_mv": 1e3 * (ocm - 0.9),
+        "first_error_pct": abs(error),
+        "first_error_signed_pct": error,
+    }
+
+
+BENCHES = {"transfer": transfer, "offset": offset, "ota_ac": ota_ac, "loop": loop, "noise": noise, "noise_pair": noise_pair, "startup": startup, "switches": switches, "icmfb_ac": icmfb_ac, "powerup": powerup}
 
 
 def main(arguments):
