@@ -162,6 +162,10 @@ def spice(module, cells, ports, source):
             else:
                 nodes.append(node(pins[pin]))
         lines.append(f"x{node_name(instance)} {' '.join(nodes)} {cell}")
+    used = {module.find(net) for _, _, pins in module.instances for net in pins.values() if net is not None}
+    loose = [port for port in ports if module.find(port) not in used]
+    if loose:
+        raise NetlistError(f"no cell reaches the port {', '.join(loose)}")
     lines.append(f".ends {module.name}")
     return "\n".join(lines) + "\n"
 
