@@ -9,7 +9,7 @@ corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_hot
 
-.PHONY: sim noise check test signoff condition layout drc lvs pex png seq-spice model-check tempsweep clean
+.PHONY: sim noise check test signoff condition layout drc lvs pex png seq-spice plots plot-noise plot-loop plot-temperature matplotlib model-check tempsweep clean
 
 condition:
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "CORNER=$(CORNER) is not a corner; use tt, ss or ff" >&2; exit 2;; esac
@@ -22,7 +22,8 @@ noise: condition
 	@echo "output noise from .noise, an estimate: ngspice has no periodic noise analysis"
 	signoff sim $(CONFIG) noise --corner $(corner_$(CORNER)) --at vdd=$(VDD) --at temp=$(TEMP)
 
-test:
+# the plot scripts' tests draw with matplotlib
+test: matplotlib
 	$(PYTHON) -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -76,13 +77,34 @@ seq-spice: build/seq/saptca_seq.spice
 build/seq/saptca_seq.spice: $(SEQ_NETLIST) tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $(SEQ_NETLIST) $(HD)/spice/sky130_fd_sc_hd.spice $@ $(SEQ_PORTS)
 
-# the low-power cells are kept out, as the flow keeps them out
+# the low-power cells are kept out, since some carry a second supply (KAPWR, VPWRIN)
 build/seq/saptca_seq.v: rtl/saptca_seq.sv
 	@mkdir -p build/seq
 	yosys -q -l build/seq/yosys.log -p "read_slang $<; synth -top saptca_seq; \
 	  dfflibmap -liberty $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; \
 	  abc -liberty $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib -dont_use *lpflow*; opt_clean; \
 	  write_verilog -noattr $@"
+
+# datasheet plots from recorded runs: signoff sim signoff/saptca.toml noise --corner ff_hot,
+# ... loop --corner tt, and a whole signoff run for the corners' transfer errors
+NOISE_RUN ?= build/signoff/saptca.sim.noise/spec/noise/ff_hot_temp_125
+LOOP_RUN ?= build/signoff/saptca.sim.loop/spec/loop/tt
+TEMPSWEEP ?= doc/tempsweep.csv
+TRANSFER_VALUES ?= build/signoff/saptca/spec/values.csv
+
+plots: plot-noise plot-loop plot-temperature
+
+plot-noise: matplotlib
+	$(PYTHON) tools/plots.py noise $(NOISE_RUN) doc/output_noise.png
+
+plot-loop: matplotlib
+	$(PYTHON) tools/plots.py loop $(LOOP_RUN) doc/loop_gain.png
+
+plot-temperature: matplotlib
+	$(PYTHON) tools/plots.py temperature $(TEMPSWEEP) $(TRANSFER_VALUES) doc/transfer_temperature.png
+
+matplotlib:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
 # the committed picture of the core in doc/
 png: layout
