@@ -177,20 +177,22 @@ def temperature(sweep_path, values_path, output):
     corners = corner_errors(values_path)
     plt = pyplot()
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot([temp for temp, _ in model], [error for _, error in model], marker=".", label="model, tt, 1.8 V")
+    axes.plot([temp for temp, _ in model], [error for _, error in model], marker=".", label="real-number model")
     for corner, value, netlist in corners:
         axes.plot([corner["temp"]], [value], marker="o", linestyle="none", label=f"transistors, {corner['name']} ({corner['process']}, {corner['vdd']:g} V)")
     axes.axhline(1.0, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_ylim(bottom=0)
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("Transfer error (%)")
-    axes.set_title("Transfer error over temperature, dC of 0.5 pF")
+    axes.set_title("Transfer error over temperature, dC of ±0.5 pF")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize="small")
-    listed = ", ".join(f"{corner['name']} {value:.2f} % ({netlist})" for corner, value, netlist in corners)
+    listed = ", ".join(f"{corner['name']} {value:.2f} %" for corner, value, _ in corners)
+    netlists = " and ".join(sorted({netlist for _, _, netlist in corners}))
     save(figure, output, f"""
-Transfer error over temperature at dC of 0.5 pF, against -dC Vex / Cf with the kit's Cf. The
+Transfer error over temperature at dC of +-0.5 pF, against -dC Vex / Cf with the kit's Cf. The
 line is the real-number model, from {sweep_path} ({made_by}). The points are the transistor
-channel at the corners, from {values_path}: {listed}. The dashed line is the 1 % limit.
+channel at the corners, from {values_path} (netlist recorded as {netlists}): {listed}. The dashed line is the 1 % limit.
 """)
 
 
