@@ -111,8 +111,8 @@ Second review
    * - S4
      - The sequencer ends preset after two periods, before the bias has to be settled, leaving up to 90 mV of output common-mode error when ``ready`` rises.
      - serious
-     - The sequencer is not built yet. Its preset is to cover the first six of the eight reset periods, and ``rst_n`` may rise only once the supply is at its final value.
-     - Listed in ``signoff/pending`` with the rule, to be shown by one simulated power-up of the channel with the sequencer.
+     - ``saptca_seq`` holds preset over the first six of the eight reset periods, and ``rst_n`` may rise only once the supply is at its final value.
+     - ``powerup``, the sequencer as kit cells with the transistor channel: rows ``ready_time`` (19.0 us at every corner), ``held_transfers`` and ``first_transfer_error`` (0.24 to 0.42 %), with the OTA and the CMFB extracted.
 
 Changes after review
 --------------------
@@ -194,8 +194,8 @@ Figures are from the CI run of ``signoff run signoff/saptca.toml``, with the OTA
      - Covered by
    * - m4
      - The auto-zero followed the raw ``ph1``, so a held reset would leave it in the ``ph2`` halves.
-     - The auto-zero gate is driven from ``saptca_icmfb``'s ``rst`` port. The channel ties it to the reset phase until a sequencer gates the reset.
-     - Not yet shown: the power-up bench with the sequencer is not built (``sequencer`` in ``signoff/pending``).
+     - The auto-zero gate is driven from ``saptca_icmfb``'s ``rst`` port, which the channel takes from its own ``rst`` port, the sequencer's gated reset.
+     - ``powerup``: the held reset auto-zeroes throughout, and the first transfer after ``ready`` is within 0.42 % of ideal at every corner.
    * - m5
      - No bench gave the untrimmed offset.
      - The ``offset`` bench at dC = 0 with 30 fixed-seed samples, and the row ``output_offset_sigma`` at 8 mV against a Pelgrom estimate of 6.0 mV (``doc/notes/offset-samples.md``).

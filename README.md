@@ -49,6 +49,9 @@ The extracted figures come from the CI run of `signoff run signoff/saptca.toml`,
 | Input common-mode feedback phase margin, transfer (project row) | at least 60 deg | 89.5 deg | 89.1 deg (ff_hot) | 89.5 deg | 89.1 deg (ff_hot) | met |
 | Input common-mode feedback at unity gain in reset (project row) | at least 45 deg | 56.0 deg | 51.3 deg (ff_hot) | 56.0 deg | 51.3 deg (ff_hot) | met |
 | Untrimmed output offset, sigma of 30 samples (project row) | at most 8 mV | 8.75 mV | | 6.18 mV | | met extracted, missed on the schematic |
+| Power-up, `ready` with `rst_n` at 10.25 us (project row) | 19 to 20 us | | | 19.00 us | 19.00 us | met |
+| Power-up, transfers before `ready` (project row) | none | | | 0 | 0 | met |
+| Power-up, first transfer after `ready`, dC of +0.5 pF, offset included (project row) | at most 1 % | | | 0.26 % | 0.42 % (ss_cold) | met |
 
 The transfer with the assembled core extracted flat, joins included (`signoff/saptca_flat.toml`), reads 0.2344 % at tt and 0.4691 % at ff_hot, against 0.2344 % and 0.4693 % with the two extracted leaves, so the joins carry no coupling that the leaves miss. `make pex` prints the two side by side.
 
@@ -56,7 +59,9 @@ The transfer error comes mostly from the OTA's finite gain at the swing ends, ab
 
 The blocks' own benches and the transfer also run at seven crossings of the specification's ranges in `signoff/saptca_crossings.toml`, with the OTA and the CMFB extracted, where every row is met. The transfer error there is 0.10 % to 0.46 %, the tightest block figures are the DC gain, 70.9 dB at ss and at ff, 1.62 V, 125 C with passives low, and M7's headroom, 57 mV at ss, 1.62 V, -40 C with them low. The same crossings on the schematic miss one row: the output common mode reads 11.2 mV at ff, 1.62 V, 125 C with passives low, where the extracted CMFB reads 2.7 mV. That case is listed in `signoff/pending`.
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the real-number model, the sequencer with its benches and flow, the datasheet, two of the four planted faults, and the two schematic cases above. The other two planted faults are a start-up held off, caught by the bias settling row, and an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core.
+The power-up bench (`benches/powerup.sp`) ramps the supply from 0 over 10 us, with the clocks, `vcm` and the excitation scaled by the ramp, and raises `rst_n` at 10.25 us. The sequencer, synthesised by Yosys into sky130_fd_sc_hd cells (`make seq-spice`), drives the channel's `rst`, `xfer` and `preset` from its transistor netlists. At every corner `preset` falls at 17.0 us, `ready` rises at 19.0 us with no transfer before it, and the first transfer, read 470 ns after `xfer` rises, lies within 0.24 to 0.42 % of -dC Vex / Cf. The output common mode at that transfer reads 9.8 to 13.8 mV from `vcm`, which no row holds, against the 1.7 to 3.3 mV that `output_common_mode` reads once the transfer bench has settled. The figures come from `signoff sim signoff/saptca.toml powerup --corner CORNER`, with the OTA and the CMFB extracted, and each run takes 117 to 160 s.
+
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the real-number model, the sequencer's benches and flow, with the power-up bench still to be run on the routed netlist, the datasheet, two of the four planted faults, and the two schematic cases above. The other two planted faults are a start-up held off, caught by the bias settling row, and an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core.
 
 ## Layout
 
@@ -89,6 +94,16 @@ Draw the core, check it and extract it:
 
 `make layout` writes `build/gds/saptca_ota.gds`, `saptca_cmfb.gds` and `saptca_core.gds`. `make drc` and `make lvs` run those checks of `signoff/saptca_core.toml` and name the report folder, and `make pex` extracts the core and prints the transfer at tt and ff_hot with the flat core beside the two leaves. `make png` redraws `doc/saptca_core.png` with KLayout's Python module (`$PYTHON_EXE`).
 
+`make seq-spice` synthesises `rtl/saptca_seq.sv` into sky130_fd_sc_hd cells with Yosys and types the netlist out as `build/seq/saptca_seq.spice`, which the power-up bench includes. `SEQ_NETLIST` names another gate netlist, such as the flow's routed one. The bench instantiates the kit's cells by name, and `signoff` supplies their transistor netlists from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/`, so they are neither listed in the configuration nor included in the deck.
+
+`make plots` draws the datasheet's plots into `doc/` from recorded runs, and installs matplotlib with pip where it is missing. Each plot has a caption beside it (the `.txt` of the same name) that names the run and its conditions.
+
+| Plot | Target | Source |
+|---|---|---|
+| `doc/output_noise.png` | `plot-noise` | `noise.dat` of a noise run (`NOISE_RUN`, by default `signoff sim signoff/saptca.toml noise --corner ff_hot`) |
+| `doc/loop_gain.png` | `plot-loop` | `loop_dm.dat` of a loop run (`LOOP_RUN`, by default `signoff sim signoff/saptca.toml loop --corner tt`) |
+| `doc/transfer_temperature.png` | `plot-temperature` | `doc/tempsweep.csv` from the model and the rows `transfer_error` of a run's `spec/values.csv` (`TRANSFER_VALUES`) |
+
 Run the tests (measurement unit tests, the layouts, then `signoff run` on every configuration in `signoff/`):
 
     make check
@@ -101,7 +116,7 @@ Run the tests (measurement unit tests, the layouts, then `signoff run` on every 
 | `saptca_flat.toml` | models | the transfer with the flat extracted core, joins included |
 | `saptca_schematic.toml` | models | figures that read device parameters by name (`ota_op`, the input pair's noise share), and the noise on the schematic |
 
-`.ci/run` installs pytest and runs `make check`. The whole run took 254 s on 8 cores, and the slowest bench run, one `transfer` run of two 7 us transients, about 40 s.
+`.ci/run` installs pytest and runs `make check`. The whole run took 254 s on 8 cores before the power-up bench was added, whose runs of 20.5 us are now the slowest, at 117 to 160 s each.
 
 ## Files
 
@@ -109,11 +124,11 @@ Run the tests (measurement unit tests, the layouts, then `signoff run` on every 
 |---|---|
 | `spice/` | One hand-written subcircuit a block: `saptca_ota` and `saptca_cmfb` (split into their drawn units), `saptca_core` (the two joined), `saptca_bias`, `saptca_switches`, `saptca_icmfb`, and the top level `saptca_channel` |
 | `layout/` | Magic Tcl scripts of the OTA, the CMFB and the core |
-| `benches/` | ngspice decks: `transfer`, `offset`, `ota_ac`, `ota_op`, `loop`, `noise`, `noise_pair`, `startup`, `switches`, `icmfb_ac`, `core_ac`, and the shared circuits they include (`channel_bench.spice`, `ota_bench.spice`, `noise_bench.spice`, and `channel_open.spice`, the channel opened for loop breaking) |
-| `tools/` | `measure.py`, the figures of every bench from the tables that the decks write, and `layout_png.py`, the core's picture |
+| `benches/` | ngspice decks: `transfer`, `offset`, `ota_ac`, `ota_op`, `loop`, `noise`, `noise_pair`, `startup`, `switches`, `icmfb_ac`, `core_ac`, `powerup`, and the shared circuits they include (`channel_bench.spice`, `ota_bench.spice`, `noise_bench.spice`, and `channel_open.spice`, the channel opened for loop breaking) |
+| `tools/` | `measure.py`, the figures of every bench from the tables that the decks write, `netlist_spice.py`, which types a gate netlist of kit cells out as SPICE, `plots.py`, the datasheet's plots, and `layout_png.py`, the core's picture |
 | `signoff/` | the five configurations, the locked limits `saptca.limits.toml`, and `pending` |
 | `tests/` | Unit tests of the measurements and the make conditions, their written inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | The review table, the notes on design failures, and the core's picture |
+| `doc/` | The review table, the notes on design failures, the core's picture, and the datasheet's plots with their captions |
 
 ## Channel ports
 
@@ -123,5 +138,6 @@ Run the tests (measurement unit tests, the layouts, then `signoff run` on every 
 | `inp`, `inn` | analog | OTA inputs, where the sensor's stators connect |
 | `outp`, `outn` | analog | outputs, 0.9 V common mode, 2 pF load each |
 | `vcm` | analog in | 0.9 V output common-mode reference |
-| `ph1`, `ph2` | in | non-overlapping 1 MHz phases, reset and transfer, each high for 480 ns |
-| `preset` | in | high for the first period after power-up, sets the outputs to `vcm` and the CMFB to its steady charge |
+| `ph1`, `ph2` | in | non-overlapping 1 MHz phases, reset and transfer, each high for 480 ns, which run the CMFB |
+| `rst`, `xfer` | in | reset and transfer of the input, output and `exn` switches and the input common-mode feedback's auto-zero, from the sequencer: `ph1` and `ph2` once `ready`, and held in reset before |
+| `preset` | in | high after power-up until the bias has settled (six periods after `rst_n` in the sequencer), sets the outputs to `vcm` and the CMFB to its steady charge |
