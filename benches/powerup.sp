@@ -46,9 +46,11 @@ vcf cfkit 0 {cf_kit}
 
 xseq vdd 0 ph1 ph2 rst_n rst xfer preset ready saptca_seq
 xdut vdd 0 inp inn outp outn vcm ph1 ph2 rst xfer preset saptca_channel
+
+* ready's wire to the digital side
 cready ready 0 2f
 
-* dc paths for nodes that only capacitors reach while the supply is at 0
+* dc paths for nodes that only capacitors reach
 rdp inp xdut.vicm 1e12 noisy=0
 rdn inn xdut.vicm 1e12 noisy=0
 rde xdut.exn vcm 1e12 noisy=0
