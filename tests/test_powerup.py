@@ -110,7 +110,7 @@ module seq(clk, rst_n, q, low);
   wire [1:0] count;
   wire \\escaped.net ;
   sky130_fd_sc_hd__inv_1 _3_ (.A(count[0]), .Y(\\escaped.net ));
-  sky130_fd_sc_hd__dfrtp_1 \\count_reg[0] (
+  sky130_fd_sc_hd__dfrtp_1 \\count[0]$_DFF_PN0_  (
     .CLK(clk), // rising edge
     .D(\\escaped.net ),
     .Q(count[0]),
@@ -126,7 +126,7 @@ endmodule
 EXPECTED = """\
 .subckt seq vdd vss clk rst_n q
 xn3 q vss vss vdd vdd escaped_net sky130_fd_sc_hd__inv_1
-xcount_reg_0 clk escaped_net rst_n vss vss vdd vdd q sky130_fd_sc_hd__dfrtp_1
+xcount_0___DFF_PN0 clk escaped_net rst_n vss vss vdd vdd q sky130_fd_sc_hd__dfrtp_1
 xn4 vdd vss vss vdd vdd nc_n4_y sky130_fd_sc_hd__inv_1
 xTAP_1 vss vdd sky130_fd_sc_hd__tapvpwrvgnd_1
 .ends seq
