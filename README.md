@@ -59,7 +59,7 @@ The transfer error comes mostly from the OTA's finite gain at the swing ends, ab
 
 The blocks' own benches and the transfer also run at seven crossings of the specification's ranges in `signoff/saptca_crossings.toml`, with the OTA and the CMFB extracted, where every row is met. The transfer error there is 0.10 % to 0.46 %, the tightest block figures are the DC gain, 70.9 dB at ss and at ff, 1.62 V, 125 C with passives low, and M7's headroom, 57 mV at ss, 1.62 V, -40 C with them low. The same crossings on the schematic miss one row: the output common mode reads 11.2 mV at ff, 1.62 V, 125 C with passives low, where the extracted CMFB reads 2.7 mV. That case is listed in `signoff/pending`.
 
-The power-up bench (`benches/powerup.sp`) ramps the supply from 0 over 10 us, with the clocks, `vcm` and the excitation scaled by the ramp, and raises `rst_n` at 10.25 us. The sequencer, synthesised by Yosys into sky130_fd_sc_hd cells (`make seq-spice`), drives the channel's `rst`, `xfer` and `preset` from its transistor netlists. At every corner `preset` falls at 17.0 us, `ready` rises at 19.0 us with no transfer before it, and the first transfer, read 470 ns after `xfer` rises, lies within 0.24 to 0.42 % of -dC Vex / Cf. The output common mode at that transfer reads 9.8 to 13.8 mV from `vcm`, which no row holds, against the 1.7 to 3.3 mV that `output_common_mode` reads once the transfer bench has settled. In a copy of the ss_cold run extended to 23.5 us, the output common mode during the held reset after preset sits 21 mV high in each `ph1` half and 3.6 mV high in each `ph2` half, and the next two transfers read 3.3 and 1.8 mV, so the residue is gone by the third transfer after `ready`. Its cause has not been traced. The figures come from `signoff sim signoff/saptca.toml powerup --corner CORNER`, with the OTA and the CMFB extracted, and each run takes 117 to 160 s.
+The power-up bench (`benches/powerup.sp`) ramps the supply from 0 over 10 us, with the clocks, `vcm` and the excitation scaled by the ramp, and raises `rst_n` at 10.25 us. The sequencer, synthesised by Yosys into sky130_fd_sc_hd cells (`make seq-spice`), drives the channel's `rst`, `xfer` and `preset` from its transistor netlists. At every corner `preset` falls at 17.0 us, `ready` rises at 19.0 us with no transfer before it, and the first transfer, read 470 ns after `xfer` rises, lies within 0.24 to 0.42 % of -dC Vex / Cf. The output common mode at that transfer reads 9.8 to 13.8 mV from `vcm`, which no row holds, against the 1.7 to 3.3 mV that `output_common_mode` reads once the transfer bench has settled. In a copy of the ss_cold run extended to 23.5 us, the output common mode during the held reset after preset sits 21 mV high in each `ph1` half and 3.6 mV high in each `ph2` half, and the next two transfers read 3.3 and 1.8 mV, so the residue is gone by the third transfer after `ready`. The excitation keeps running through the held reset and lifts `vicm` in each `ph2` half, where the CMFB refreshes (`doc/notes/held-reset-common-mode.md`). The figures come from `signoff sim signoff/saptca.toml powerup --corner CORNER`, with the OTA and the CMFB extracted, and each run takes 117 to 160 s.
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the real-number model, the sequencer's benches and flow, with the power-up bench still to be run on the routed netlist, the datasheet, two of the four planted faults, and the two schematic cases above. The other two planted faults are a start-up held off, caught by the bias settling row, and an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core.
 
