@@ -80,7 +80,7 @@ The core is drawn by three Magic Tcl scripts in `layout/` from the kit's device 
 
 ## Tools
 
-The project needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with pytest, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the items in `signoff/pending` are still open.
+The project needs ngspice, Magic, netgen, KLayout, Yosys (with its built-in `read_slang`), the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with pytest and matplotlib, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the items in `signoff/pending` are still open.
 
 Run the whole channel on transistors at one condition, and print its transfer figures:
 
