@@ -104,7 +104,7 @@ Draw the core, check it and extract it:
 | `doc/loop_gain.png` | `plot-loop` | `loop_dm.dat` of a loop run (`LOOP_RUN`, by default `signoff sim signoff/saptca.toml loop --corner tt`) |
 | `doc/transfer_temperature.png` | `plot-temperature` | `doc/tempsweep.csv` from the model and the rows `transfer_error` of a run's `spec/values.csv` (`TRANSFER_VALUES`) |
 
-Run the tests (measurement unit tests, the layouts, then `signoff run` on every configuration in `signoff/`):
+Run the tests (unit tests of the measurements, plots and netlist conversion, the layouts and the sequencer's netlist, then `signoff run` on every configuration in `signoff/`):
 
     make check
 
