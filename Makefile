@@ -66,16 +66,21 @@ pex: layout
 	  done; \
 	done
 
-# the sequencer as kit cells, for the power-up bench. SEQ_NETLIST may name the flow's
-# routed netlist in place of this synthesis
+# the sequencer as kit cells, for the power-up bench: the flow's routed netlist, or with
+# SEQ_NETLIST=build/seq/saptca_seq.v the plain synthesis below
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-SEQ_NETLIST ?= build/seq/saptca_seq.v
+FLOW_NETLIST := build/flow/results/sky130hd/saptca_seq/base/6_final.v
+SEQ_NETLIST ?= $(FLOW_NETLIST)
 SEQ_PORTS := ph1 ph2 rst_n rst xfer preset ready
 
 seq-spice: build/seq/saptca_seq.spice
 
 build/seq/saptca_seq.spice: $(SEQ_NETLIST) tools/netlist_spice.py
+	@mkdir -p build/seq
 	$(PYTHON) tools/netlist_spice.py $(SEQ_NETLIST) $(HD)/spice/sky130_fd_sc_hd.spice $@ $(SEQ_PORTS)
+
+$(FLOW_NETLIST): rtl/saptca_seq.sv $(wildcard flow/*)
+	tools/flow.sh
 
 # the low-power cells are kept out, since some carry a second supply (KAPWR, VPWRIN)
 build/seq/saptca_seq.v: rtl/saptca_seq.sv
@@ -111,7 +116,6 @@ png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/gds/saptca_core.gds doc/saptca_core.png
 
 # the sequencer's place and route on sky130hd, which leaves its gate netlist of kit cells
-FLOW_NETLIST := build/flow/results/sky130hd/saptca_seq/base/6_final.v
 
 flow:
 	tools/flow.sh
