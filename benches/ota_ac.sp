@@ -13,7 +13,8 @@ let y_mv = 1e3*v(xcore.xota.yp)
 let m0_margin_mv = 1e3*(v(xcore.xota.tail) - @m.xprobe0.msky130_fd_pr__nfet_01v8[vdsat])
 let m1_margin_mv = 1e3*(v(xcore.xota.xp) - v(xcore.xota.tail) - @m.xprobe1.msky130_fd_pr__nfet_01v8[vdsat])
 let m7_margin_mv = 1e3*(v(vdd) - v(xcore.xota.yp) - abs(@m.xprobe7.msky130_fd_pr__pfet_01v8[vdsat]))
-print ocm_mv tail_mv x_mv y_mv m0_margin_mv m1_margin_mv m7_margin_mv
+let itail_ua = 1e6*i(vcore)
+print ocm_mv tail_mv x_mv y_mv m0_margin_mv m1_margin_mv m7_margin_mv itail_ua
 
 ac dec 40 1 10g
 let vod_re = real(v(outp) - v(outn))

@@ -3,6 +3,9 @@
 .param cfw=22.21
 
 vsup vdd 0 {vdd}
+
+* the core's own supply, so its current (the tail's, the cmfb draws none at dc) can be read
+vcore vdd vddcore 0
 vvcm vcmsrc 0 0.9
 rvcm vcmsrc vcm 100
 
@@ -21,7 +24,7 @@ vicmbuf icmdc vicm 0
 rsp sp inp 100
 rsn sn inn 100
 
-xcore vdd 0 inp inn outp outn vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb saptca_core
+xcore vddcore 0 inp inn outp outn vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb saptca_core
 xbias vdd 0 vbn vbnc vbpc vbp vicm saptca_bias
 
 * transfer-phase load: 2 pF, and cf into the input network (sensor, pad, cancellation and
