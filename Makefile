@@ -69,9 +69,24 @@ pex: layout
 png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/gds/saptca_core.gds doc/saptca_core.png
 
-model-check tempsweep:
-	@echo "make $@: the real-number model is not built yet (see signoff/pending)" >&2
-	@exit 1
+# the model against the transistors at a configuration corner, as it stands unless VDD or
+# TEMP is given on the command line
+MODEL_AT := $(if $(filter command line,$(origin VDD)),--at vdd=$(VDD)) $(if $(filter command line,$(origin TEMP)),--at temp=$(TEMP))
+
+model-check: condition layout
+	@mkdir -p build/logs
+	@signoff sim $(CONFIG) model --corner $(corner_$(CORNER)) $(MODEL_AT) --samples 0 > build/logs/model_$(CORNER).log 2>&1; \
+	status=$$?; \
+	for name in model_error_pct transistor_error_pct agreement_pp; do \
+	  figure=$$(grep -o "$$name=[-0-9.e+]*" build/logs/model_$(CORNER).log | tail -1); \
+	  test -n "$$figure" || { cat build/logs/model_$(CORNER).log; echo "make model-check: no $$name" >&2; exit 1; }; \
+	  echo "$(corner_$(CORNER)) $$figure"; \
+	done; \
+	grep "^row model_agreement" build/logs/model_$(CORNER).log; \
+	exit $$status
+
+tempsweep: layout
+	$(PYTHON) tools/tempsweep.py doc/tempsweep.csv
 
 clean:
 	rm -rf build
