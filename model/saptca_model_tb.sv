@@ -19,12 +19,13 @@ module saptca_model_tb;
 
   // phases at the transfer bench's mid-edges
   initial begin
+    #480.5;
     forever begin
-      #480.5 ph1 = 0;
+      ph1 = 0;
       #20 ph2 = 1;
       #480 ph2 = 0;
       #20 ph1 = 1;
-      #(PERIOD_NS - 1000) ph1 = 1;
+      #480;
     end
   end
 

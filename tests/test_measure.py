@@ -79,6 +79,7 @@ def test_icm_shift_takes_the_larger_magnitude_in_either_order(folder, first, sec
     figures = measure.transfer(folder)
     assert figures["icm_shift_mv"] == pytest.approx(8.0, abs=1e-6)
     assert figures["icm_shift_signed_mv"] == pytest.approx(-8.0, abs=1e-6)
+    assert figures["icm_shift_mean_mv"] == pytest.approx(-1.5, abs=1e-6)
     assert figures["icm_peak_mv"] == pytest.approx(8.0, abs=1e-6)
 
 

@@ -143,6 +143,8 @@ def transfer(folder):
         "error_signed_pct": error,
         "icm_shift_mv": 1e3 * abs(shift),
         "icm_shift_signed_mv": 1e3 * shift,
+        # what the end-point slope sees of the two runs' shifts
+        "icm_shift_mean_mv": 1e3 * (positive["icm_shift"] + negative["icm_shift"]) / 2,
         "icm_peak_mv": 1e3 * max(positive["icm_peak"], negative["icm_peak"]),
         "idd_ma": 1e3 * max(positive["idd"], negative["idd"]),
         "ocm_mv": 1e3 * (larger(positive["ocm"] - 0.9, negative["ocm"] - 0.9)),

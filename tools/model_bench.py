@@ -167,7 +167,8 @@ def model_parameters(ota, ota_log, loop, transfer, kit_log, caps):
         "crossover": loop["loop_ugf_mhz"] * 1e6,
         "tail_current": printed(ota_log, "itail_ua") * 1e-6,
         "cload": CLOAD,
-        "icm_shift": transfer["icm_shift_signed_mv"] / 1e3,
+        # the mean of the two runs' signed shifts, which is what the end-point slope sees
+        "icm_shift": transfer["icm_shift_mean_mv"] / 1e3,
         # a cascode's drain at its source: outn down to x, outp up to y
         "output_range": 2 * min(y - VCM, VCM - x),
     }
@@ -178,6 +179,13 @@ def model_parameters(ota, ota_log, loop, transfer, kit_log, caps):
         if parameters[name] <= 0:
             raise MeasureError(f"model parameter {name} is {parameters[name]:g}, not positive")
     return parameters
+
+
+def same_cf(cf, path):
+    """The kit deck's cf must be the one that the transfer bench judges against."""
+    bench = measure.read_table(path, ["time", "v(cfkit)"])["v(cfkit)"][-1]
+    if abs(bench / cf - 1) > 1e-6:
+        raise MeasureError(f"the kit's cf is {cf:g} here and {bench:g} in the transfer bench")
 
 
 def write_parameters(path, parameters):
@@ -240,6 +248,7 @@ def main():
         kit_log = run_ngspice(os.path.join(folder, "kit"), kit_deck(header))
 
         parameters = model_parameters(ota, ota_log, loop, transfer, kit_log, caps)
+        same_cf(parameters["cf"], os.path.join(folder, "transfer", "transfer_pos.dat"))
         parameters_path = os.path.join(folder, "model.params")
         write_parameters(parameters_path, parameters)
 
@@ -261,7 +270,7 @@ def main():
     print(f"cin_ff = {ota['cin_ff']:.6g}")
     print(f"itail_ua = {parameters['tail_current'] * 1e6:.6g}")
     print(f"crossover_mhz = {loop['loop_ugf_mhz']:.6g}")
-    print(f"icm_shift_signed_mv = {transfer['icm_shift_signed_mv']:.6g}")
+    print(f"icm_shift_mean_mv = {transfer['icm_shift_mean_mv']:.6g}")
     print(f"output_range_v = {parameters['output_range']:.6g}")
     print(f"cf_kit_ff = {parameters['cf'] * 1e15:.6g}")
     print(f"coupling_net_af = {(caps['c_inp_outn'] + caps['c_inn_outp'] - caps['c_inp_outp'] - caps['c_inn_outn']) * 1e18 / 2:.6g}")

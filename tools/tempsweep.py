@@ -44,6 +44,8 @@ def main(arguments):
         return 2
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
     started = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
+    logs = os.path.join("build", "logs", "tempsweep")
+    os.makedirs(logs, exist_ok=True)
     rows = []
     for temperature in TEMPERATURES:
         command = ["signoff", "sim", CONFIG, "model", "--corner", CORNER, "--samples", "0", "--at", f"temp={temperature:g}"]
@@ -53,6 +55,8 @@ def main(arguments):
             print(f"tempsweep.py: cannot run signoff: {error}", file=sys.stderr)
             return 1
         output = result.stdout + result.stderr
+        with open(os.path.join(logs, f"{temperature:g}.log"), "w") as handle:
+            handle.write(output)
         error, state = status(result.returncode, output)
         rows.append(row(temperature, error, state))
         print(rows[-1], flush=True)
