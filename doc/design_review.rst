@@ -96,7 +96,7 @@ Second review
    * - S1
      - Each sensor arm sees Vex less the input common-mode shift dVi, so a shift of 25 mV is a gain error of 2.7 % to 3.0 % at the capacitor corners, which the end-point slope keeps.
      - serious
-     - An auto-zeroed input common-mode feedback, ``saptca_icmfb``, senses the inputs through 0.15 pF each and drives them through 0.5 pF each, so the shift stays under about 1 mV. dVi/Vex is to be carried in the model when it is built.
+     - An auto-zeroed input common-mode feedback, ``saptca_icmfb``, senses the inputs through 0.15 pF each and drives them through 0.5 pF each, so the shift stays under about 1 mV. dVi/Vex is carried in the model (R17).
      - ``transfer`` at every corner (0.11 % to 0.47 %, shift 1.06 mV at worst, against 2.5 % to 3.3 % before) and at the six crossings (0.08 % to 0.47 %). ``loop``: row ``icm_phase_margin`` (90 deg). ``icmfb_ac``: row ``auto_zero_phase_margin`` (52.9 deg worst). The attempts are in ``doc/notes/capacitor-corner-transfer.md``.
    * - S2
      - A signed input common-mode shift passes the row at any negative value.
@@ -166,8 +166,8 @@ Figures are from the CI run of ``signoff run signoff/saptca.toml``, with the OTA
    * - R17
      - A model without dVi/Vex and the coupling across ``Cf`` would miss the transistors by up to 0.44 points.
      - serious
-     - To be carried by the model, which is not built yet.
-     - Open, listed as ``model`` and ``saptca:spec:model_agreement`` in ``signoff/pending``.
+     - The model ``model/saptca_model.sv`` carries dVi/Vex, with dVi the signed mean of the transfer bench's two runs, and an effective ``Cf`` to which the extracted OTA's capacitance from each input to the output it feeds back from adds and that to the other output subtracts. Its gain, input capacitance, crossover and tail current come from ``ota_ac`` and ``loop`` at the same corner. The extracted coupling nets -0.7 aF on ``Cf``, under 0.001 points, and dVi/Vex is worth 0.09 points at ff_hot.
+     - ``model`` (``tools/model_bench.py``) and the row ``model_agreement``: 0.039 points at tt, 0.024 at ss_cold, 0.046 at ss_hot and 0.125 at ff_hot, at commit 2daa661. ``tests/test_model_bench.py`` checks each term of the model against a known answer.
    * - R18
      - Wires drawn by the core's script would never be simulated.
      - serious

@@ -49,6 +49,7 @@ The extracted figures come from the CI run of `signoff run signoff/saptca.toml`,
 | Input common-mode feedback phase margin, transfer (project row) | at least 60 deg | 89.5 deg | 89.1 deg (ff_hot) | 89.5 deg | 89.1 deg (ff_hot) | met |
 | Input common-mode feedback at unity gain in reset (project row) | at least 45 deg | 56.0 deg | 51.3 deg (ff_hot) | 56.0 deg | 51.3 deg (ff_hot) | met |
 | Untrimmed output offset, sigma of 30 samples (project row) | at most 8 mV | 8.75 mV | | 6.18 mV | | met extracted, missed on the schematic |
+| Model against transistors, transfer error difference | at most 0.25 pp | not run | | 0.039 pp | 0.125 pp (ff_hot) | met |
 
 The transfer with the assembled core extracted flat, joins included (`signoff/saptca_flat.toml`), reads 0.2344 % at tt and 0.4691 % at ff_hot, against 0.2344 % and 0.4693 % with the two extracted leaves, so the joins carry no coupling that the leaves miss. `make pex` prints the two side by side.
 
@@ -56,7 +57,54 @@ The transfer error comes mostly from the OTA's finite gain at the swing ends, ab
 
 The blocks' own benches and the transfer also run at seven crossings of the specification's ranges in `signoff/saptca_crossings.toml`, with the OTA and the CMFB extracted, where every row is met. The transfer error there is 0.10 % to 0.46 %, the tightest block figures are the DC gain, 70.9 dB at ss and at ff, 1.62 V, 125 C with passives low, and M7's headroom, 57 mV at ss, 1.62 V, -40 C with them low. The same crossings on the schematic miss one row: the output common mode reads 11.2 mV at ff, 1.62 V, 125 C with passives low, where the extracted CMFB reads 2.7 mV. That case is listed in `signoff/pending`.
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the real-number model, the sequencer with its benches and flow, the datasheet, two of the four planted faults, and the two schematic cases above. The other two planted faults are a start-up held off, caught by the bias settling row, and an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the sequencer with its benches and flow, the datasheet, the planted logic fault, and the two schematic cases above. The other three planted faults are a start-up held off, caught by the bias settling row, the resistor of the `vbnc` replica cut to a tenth, caught by the OTA's gain row, and an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core.
+
+## Model
+
+`model/saptca_model.sv` is a real-number model of the channel for Verilator, which stands in for the transistors in logic simulation around the sequencer.
+
+| Port | Direction | Description |
+|---|---|---|
+| `rst` | in | reset phase, the outputs shorted (vod is 0) |
+| `xfer` | in | transfer phase |
+| `preset` | in | acts as `rst` while high |
+| `dc` | in, real | sensor imbalance in farads (+0.5e-12 gives about -0.45 V) |
+| `vod` | out, real | outp less outn, in volts |
+
+During a transfer vod moves towards
+
+    Vod = -dC * (Vex - dVi) / Cf' / (1 + 1 / (A * beta))
+    beta = Cf' / (Cf' + Cs + Ccan + Cp + Cin + Csense + Cdrive)
+    Cf' = Cf + (C(inp,outn) + C(inn,outp) - C(inp,outp) - C(inn,outn)) / 2
+
+as a single pole at the differential loop's crossover fc, with the time constant 1/(2 pi fc). Its rate is limited to Itail / (CL + Cf' (1 - beta)), the tail current into one output's load, and it is clipped at the output range. Between the phases vod holds. The parameters are read from the file named by the plusarg `+params=PATH`, one `name value` pair a line in SI units. The model stops with `$fatal` when the plusarg, the file or a parameter is missing, or when a line is not a name and a number.
+
+| Parameter | Meaning | Source |
+|---|---|---|
+| `gain` | A, the OTA's DC gain at the balanced operating point | `ota_ac`, `dc_gain_db` |
+| `cin` | Cin, the OTA's input capacitance | `ota_ac`, `cin_ff` |
+| `tail_current` | Itail | `ota_ac`, `itail_ua` (the core's own supply current) |
+| `output_range` | largest Vod, where a cascode's drain reaches its source, 2 min(Y - vcm, vcm - X) | `ota_ac`, `x_mv` and `y_mv` |
+| `crossover` | fc | `loop`, `loop_ugf_mhz` |
+| `icm_shift` | dVi, signed, the mean of the two runs, which is what the end-point slope sees | `transfer`, `icm_shift_mean_mv` |
+| `cf`, `ccan`, `cicm_sense`, `cicm_drive` | the kit's MIM capacitors at the corner, 1, 2, 0.15 and 0.6 pF nominal | `sw_cap_mim_ca` and `sw_cap_mim_dw`, as `cf_kit` in `transfer.sp` |
+| `c_inp_outn`, `c_inp_outp`, `c_inn_outp`, `c_inn_outn` | the OTA's input to output capacitance | the extracted `saptca_ota` in `$SIGNOFF_NETLIST` |
+| `cs`, `cpad`, `cload`, `vex` | 2 pF, 3 pF, 2 pF and 0.9 V | the transfer bench's sensor, pads, load and excitation |
+
+The `model` bench of `signoff/saptca.toml` (`tools/model_bench.py`) runs `ota_ac`, `loop` and `transfer` at the run's corner with the OTA and the CMFB extracted, writes the parameters, builds the model with its testbench `model/saptca_model_tb.sv`, and compares the two transfer errors, each the end-point slope at dC of +-0.5 pF against -Vex/Cf of the kit. The testbench drives `rst`, `xfer` and `preset` with the transfer bench's phases and reads vod 10 ns before `xfer` falls in the first settled period. `agreement_pp` is the difference of the signed errors, and the row `model_agreement` holds it to 0.25 points. The bench exits non-zero when a simulation, the build or the model fails.
+
+| Corner | Model error | Transistor error, extracted | agreement_pp | Bench time |
+|---|---|---|---|---|
+| tt | -0.196 % | -0.234 % | 0.039 pp | 49 s |
+| ss_cold | -0.119 % | -0.143 % | 0.024 pp | 46 s |
+| ss_hot | -0.123 % | -0.169 % | 0.046 pp | 43 s |
+| ff_hot | -0.345 % | -0.469 % | 0.125 pp | 43 s |
+
+These come from `make model-check` with `CORNER` tt, ss and ff and from `signoff sim signoff/saptca.toml model --corner ss_hot --samples 0`, at commit 2daa661, each on one thread. The model reads the gain error low by 0.02 to 0.12 points, most at ff_hot, because it takes the OTA's gain at the balanced operating point while the transistors lose gain as the outputs swing 0.25 V each way. dVi/Vex is worth up to 0.09 points (ff_hot). The extracted input to output coupling nets -0.7 aF on Cf, under 0.001 points.
+
+`make tempsweep` runs the model bench at tt and 1.8 V at fifteen temperatures from -40 to 125 C and writes the model's error at each to `doc/tempsweep.csv`, with the failure in place of `ok` where a run fails. At tt the error does not move monotonically with temperature, because the input common-mode residue changes sign between neighbouring temperatures (+0.04 mV at 27 C, -0.57 mV at 30.7 C, where the transistors read -0.169 %), and the model follows it.
+
+With the planted fault `tests/faults/vbnc_resistor_short.patch` the OTA's gain falls to 19 to 20 dB at every corner, which `dc_gain` catches. The model bench reads -89 % from the model and -54 % from the transistors at tt under it, so `model_agreement` fails as well, because a single pole at the 81 kHz crossover that `loop` then measures is far from settled when vod is read.
 
 ## Layout
 
@@ -75,13 +123,20 @@ The core is drawn by three Magic Tcl scripts in `layout/` from the kit's device 
 
 ## Tools
 
-The project needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with pytest, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the items in `signoff/pending` are still open.
+The project needs ngspice, Magic, netgen, KLayout, Verilator, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with pytest, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the items in `signoff/pending` are still open.
 
 Run the whole channel on transistors at one condition, and print its transfer figures:
 
     make sim CORNER=ss VDD=1.62 TEMP=-40
 
 `CORNER` takes tt, ss or ff (ss and ff bring their high and low resistors and capacitors), `VDD` 1.62 to 1.98 and `TEMP` -40 to 125. The command exits non-zero when a row of the specification is missed at that condition. `make noise TEMP=125` prints the output noise, an estimate from `.noise`.
+
+Compare the model with the transistors, and record the model's error over temperature:
+
+    make model-check CORNER=ff
+    make tempsweep
+
+`make model-check` runs the configuration's corner (tt, ss_cold or ff_hot) as it stands, unless `VDD` or `TEMP` is given on the command line, prints the two transfer errors and their difference, and exits non-zero when `model_agreement` is missed.
 
 Draw the core, check it and extract it:
 
@@ -101,7 +156,7 @@ Run the tests (measurement unit tests, the layouts, then `signoff run` on every 
 | `saptca_flat.toml` | models | the transfer with the flat extracted core, joins included |
 | `saptca_schematic.toml` | models | figures that read device parameters by name (`ota_op`, the input pair's noise share), and the noise on the schematic |
 
-`.ci/run` installs pytest and runs `make check`. The whole run took 254 s on 8 cores, and the slowest bench run, one `transfer` run of two 7 us transients, about 40 s.
+`.ci/run` installs pytest and runs `make check`. The whole run took 254 s on 8 cores before the model bench was added, and the slowest bench run, one `transfer` run of two 7 us transients, about 40 s. The model bench takes 43 to 49 s of one thread at each corner.
 
 ## Files
 
@@ -109,11 +164,12 @@ Run the tests (measurement unit tests, the layouts, then `signoff run` on every 
 |---|---|
 | `spice/` | One hand-written subcircuit a block: `saptca_ota` and `saptca_cmfb` (split into their drawn units), `saptca_core` (the two joined), `saptca_bias`, `saptca_switches`, `saptca_icmfb`, and the top level `saptca_channel` |
 | `layout/` | Magic Tcl scripts of the OTA, the CMFB and the core |
+| `model/` | The real-number model `saptca_model.sv` and the testbench that reads its transfer error |
 | `benches/` | ngspice decks: `transfer`, `offset`, `ota_ac`, `ota_op`, `loop`, `noise`, `noise_pair`, `startup`, `switches`, `icmfb_ac`, `core_ac`, and the shared circuits they include (`channel_bench.spice`, `ota_bench.spice`, `noise_bench.spice`, and `channel_open.spice`, the channel opened for loop breaking) |
-| `tools/` | `measure.py`, the figures of every bench from the tables that the decks write, and `layout_png.py`, the core's picture |
+| `tools/` | `measure.py`, the figures of every bench from the tables that the decks write, `model_bench.py`, the model bench, `tempsweep.py`, the model over temperature, and `layout_png.py`, the core's picture |
 | `signoff/` | the five configurations, the locked limits `saptca.limits.toml`, and `pending` |
 | `tests/` | Unit tests of the measurements and the make conditions, their written inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | The review table, the notes on design failures, and the core's picture |
+| `doc/` | The review table, the notes on design failures, the model's error over temperature (`tempsweep.csv`), and the core's picture |
 
 ## Channel ports
 
