@@ -171,6 +171,11 @@ def test_model_clipping_and_slew(model):
     assert abs(slow["model_vod_pos_mv"]) < 1
 
 
+def test_model_skips_comments_and_blank_lines(model):
+    text = "# from a bench\n\n" + "".join(f"{name} {value!r}\n" for name, value in BASE.items())
+    assert run(model, text=text)["model_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
 def test_model_refuses_bad_parameters(model):
     with pytest.raises(MeasureError):
         run(model, drop="crossover")
