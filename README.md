@@ -77,7 +77,7 @@ During a transfer vod moves towards
     beta = Cf' / (Cf' + Cs + Ccan + Cp + Cin + Csense + Cdrive)
     Cf' = Cf + (C(inp,outn) + C(inn,outp) - C(inp,outp) - C(inn,outn)) / 2
 
-as a single pole at the differential loop's crossover fc, with the time constant 1/(2 pi fc). Its rate is limited to Itail / (CL + Cf' (1 - beta)), the tail current into one output's load, and it is clipped at the output range. Between the phases vod holds. The parameters are read from the file named by the plusarg `+params=PATH`, one `name value` pair a line in SI units. The model stops with `$fatal` when the plusarg, the file or a parameter is missing, or when a line is not a name and a number.
+as a single pole at the differential loop's crossover fc, with the time constant 1/(2 pi fc). Its rate is limited to Itail / (CL + Cf' (1 - beta)), the tail current into one output's load, and it is clipped at the output range. Between the phases vod holds. The parameters are read from the file named by the plusarg `+params=PATH`, one `name value` pair a line in SI units. The model stops with `$fatal` when the plusarg, the file or a parameter is missing, or when a line is not a name and a number. Lines that begin with `#` are skipped. `model/saptca_tt.params` holds the parameters of one run of the model bench at tt, for logic simulation.
 
 | Parameter | Meaning | Source |
 |---|---|---|
@@ -164,7 +164,7 @@ Run the tests (measurement unit tests, the layouts, then `signoff run` on every 
 |---|---|
 | `spice/` | One hand-written subcircuit a block: `saptca_ota` and `saptca_cmfb` (split into their drawn units), `saptca_core` (the two joined), `saptca_bias`, `saptca_switches`, `saptca_icmfb`, and the top level `saptca_channel` |
 | `layout/` | Magic Tcl scripts of the OTA, the CMFB and the core |
-| `model/` | The real-number model `saptca_model.sv` and the testbench that reads its transfer error |
+| `model/` | The real-number model `saptca_model.sv`, the testbench that reads its transfer error, and the parameters of a tt run |
 | `benches/` | ngspice decks: `transfer`, `offset`, `ota_ac`, `ota_op`, `loop`, `noise`, `noise_pair`, `startup`, `switches`, `icmfb_ac`, `core_ac`, and the shared circuits they include (`channel_bench.spice`, `ota_bench.spice`, `noise_bench.spice`, and `channel_open.spice`, the channel opened for loop breaking) |
 | `tools/` | `measure.py`, the figures of every bench from the tables that the decks write, `model_bench.py`, the model bench, `tempsweep.py`, the model over temperature, and `layout_png.py`, the core's picture |
 | `signoff/` | the five configurations, the locked limits `saptca.limits.toml`, and `pending` |
