@@ -102,7 +102,7 @@ The `model` bench of `signoff/saptca.toml` (`tools/model_bench.py`) runs `ota_ac
 
 These come from `make model-check` with `CORNER` tt, ss and ff and from `signoff sim signoff/saptca.toml model --corner ss_hot --samples 0`, at commit 2daa661, each on one thread. The model reads the gain error low by 0.02 to 0.12 points, most at ff_hot, because it takes the OTA's gain at the balanced operating point while the transistors lose gain as the outputs swing 0.25 V each way. dVi/Vex is worth up to 0.09 points (ff_hot). The extracted input to output coupling nets -0.7 aF on Cf, under 0.001 points.
 
-`make tempsweep` runs the model bench at tt and 1.8 V at fifteen temperatures from -40 to 125 C and writes the model's error at each to `doc/tempsweep.csv`, with the failure in place of `ok` where a run fails. At tt the error does not move monotonically with temperature, because the input common-mode residue changes sign between neighbouring temperatures (+0.04 mV at 27 C, -0.57 mV at 30.7 C, where the transistors read -0.169 %), and the model follows it.
+`make tempsweep` runs the model bench at tt and 1.8 V at fifteen temperatures from -40 to 125 C and writes the model's error at each to `doc/tempsweep.csv`, with the failure in place of `ok` where a run fails. At tt the error does not move monotonically with temperature. At 30.7 C the input common-mode residue alternates between +0.04 and -0.57 mV from one period to the next, and the transfer bench reads whichever period settles first, so the transistors read -0.169 % there against -0.233 % at 18.9 C (`doc/notes/icmfb-alternation.md`). The model follows, because it takes dVi from the same run.
 
 With the planted fault `tests/faults/vbnc_resistor_short.patch` the OTA's gain falls to 19 to 20 dB at every corner, which `dc_gain` catches. The model bench reads -89 % from the model and -54 % from the transistors at tt under it, so `model_agreement` fails as well, because a single pole at the 81 kHz crossover that `loop` then measures is far from settled when vod is read.
 

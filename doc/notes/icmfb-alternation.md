@@ -8,7 +8,7 @@ Over `make tempsweep` the transistors' transfer error at tt read -0.23 % at 18.9
 
 ## Cause
 
-At 30.7 C the input common-mode shift alternates from period to period. It reads +0.04 mV in periods 1, 3 and 5 and -0.57 mV in periods 2, 4 and 6, where the feedback's output `icmo` ends the transfer near 0.895 V and 0.883 to 0.886 V in turn, and Vod alternates by 0.31 mV with it. At 27 C every period reads +0.04 mV. The transfer bench reads the first period whose output common mode has settled, period 3 at 27 C and period 2 at 30.7 C, so its figure lands on one state or the other. What carries a two-period memory through the auto-zeroed feedback has not been traced.
+At 30.7 C the input common-mode shift alternates from period to period. It reads +0.04 mV in periods 1, 3 and 5 and -0.57 mV in periods 2, 4 and 6, where the feedback's output `icmo` ends the transfer near 0.895 V and 0.883 to 0.886 V in turn, and Vod alternates by 0.31 mV with it. At 27 C every period reads +0.04 mV. The per-period readings were taken at these two temperatures only, and the tempsweep's -0.63 and -0.72 mV at 42.5 and 101.4 C suggest the same alternation there. The transfer bench reads the first period whose output common mode has settled, period 3 at 27 C and period 2 at 30.7 C, so its figure lands on one state or the other. What carries a two-period memory through the auto-zeroed feedback has not been traced.
 
 ## Fix
 
