@@ -77,7 +77,7 @@ During a transfer vod moves towards
     beta = Cf' / (Cf' + Cs + Ccan + Cp + Cin + Csense + Cdrive)
     Cf' = Cf + (C(inp,outn) + C(inn,outp) - C(inp,outp) - C(inn,outn)) / 2
 
-as a single pole at the differential loop's crossover fc, with the time constant 1/(2 pi fc). Its rate is limited to Itail / (CL + Cf' (1 - beta)), the tail current into one output's load, and it is clipped at the output range. Between the phases vod holds. The parameters are read from the file named by the plusarg `+params=PATH`, one `name value` pair a line in SI units. The model stops with `$fatal` when the plusarg, the file or a parameter is missing, or when a line is not a name and a number. Lines that begin with `#` are skipped. `model/saptca_tt.params` holds the parameters of one run of the model bench at tt, for logic simulation.
+as a single pole at the differential loop's crossover fc, with the time constant 1/(2 pi fc). Its rate is limited to Itail / (CL + Cf' (1 - beta)), with the whole tail current steered to one side, and it is clipped at the output range. Between the phases vod holds. The parameters are read from the file named by the plusarg `+params=PATH`, one `name value` pair a line in SI units. The model stops with `$fatal` when the plusarg, the file or a parameter is missing, or when a line is not a name and a number. Lines that begin with `#` are skipped. `model/saptca_tt.params` holds the parameters of one run of the model bench at tt, for logic simulation.
 
 | Parameter | Meaning | Source |
 |---|---|---|
@@ -100,7 +100,7 @@ The `model` bench of `signoff/saptca.toml` (`tools/model_bench.py`) runs `ota_ac
 | ss_hot | -0.123 % | -0.169 % | 0.046 pp | 43 s |
 | ff_hot | -0.345 % | -0.469 % | 0.125 pp | 43 s |
 
-These come from `make model-check` with `CORNER` tt, ss and ff and from `signoff sim signoff/saptca.toml model --corner ss_hot --samples 0`, at commit 2daa661, each on one thread. The model reads the gain error low by 0.02 to 0.12 points, most at ff_hot, because it takes the OTA's gain at the balanced operating point while the transistors lose gain as the outputs swing 0.25 V each way. dVi/Vex is worth up to 0.09 points (ff_hot). The extracted input to output coupling nets -0.7 aF on Cf, under 0.001 points.
+These come from `make model-check` with `CORNER` tt, ss and ff and from `signoff sim signoff/saptca.toml model --corner ss_hot --samples 0`, at commit 2daa661, each on one thread. The model reads the error smaller than the transistors by 0.02 to 0.12 points, most at ff_hot. It takes the OTA's gain at the balanced operating point, while the transistors lose gain as the outputs swing 0.22 to 0.25 V each way, which is the likely remainder and is not modelled. dVi/Vex is worth up to 0.09 points (ff_hot). The extracted input to output coupling nets -0.7 aF on Cf, under 0.001 points.
 
 `make tempsweep` runs the model bench at tt and 1.8 V at fifteen temperatures from -40 to 125 C and writes the model's error at each to `doc/tempsweep.csv`, with the failure in place of `ok` where a run fails. At tt the error does not move monotonically with temperature. At 30.7 C the input common-mode residue alternates between +0.04 and -0.57 mV from one period to the next, and the transfer bench reads whichever period settles first, so the transistors read -0.169 % there against -0.233 % at 18.9 C (`doc/notes/icmfb-alternation.md`). The model follows, because it takes dVi from the same run.
 
