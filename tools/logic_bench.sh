@@ -3,7 +3,7 @@
 set -euo pipefail
 
 model=${SAPTCA_MODEL:-model/saptca_model.sv}
-params=${SAPTCA_MODEL_PARAMS:-tests/cases/saptca_model_typical.params}
+params=${SAPTCA_MODEL_PARAMS:-model/saptca_tt.params}
 work=${SIGNOFF_DIR:-build/logic_bench}
 
 for file in rtl/saptca_seq.sv tb/saptca_seq_tb.sv "$model" "$params"; do

@@ -52,6 +52,7 @@ The extracted figures come from the CI run of `signoff run signoff/saptca.toml`,
 | Power-up, `ready` with `rst_n` at 10.25 us (project row) | 19 to 20 us | | | 19.00 us | 19.00 us | met |
 | Power-up, transfers before `ready` (project row) | none | | | 0 | 0 | met |
 | Power-up, first transfer after `ready`, dC of +0.5 pF, offset included (project row) | at most 1 % | | | 0.26 % | 0.42 % (ss_cold) | met |
+| Model against transistors, transfer error difference | at most 0.25 pp | not run | | 0.039 pp | 0.125 pp (ff_hot) | met |
 
 The transfer with the assembled core extracted flat, joins included (`signoff/saptca_flat.toml`), reads 0.2344 % at tt and 0.4691 % at ff_hot, against 0.2344 % and 0.4693 % with the two extracted leaves, so the joins carry no coupling that the leaves miss. `make pex` prints the two side by side.
 
@@ -59,9 +60,56 @@ The transfer error comes mostly from the OTA's finite gain at the swing ends, ab
 
 The blocks' own benches and the transfer also run at seven crossings of the specification's ranges in `signoff/saptca_crossings.toml`, with the OTA and the CMFB extracted, where every row is met. The transfer error there is 0.10 % to 0.46 %, the tightest block figures are the DC gain, 70.9 dB at ss and at ff, 1.62 V, 125 C with passives low, and M7's headroom, 57 mV at ss, 1.62 V, -40 C with them low. The same crossings on the schematic miss one row: the output common mode reads 11.2 mV at ff, 1.62 V, 125 C with passives low, where the extracted CMFB reads 2.7 mV. That case is listed in `signoff/pending`.
 
-The power-up bench (`benches/powerup.sp`) ramps the supply from 0 over 10 us, with the clocks, `vcm` and the excitation scaled by the ramp, and raises `rst_n` at 10.25 us. The sequencer, synthesised by Yosys into sky130_fd_sc_hd cells (`make seq-spice`), drives the channel's `rst`, `xfer` and `preset` from its transistor netlists. At every corner `preset` falls at 17.0 us, `ready` rises at 19.0 us with no transfer before it, and the first transfer, read 470 ns after `xfer` rises, lies within 0.24 to 0.42 % of -dC Vex / Cf. The output common mode at that transfer reads 9.8 to 13.8 mV from `vcm`, which no row holds, against the 1.7 to 3.3 mV that `output_common_mode` reads once the transfer bench has settled. In a copy of the ss_cold run extended to 23.5 us, the output common mode during the held reset after preset sits 21 mV high in each `ph1` half and 3.6 mV high in each `ph2` half, and the next two transfers read 3.3 and 1.8 mV, so the residue is gone by the third transfer after `ready`. The excitation keeps running through the held reset and lifts `vicm` in each `ph2` half, where the CMFB refreshes (`doc/notes/held-reset-common-mode.md`). The figures come from `signoff sim signoff/saptca.toml powerup --corner CORNER`, with the OTA and the CMFB extracted, and each run takes 117 to 160 s.
+The power-up bench (`benches/powerup.sp`) ramps the supply from 0 over 10 us, with the clocks, `vcm` and the excitation scaled by the ramp, and raises `rst_n` at 10.25 us. The sequencer, as the flow's routed netlist of sky130_fd_sc_hd cells (`make seq-spice`), drives the channel's `rst`, `xfer` and `preset` from its transistor netlists. At every corner `preset` falls at 17.0 us, `ready` rises at 19.0 us with no transfer before it, and the first transfer, read 470 ns after `xfer` rises, lies within 0.24 to 0.42 % of -dC Vex / Cf. The output common mode at that transfer reads 9.8 to 13.8 mV from `vcm`, which no row holds, against the 1.7 to 3.3 mV that `output_common_mode` reads once the transfer bench has settled. In a copy of the ss_cold run extended to 23.5 us, the output common mode during the held reset after preset sits 21 mV high in each `ph1` half and 3.6 mV high in each `ph2` half, and the next two transfers read 3.3 and 1.8 mV, so the residue is gone by the third transfer after `ready`. The excitation keeps running through the held reset and lifts `vicm` in each `ph2` half, where the CMFB refreshes (`doc/notes/held-reset-common-mode.md`). The figures come from `signoff sim signoff/saptca.toml powerup --corner CORNER`, with the OTA and the CMFB extracted, and each run takes 117 to 160 s.
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the real-number model, which the sequencer's testbench and its planted fault wait for, the simulated power-up of the channel with the sequencer, the datasheet, the model's planted fault, and the two schematic cases above. The three other planted faults are a start-up held off, caught by the bias settling row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the datasheet, the two schematic cases above, and the input common-mode residue that alternates between periods at some temperatures. The four planted faults are a start-up held off, caught by the bias settling row, the resistor of the `vbnc` replica cut to a tenth, caught by the OTA's gain row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
+
+## Model
+
+`model/saptca_model.sv` is a real-number model of the channel for Verilator, which stands in for the transistors in logic simulation around the sequencer.
+
+| Port | Direction | Description |
+|---|---|---|
+| `rst` | in | reset phase, the outputs shorted (vod is 0) |
+| `xfer` | in | transfer phase |
+| `preset` | in | acts as `rst` while high |
+| `dc` | in, real | sensor imbalance in farads (+0.5e-12 gives about -0.45 V) |
+| `vod` | out, real | outp less outn, in volts |
+
+During a transfer vod moves towards
+
+    Vod = -dC * (Vex - dVi) / Cf' / (1 + 1 / (A * beta))
+    beta = Cf' / (Cf' + Cs + Ccan + Cp + Cin + Csense + Cdrive)
+    Cf' = Cf + (C(inp,outn) + C(inn,outp) - C(inp,outp) - C(inn,outn)) / 2
+
+as a single pole at the differential loop's crossover fc, with the time constant 1/(2 pi fc). Its rate is limited to Itail / (CL + Cf' (1 - beta)), with the whole tail current steered to one side, and it is clipped at the output range. Between the phases vod holds. The parameters are read from the file named by the plusarg `+params=PATH`, one `name value` pair a line in SI units. The model stops with `$fatal` when the plusarg, the file or a parameter is missing, or when a line is not a name and a number. Lines that begin with `#` are skipped. `model/saptca_tt.params` holds the parameters of one run of the model bench at tt, for logic simulation.
+
+| Parameter | Meaning | Source |
+|---|---|---|
+| `gain` | A, the OTA's DC gain at the balanced operating point | `ota_ac`, `dc_gain_db` |
+| `cin` | Cin, the OTA's input capacitance | `ota_ac`, `cin_ff` |
+| `tail_current` | Itail | `ota_ac`, `itail_ua` (the core's own supply current) |
+| `output_range` | largest Vod, where a cascode's drain reaches its source, 2 min(Y - vcm, vcm - X) | `ota_ac`, `x_mv` and `y_mv` |
+| `crossover` | fc | `loop`, `loop_ugf_mhz` |
+| `icm_shift` | dVi, signed, the mean of the two runs, which is what the end-point slope sees | `transfer`, `icm_shift_mean_mv` |
+| `cf`, `ccan`, `cicm_sense`, `cicm_drive` | the kit's MIM capacitors at the corner, 1, 2, 0.15 and 0.6 pF nominal | `sw_cap_mim_ca` and `sw_cap_mim_dw`, as `cf_kit` in `transfer.sp` |
+| `c_inp_outn`, `c_inp_outp`, `c_inn_outp`, `c_inn_outn` | the OTA's input to output capacitance | the extracted `saptca_ota` in `$SIGNOFF_NETLIST` |
+| `cs`, `cpad`, `cload`, `vex` | 2 pF, 3 pF, 2 pF and 0.9 V | the transfer bench's sensor, pads, load and excitation |
+
+The `model` bench of `signoff/saptca.toml` (`tools/model_bench.py`) runs `ota_ac`, `loop` and `transfer` at the run's corner with the OTA and the CMFB extracted, writes the parameters, builds the model with its testbench `model/saptca_model_tb.sv`, and compares the two transfer errors, each the end-point slope at dC of +-0.5 pF against -Vex/Cf of the kit. The testbench drives `rst`, `xfer` and `preset` with the transfer bench's phases and reads vod 10 ns before `xfer` falls in the first settled period. `agreement_pp` is the difference of the signed errors, and the row `model_agreement` holds it to 0.25 points. The bench exits non-zero when a simulation, the build or the model fails.
+
+| Corner | Model error | Transistor error, extracted | agreement_pp | Bench time |
+|---|---|---|---|---|
+| tt | -0.196 % | -0.234 % | 0.039 pp | 49 s |
+| ss_cold | -0.119 % | -0.143 % | 0.024 pp | 46 s |
+| ss_hot | -0.123 % | -0.169 % | 0.046 pp | 43 s |
+| ff_hot | -0.345 % | -0.469 % | 0.125 pp | 43 s |
+
+These come from `make model-check` with `CORNER` tt, ss and ff and from `signoff sim signoff/saptca.toml model --corner ss_hot --samples 0`, at commit 2daa661, each on one thread. The model reads the error smaller than the transistors by 0.02 to 0.12 points, most at ff_hot. It takes the OTA's gain at the balanced operating point, while the transistors lose gain as the outputs swing 0.22 to 0.25 V each way, which is the likely remainder and is not modelled. dVi/Vex is worth up to 0.09 points (ff_hot). The extracted input to output coupling nets -0.7 aF on Cf, under 0.001 points.
+
+`make tempsweep` runs the model bench at tt and 1.8 V at fifteen temperatures from -40 to 125 C and writes the model's error at each to `doc/tempsweep.csv`, with the failure in place of `ok` where a run fails. At tt the error does not move monotonically with temperature. At 30.7 C the input common-mode residue alternates between +0.04 and -0.57 mV from one period to the next, and the transfer bench reads whichever period settles first, so the transistors read -0.169 % there against -0.233 % at 18.9 C (`doc/notes/icmfb-alternation.md`). The model follows, because it takes dVi from the same run.
+
+With the planted fault `tests/faults/vbnc_resistor_short.patch` the OTA's gain falls to 19 to 20 dB at every corner, which `dc_gain` catches. The model bench reads -89 % from the model and -54 % from the transistors at tt under it, so `model_agreement` fails as well, because a single pole at the 81 kHz crossover that `loop` then measures is far from settled when vod is read.
 
 ## Layout
 
@@ -91,7 +139,7 @@ The core is drawn by three Magic Tcl scripts in `layout/` from the kit's device 
 | `preset` | out | high while `rst_n` is low and over the first six periods after it rises |
 | `ready` | out | high once the phases are passed |
 
-The testbench `tb/saptca_seq_tb.sv` runs the sequencer around the real-number model `model/saptca_model.sv` in Verilator (`tools/logic_bench.sh`, row `logic_bench`). It releases `rst_n` twice, once during ph2 and once during ph1 after a reset in mid-transfer, and counts the preset and hold periods after each release. It checks every edge of `rst`, `xfer` and `ready` against the phases, and reads the model's output 470 ns into each reset and transfer at dC of -0.5, -0.2, 0, +0.3, +0.5, +0.1 and -0.05 pF, where it must lie within 1 % of -dC Vex / Cf or 2 mV, whichever is larger. The model's parameters come from `tests/cases/saptca_model_typical.params` unless `SAPTCA_MODEL_PARAMS` names another file. They are typical values for the testbench, not a corner's figures. The reset test `tb/saptca_seq_reset_tb.sv` runs in Icarus (`tools/reset_test.sh`, row `logic_reset`). It starts the phases and `rst_n` unknown, pulls `rst_n` low with the phases running, and counts the outputs that are unknown or floating at any phase edge from then on.
+The testbench `tb/saptca_seq_tb.sv` runs the sequencer around the real-number model `model/saptca_model.sv` in Verilator (`tools/logic_bench.sh`, row `logic_bench`). It releases `rst_n` twice, once during ph2 and once during ph1 after a reset in mid-transfer, and counts the preset and hold periods after each release. It checks every edge of `rst`, `xfer` and `ready` against the phases, and reads the model's output 470 ns into each reset and transfer at dC of -0.5, -0.2, 0, +0.3, +0.5, +0.1 and -0.05 pF, where it must lie within 1 % of -dC Vex / Cf or 2 mV, whichever is larger. The model's parameters come from `model/saptca_tt.params`, the model bench's parameters from one run at tt, unless `SAPTCA_MODEL_PARAMS` names another file. The reset test `tb/saptca_seq_reset_tb.sv` runs in Icarus (`tools/reset_test.sh`, row `logic_reset`). It starts the phases and `rst_n` unknown, pulls `rst_n` low with the phases running, and counts the outputs that are unknown or floating at any phase edge from then on.
 
 `tools/flow.sh` (`make flow`) takes the sequencer through the stock OpenROAD-flow-scripts flow on sky130hd in `build/flow`, with the configuration and constraints in `flow/`, and prints the violations and the worst slack over its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries with a 5 % derate. The constraints give every output 20 ns from the phase edge that moves it, which is the phases' gap. `rst_n` is not timed, because after its release only the count's lowest bit has a next value unlike its reset value, so a release on a ph1 edge delays the count by one period at most and a metastable bit has a whole period to settle. The stock flow redefines the clock without its 480 ns high time after global routing, so `flow/constraints.tcl` reads the constraints again there, after the clock tree and before the final timing. The flow leaves the sequencer's gate netlist of kit cells in `build/flow/results/sky130hd/saptca_seq/base/6_final.v`.
 
@@ -112,6 +160,13 @@ Run the whole channel on transistors at one condition, and print its transfer fi
     make sim CORNER=ss VDD=1.62 TEMP=-40
 
 `CORNER` takes tt, ss or ff (ss and ff bring their high and low resistors and capacitors), `VDD` 1.62 to 1.98 and `TEMP` -40 to 125. The command exits non-zero when a row of the specification is missed at that condition. `make noise TEMP=125` prints the output noise, an estimate from `.noise`.
+
+Compare the model with the transistors, and record the model's error over temperature:
+
+    make model-check CORNER=ff
+    make tempsweep
+
+`make model-check` runs the configuration's corner (tt, ss_cold or ff_hot) as it stands, unless `VDD` or `TEMP` is given on the command line, prints the two transfer errors and their difference, and exits non-zero when `model_agreement` is missed.
 
 Draw the core, check it and extract it:
 
@@ -146,7 +201,7 @@ Run the tests (unit tests of the measurements, plots and netlist conversion, the
 | `saptca_flat.toml` | models | the transfer with the flat extracted core, joins included |
 | `saptca_schematic.toml` | models | figures that read device parameters by name (`ota_op`, the input pair's noise share), and the noise on the schematic |
 
-`.ci/run` installs pytest and runs `make check`. The whole run took 254 s on 8 cores before the sequencer's benches and the power-up bench were added. The sequencer's flow adds 52 s on two threads, its testbench 5 s and its reset test under a second, and the power-up bench's runs of 20.5 us are now the slowest, at 117 to 160 s each.
+`.ci/run` installs pytest and runs `make check`. The whole run took 254 s on 8 cores before the sequencer's benches, the power-up bench and the model bench were added. The sequencer's flow adds 52 s on two threads, its testbench 5 s and its reset test under a second, the model bench 43 to 49 s of one thread at each corner, and the power-up bench's runs of 20.5 us are now the slowest, at 117 to 160 s each.
 
 ## Files
 
@@ -157,11 +212,12 @@ Run the tests (unit tests of the measurements, plots and netlist conversion, the
 | `rtl/` | The sequencer `saptca_seq` |
 | `tb/` | The sequencer's Verilator testbench around the model and its Icarus reset test |
 | `flow/` | The sequencer's OpenROAD-flow-scripts configuration, constraints and step scripts |
+| `model/` | The real-number model `saptca_model.sv`, the testbench that reads its transfer error, and the parameters of a tt run |
 | `benches/` | ngspice decks: `transfer`, `offset`, `ota_ac`, `ota_op`, `loop`, `noise`, `noise_pair`, `startup`, `switches`, `icmfb_ac`, `core_ac`, `powerup`, and the shared circuits they include (`channel_bench.spice`, `ota_bench.spice`, `noise_bench.spice`, and `channel_open.spice`, the channel opened for loop breaking) |
-| `tools/` | `measure.py`, the figures of every bench from the tables that the decks write, `layout_png.py`, the core's picture, `netlist_spice.py`, which types a gate netlist of kit cells out as SPICE, `plots.py`, the datasheet's plots, the sequencer's bench scripts `logic_bench.sh`, `reset_test.sh` and `flow.sh`, and `flow_figures.py`, the flow's figures from its reports |
+| `tools/` | `measure.py`, the figures of every bench from the tables that the decks write, `model_bench.py`, the model bench, `tempsweep.py`, the model over temperature, `layout_png.py`, the core's picture, `netlist_spice.py`, which types a gate netlist of kit cells out as SPICE, `plots.py`, the datasheet's plots, the sequencer's bench scripts `logic_bench.sh`, `reset_test.sh` and `flow.sh`, and `flow_figures.py`, the flow's figures from its reports |
 | `signoff/` | the five configurations, the locked limits `saptca.limits.toml`, and `pending` |
 | `tests/` | Unit tests of the measurements, the make conditions, the plots and the sequencer's scripts, their written inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | The review table, the notes on design failures, the core's picture, and the datasheet's plots with their captions |
+| `doc/` | The review table, the notes on design failures, the model's error over temperature (`tempsweep.csv`), the core's picture, and the datasheet's plots with their captions |
 
 ## Channel ports
 
