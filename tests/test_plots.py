@@ -125,7 +125,7 @@ def test_temperature_plot_of_a_stand_in_sweep(tmp_path):
     assert 0 < os.path.getsize(png) < LARGEST_PNG
     text = caption(png)
     assert "made by make tempsweep at tt, 1.8 V, test input" in text
-    assert "(netlist recorded as schematic): tt 0.23 %, ff_hot 0.47 %" in text
+    assert "values.csv: tt 0.23 %, ff_hot 0.47 %" in text
 
 
 @pytest.mark.parametrize("sweep, values", [

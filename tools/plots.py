@@ -177,7 +177,8 @@ def temperature(sweep_path, values_path, output):
     corners = corner_errors(values_path)
     plt = pyplot()
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot([temp for temp, _ in model], [error for _, error in model], marker=".", label="real-number model")
+    # the model's error is signed and the row's is its magnitude
+    axes.plot([temp for temp, _ in model], [abs(error) for _, error in model], marker=".", label="real-number model, tt, 1.8 V")
     for corner, value, netlist in corners:
         axes.plot([corner["temp"]], [value], marker="o", linestyle="none", label=f"transistors, {corner['name']} ({corner['process']}, {corner['vdd']:g} V)")
     axes.axhline(1.0, color="grey", linewidth=0.8, linestyle="--")
@@ -188,11 +189,11 @@ def temperature(sweep_path, values_path, output):
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize="small")
     listed = ", ".join(f"{corner['name']} {value:.2f} %" for corner, value, _ in corners)
-    netlists = " and ".join(sorted({netlist for _, _, netlist in corners}))
     save(figure, output, f"""
-Transfer error over temperature at dC of +-0.5 pF, against -dC Vex / Cf with the kit's Cf. The
-line is the real-number model, from {sweep_path} ({made_by}). The points are the transistor
-channel at the corners, from {values_path} (netlist recorded as {netlists}): {listed}. The dashed line is the 1 % limit.
+Magnitude of the transfer error over temperature at dC of +-0.5 pF, against -dC Vex / Cf with
+the kit's Cf. The line is the real-number model, from {sweep_path} ({made_by}). The points are
+the transistor channel at the corners, from the signoff run in {values_path}: {listed}. The
+dashed line is the 1 % limit.
 """)
 
 
