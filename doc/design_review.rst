@@ -198,7 +198,7 @@ Figures are from the CI run of ``signoff run signoff/saptca.toml``, with the OTA
      - ``powerup``: the held reset auto-zeroes throughout, and the first transfer after ``ready`` is within 0.42 % of ideal at every corner.
    * - m5
      - No bench gave the untrimmed offset.
-     - The ``offset`` bench at dC = 0 with 30 fixed-seed samples, and the row ``output_offset_sigma`` at 8 mV against a Pelgrom estimate of 6.0 mV (``doc/notes/offset-samples.md``).
+     - The ``offset`` bench at dC = 0 with 30 fixed-seed samples, and the row ``output_offset_sigma`` at 8 mV against a Pelgrom estimate of 5.9 mV (``doc/notes/offset-samples.md``).
      - 6.18 mV extracted. The schematic reads 8.75 mV with its own 30 samples, which is not judged.
    * - m6
      - The sampled reset noise is absent from ``.noise``.

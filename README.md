@@ -56,7 +56,7 @@ The extracted figures come from the CI run of `signoff run signoff/saptca.toml`,
 
 The transfer with the assembled core extracted flat, joins included (`signoff/saptca_flat.toml`), reads 0.2344 % at tt and 0.4691 % at ff_hot, against 0.2344 % and 0.4693 % with the two extracted leaves, so the joins carry no coupling that the leaves miss. `make pex` prints the two side by side.
 
-The transfer error comes mostly from the OTA's finite gain at the swing ends, about 0.25 % at ff_hot from the balanced gain of 72 dB and a feedback factor of 0.100 with the capacitors low, and more where the outputs approach their limits. The input common-mode residue adds under 0.1 %. The untrimmed offset's Pelgrom estimate is 6.0 mV at the output (`doc/notes/offset-samples.md`). The sampled reset noise, about 225 uV rms on each output at 125 C by hand from sqrt(kT Ctot)/Cf with Ctot of 9.3 pF, does not appear in `.noise` and is not in the noise figure.
+The transfer error comes mostly from the OTA's finite gain at the swing ends, about 0.25 % at ff_hot from the balanced gain of 72 dB and a feedback factor of 0.100 with the capacitors low, and more where the outputs approach their limits. The input common-mode residue adds under 0.1 %. The untrimmed offset's Pelgrom estimate is 5.9 mV at the output (`doc/notes/offset-samples.md`). The sampled reset noise, about 225 uV rms on each output at 125 C by hand from sqrt(kT Ctot)/Cf with Ctot of 9.25 pF, does not appear in `.noise` and is not in the noise figure.
 
 The blocks' own benches and the transfer also run at seven crossings of the specification's ranges in `signoff/saptca_crossings.toml`, with the OTA and the CMFB extracted, where every row is met. The transfer error there is 0.10 % to 0.46 %, the tightest block figures are the DC gain, 70.9 dB at ss and at ff, 1.62 V, 125 C with passives low, and M7's headroom, 57 mV at ss, 1.62 V, -40 C with them low. The same crossings on the schematic miss one row: the output common mode reads 11.2 mV at ff, 1.62 V, 125 C with passives low, where the extracted CMFB reads 2.7 mV. That case is listed in `signoff/pending`.
 

@@ -4,7 +4,7 @@ Figures are from `signoff sim` of the `offset` bench at tt with 30 fixed-seed mi
 
 ## Estimate
 
-The output offset at dC = 0 is the OTA's input offset times the channel's noise gain, Vos (Cf + Cs + Ccan + Cp + Cin + Cicm) / Cf, about 9.35 with 0.6 pF drive capacitors. From the kit's matching constants for threshold voltage (3.356 mV um for the NMOS and 5.856 mV um for the PMOS, per device):
+The output offset at dC = 0 is the OTA's input offset times the channel's noise gain, Vos (Cf + Cs + Ccan + Cp + Cin + Cicm) / Cf, about 9.25 with 0.6 pF drive capacitors. From the kit's matching constants for threshold voltage (3.356 mV um for the NMOS and 5.856 mV um for the PMOS, per device):
 
 | Term | Input-referred sigma |
 |---|---|
@@ -12,7 +12,7 @@ The output offset at dC = 0 is the OTA's input offset times the channel's noise 
 | loads, 300/1 um a side, times gm7/gm1 = 0.695 (`ota_op`) | 5.856 * sqrt(2 / 300) * 0.695 = 0.332 mV |
 | both | 0.641 mV |
 
-That gives 6.0 mV of output sigma. The cancellation capacitors' mismatch adds about 0.4 mV and the cascodes and switches less. The row `output_offset_sigma` holds the sigma of 30 samples to 8 mV, which leaves room for the spread of a 30-sample sigma (about 13 % for one standard error).
+That gives 5.9 mV of output sigma. The cancellation capacitors' mismatch adds about 0.4 mV and the cascodes and switches less. The row `output_offset_sigma` holds the sigma of 30 samples to 8 mV, which leaves room for the spread of a 30-sample sigma (about 13 % for one standard error).
 
 ## Result
 
