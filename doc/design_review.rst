@@ -96,7 +96,7 @@ Second review
    * - S1
      - Each sensor arm sees Vex less the input common-mode shift dVi, so a shift of 25 mV is a gain error of 2.7 % to 3.0 % at the capacitor corners, which the end-point slope keeps.
      - serious
-     - An auto-zeroed input common-mode feedback, ``saptca_icmfb``, senses the inputs through 0.15 pF each and drives them through 0.5 pF each, so the shift stays under about 1 mV. dVi/Vex is carried in the model (R17).
+     - An auto-zeroed input common-mode feedback, ``saptca_icmfb``, senses the inputs through 0.15 pF each and drives them through 0.5 pF each (0.6 pF since R11), so the shift stays under about 1 mV. dVi/Vex is carried in the model (R17).
      - ``transfer`` at every corner (0.11 % to 0.47 %, shift 1.06 mV at worst, against 2.5 % to 3.3 % before) and at the six crossings (0.08 % to 0.47 %). ``loop``: row ``icm_phase_margin`` (90 deg). ``icmfb_ac``: row ``auto_zero_phase_margin`` (52.9 deg worst). The attempts are in ``doc/notes/capacitor-corner-transfer.md``.
    * - S2
      - A signed input common-mode shift passes the row at any negative value.
@@ -202,8 +202,8 @@ Figures are from the CI run of ``signoff run signoff/saptca.toml``, with the OTA
      - 6.18 mV extracted. The schematic reads 8.75 mV with its own 30 samples, which is not judged.
    * - m6
      - The sampled reset noise is absent from ``.noise``.
-     - To be stated in the datasheet beside the ``.noise`` estimate.
-     - Open, listed as ``datasheet`` in ``signoff/pending``.
+     - The datasheet states it beside the ``.noise`` estimate, with their root-sum-square, all marked as estimates.
+     - ``doc/datasheet.rst``, Noise: 319 uV rms differential by hand at 125 C, 472 uV rms root-sum-square with the ``.noise`` estimate at ff_hot.
    * - m7
      - The thinnest margins are noise and supply current, and the drawn core must not spend them.
      - The OTA's wiring at X and the outputs is short and symmetric. Its extraction holds 52 fF on each X and 93 to 96 fF on each output, most of it inside the generators' fingers.
