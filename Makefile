@@ -66,11 +66,11 @@ pex: layout
 	  done; \
 	done
 
-# the sequencer as kit cells, for the power-up bench: the flow's routed netlist, or with
-# SEQ_NETLIST=build/seq/saptca_seq.v the plain synthesis below
+# the sequencer as kit cells, for the power-up bench: the plain synthesis below, or with
+# SEQ_NETLIST=$(FLOW_NETLIST) the flow's routed netlist, whose counter miscounts at ff_hot
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 FLOW_NETLIST := build/flow/results/sky130hd/saptca_seq/base/6_final.v
-SEQ_NETLIST ?= $(FLOW_NETLIST)
+SEQ_NETLIST ?= build/seq/saptca_seq.v
 SEQ_PORTS := ph1 ph2 rst_n rst xfer preset ready
 
 seq-spice: build/seq/saptca_seq.spice
