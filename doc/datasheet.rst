@@ -135,7 +135,7 @@ Results
      - at most 1 % (project)
      - 0.26 %
      - 0.42 %, ss_cold
-     - extracted, sequencer as routed kit cells
+     - extracted, sequencer synthesised to kit cells
    * - Model against transistors
      - at most 0.25 points
      - 0.04
@@ -294,7 +294,7 @@ Loop and transfer
 Start-up
 --------
 
-The bias settles within 0.52 us of the end of a 10 us supply ramp at every corner (``startup``, extracted core as load). In the power-up bench (``powerup``, extracted, the sequencer as the flow's routed netlist of sky130_fd_sc_hd cells) ``rst_n`` rises at 10.25 us, ``preset`` falls at 17.0 us, ``ready`` rises at 19.0 us with no transfer before it, and the first transfer after it lies within 0.24 to 0.42 % of ideal at the four corners. Its output common mode reads 9.8 to 13.8 mV from ``vcm``, because the excitation keeps running through the held reset, and the third transfer after ``ready`` is back within 2 mV (``doc/notes/held-reset-common-mode.md``).
+The bias settles within 0.52 us of the end of a 10 us supply ramp at every corner (``startup``, extracted core as load). In the power-up bench (``powerup``, extracted, the sequencer synthesised by Yosys into sky130_fd_sc_hd cells) ``rst_n`` rises at 10.25 us, ``preset`` falls at 17.0 us, ``ready`` rises at 19.0 us with no transfer before it, and the first transfer after it lies within 0.24 to 0.42 % of ideal at the four corners. Its output common mode reads 9.8 to 13.8 mV from ``vcm``, because the excitation keeps running through the held reset, and the third transfer after ``ready`` is back within 2 mV (``doc/notes/held-reset-common-mode.md``). With the flow's routed netlist in place of the synthesis, ``ready`` rises four periods early at ff_hot, because the counter's flops miscount there. That case is open.
 
 Layout
 ------

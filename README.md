@@ -63,11 +63,11 @@ The transfer error comes mostly from the OTA's finite gain at the swing ends, ab
 
 The blocks' own benches and the transfer also run at seven crossings of the specification's ranges in `signoff/saptca_crossings.toml`, with the OTA and the CMFB extracted, where every row is met. The transfer error there is 0.10 % to 0.46 %, the tightest block figures are the DC gain, 70.9 dB at ss and at ff, 1.62 V, 125 C with passives low, and M7's headroom, 57 mV at ss, 1.62 V, -40 C with them low. The same crossings on the schematic miss one row: the output common mode reads 11.2 mV at ff, 1.62 V, 125 C with passives low, where the extracted CMFB reads 2.7 mV. That case is listed in `signoff/pending`.
 
-The power-up bench (`benches/powerup.sp`) ramps the supply from 0 over 10 us, with the clocks, `vcm` and the excitation scaled by the ramp, and raises `rst_n` at 10.25 us. The sequencer, as the flow's routed netlist of sky130_fd_sc_hd cells (`make seq-spice`), drives the channel's `rst`, `xfer` and `preset` from its transistor netlists. At every corner `preset` falls at 17.0 us, `ready` rises at 19.0 us with no transfer before it, and the first transfer, read 470 ns after `xfer` rises, lies within 0.24 to 0.42 % of -dC Vex / Cf. The output common mode at that transfer reads 9.8 to 13.8 mV from `vcm`, which no row holds, against the 1.7 to 3.3 mV that `output_common_mode` reads once the transfer bench has settled. In a copy of the ss_cold run extended to 23.5 us, the output common mode during the held reset after preset sits 21 mV high in each `ph1` half and 3.6 mV high in each `ph2` half, and the next two transfers read 3.3 and 1.8 mV, so the residue is gone by the third transfer after `ready`. The excitation keeps running through the held reset and lifts `vicm` in each `ph2` half, where the CMFB refreshes (`doc/notes/held-reset-common-mode.md`). The figures come from `signoff sim signoff/saptca.toml powerup --corner CORNER`, with the OTA and the CMFB extracted, and each run takes 117 to 160 s.
+The power-up bench (`benches/powerup.sp`) ramps the supply from 0 over 10 us, with the clocks, `vcm` and the excitation scaled by the ramp, and raises `rst_n` at 10.25 us. The sequencer, synthesised by Yosys into sky130_fd_sc_hd cells (`make seq-spice`), drives the channel's `rst`, `xfer` and `preset` from its transistor netlists. At every corner `preset` falls at 17.0 us, `ready` rises at 19.0 us with no transfer before it, and the first transfer, read 470 ns after `xfer` rises, lies within 0.24 to 0.42 % of -dC Vex / Cf. The output common mode at that transfer reads 9.8 to 13.8 mV from `vcm`, which no row holds, against the 1.7 to 3.3 mV that `output_common_mode` reads once the transfer bench has settled. In a copy of the ss_cold run extended to 23.5 us, the output common mode during the held reset after preset sits 21 mV high in each `ph1` half and 3.6 mV high in each `ph2` half, and the next two transfers read 3.3 and 1.8 mV, so the residue is gone by the third transfer after `ready`. The excitation keeps running through the held reset and lifts `vicm` in each `ph2` half, where the CMFB refreshes (`doc/notes/held-reset-common-mode.md`). The figures come from `signoff sim signoff/saptca.toml powerup --corner CORNER`, with the OTA and the CMFB extracted, and each run takes 117 to 160 s.
 
 The datasheet, with each of the OTA's measured entries beside its hand formula and the noise estimates side by side, is `doc/datasheet.rst`.
 
-Everything that is not met or not fully understood yet is listed in `signoff/pending`, which CI prints: the two schematic cases above, and the input common-mode residue that alternates between periods at some temperatures. The four planted faults are a start-up held off, caught by the bias settling row, the resistor of the `vbnc` replica cut to a tenth, caught by the OTA's gain row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
+Everything that is not met or not fully understood yet is listed in `signoff/pending`, which CI prints: the two schematic cases above, the input common-mode residue that alternates between periods at some temperatures, and the power-up with the sequencer's routed netlist at ff_hot. The four planted faults are a start-up held off, caught by the bias settling row, the resistor of the `vbnc` replica cut to a tenth, caught by the OTA's gain row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
 
 ## Model
 
@@ -184,7 +184,7 @@ Run the sequencer's testbench and reset test, or take it through the flow and na
     make logic
     make flow
 
-`make seq-spice` types the flow's routed netlist of sky130_fd_sc_hd cells out as `build/seq/saptca_seq.spice` (running the flow first where its netlist is missing), which the power-up bench includes. `SEQ_NETLIST=build/seq/saptca_seq.v` takes a plain Yosys synthesis of `rtl/saptca_seq.sv` instead. The bench instantiates the kit's cells by name, and `signoff` supplies their transistor netlists from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/`, so they are neither listed in the configuration nor included in the deck.
+`make seq-spice` synthesises `rtl/saptca_seq.sv` into sky130_fd_sc_hd cells with Yosys and types the netlist out as `build/seq/saptca_seq.spice`, which the power-up bench includes. `SEQ_NETLIST=build/flow/results/sky130hd/saptca_seq/base/6_final.v` takes the flow's routed netlist instead (running the flow first where it is missing). With it the bench reads `ready` at 15.0 us at ff_hot, four periods early, because the counter's flops miscount there, and 19.0 us at the other three corners. That case is listed in `signoff/pending`. The bench instantiates the kit's cells by name, and `signoff` supplies their transistor netlists from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/`, so they are neither listed in the configuration nor included in the deck.
 
 `make plots` draws the datasheet's plots into `doc/` from recorded runs, and installs matplotlib with pip where it is missing. Each plot has a caption beside it (the `.txt` of the same name) that names the run and its conditions.
 
