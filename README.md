@@ -158,7 +158,7 @@ The testbench `tb/saptca_seq_tb.sv` runs the sequencer around the real-number mo
 
 ## Tools
 
-The project needs ngspice, Magic, netgen, KLayout, Yosys (with its built-in `read_slang`), Verilator 5.046, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with pytest and matplotlib, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the items in `signoff/pending` are still open.
+The project needs ngspice, Magic, netgen, KLayout, Yosys (with its built-in `read_slang`), Verilator 5.046, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with pytest and matplotlib, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Every configuration now ends in SIGNOFF PASS, and `signoff/pending` holds only the project's own open cases, which CI prints.
 
 Run the whole channel on transistors at one condition, and print its transfer figures:
 
@@ -206,7 +206,7 @@ Run the tests (unit tests of the measurements, plots and netlist conversion, the
 | `saptca_flat.toml` | models | the transfer with the flat extracted core, joins included |
 | `saptca_schematic.toml` | models | figures that read device parameters by name (`ota_op`, the input pair's noise share), and the noise on the schematic |
 
-`.ci/run` installs pytest and runs `make check`. The whole run took 254 s on 8 cores before the sequencer's benches, the power-up bench and the model bench were added. The sequencer's flow adds 52 s on two threads, its testbench 5 s and its reset test under a second, the model bench 43 to 49 s of one thread at each corner, and the power-up bench's runs of 20.5 us are now the slowest, at 117 to 160 s each.
+`.ci/run` installs pytest and runs `make check`. The whole run took 401 s on 8 cores, ending in SIGNOFF PASS for every configuration. The slowest bench runs are the power-up bench's, 96 to 104 s each, then the transfer's two 7 us transients, 37 s, and the model bench, 43 to 49 s of one thread at each corner. The sequencer's flow takes 52 s on two threads.
 
 ## Files
 
