@@ -8,7 +8,7 @@ With the flow's routed netlist of the sequencer (41 cells, with three clkbuf_8 s
 
 ## What was seen
 
-`rst_n` is released at 10.25 us while `ph1` is high. The lowest count bit then rises at 10.4806 us, as `ph1` falls, and 0.2 ns before the clock leaf that drives its flop falls, with an overshoot to 2.1 V. At the rising edge at 12 us the count steps from 2 to 6. The flow's timing at its fast Liberty corner (ff, 1.95 V, -40 C) showed 0.20 ns of hold slack, and the kit has no Liberty corner at ff and 125 C.
+`rst_n` is released at 10.25 us while `ph1` is high. The lowest count bit then rises at 10.4806 us, as `ph1` falls, and 0.2 ns before the clock leaf that drives its flop falls, with an overshoot to 2.1 V. At the rising edge at 12 us the count steps from 2 to 6. With `rst_n` released during `ph2` instead (10.75 us, a second copy run once), the count steps correctly at 11 and 12 us but its lowest bit rises again as `ph1` falls at 12.48 us, so the release's timing is not the cause. In both runs the bit that moves on a falling edge is one whose input is high and whose output is low. The flow's timing at its fast Liberty corner (ff, 1.95 V, -40 C) showed 0.20 ns of hold slack, and the kit has no Liberty corner at ff and 125 C.
 
 ## State
 
