@@ -206,7 +206,7 @@ Run the tests (unit tests of the measurements, plots and netlist conversion, the
 | `saptca_flat.toml` | models | the transfer with the flat extracted core, joins included |
 | `saptca_schematic.toml` | models | figures that read device parameters by name (`ota_op`, the input pair's noise share), and the noise on the schematic |
 
-`.ci/run` installs pytest and runs `make check`. The whole run took 401 s on 8 cores, ending in SIGNOFF PASS for every configuration. The slowest bench runs are the power-up bench's, 96 to 104 s each, then the transfer's two 7 us transients, 37 s, and the model bench, 43 to 49 s of one thread at each corner. The sequencer's flow takes 52 s on two threads.
+`.ci/run` installs pytest and runs `make check`. The whole run took 401 s on 8 cores and 1146 s on 2 (the same run held to two cores with taskset), ending in SIGNOFF PASS for every configuration. The slowest bench runs are the power-up bench's, 96 to 104 s each, then the transfer's two 7 us transients, 37 s, and the model bench, 43 to 49 s of one thread at each corner. The sequencer's flow takes 52 s on two threads.
 
 ## Files
 
