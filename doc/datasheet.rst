@@ -246,7 +246,7 @@ The gain formula meets the measurement within 0.1 dB. The unity-gain frequency r
 
 The input noise is read from the ``.noise`` run at ff_hot and 125 C (``noise``, extracted) at 30 MHz, where the flicker noise has fallen below 1 nV/rtHz. It lies 1.6 times above the formula, which counts only the input pair and the loads' channel noise with the long-channel factor of 2/3. The input pair carries 82 % of the output noise power over the band (``noise_pair``, schematic).
 
-The offset's measured entry is the output offset's sigma over 30 fixed-seed samples (``offset``, extracted, 6.18 mV) divided by the noise gain of 9.25. The formula takes the kit's threshold-matching constants, AVTn = 3.356 mV um and AVTp = 5.856 mV um for one device, with W1 L1 = 75 um2 and W7 L7 = 300 um2 (``doc/notes/offset-samples.md``).
+The offset's measured entry is the output offset's sigma over 30 fixed-seed samples (``offset``, extracted, 6.18 mV) divided by the noise gain of 9.25. A run of 300 samples (``signoff sim signoff/saptca.toml offset --corner tt --samples 300``, extracted) reads 6.93 mV, or 0.75 mV at the input. The formula takes the kit's threshold-matching constants, AVTn = 3.356 mV um and AVTp = 5.856 mV um for one device, with W1 L1 = 75 um2 and W7 L7 = 300 um2 (``doc/notes/offset-samples.md``).
 
 The slew rate is read from ``ota_slew`` (extracted), a 200 mV differential step into the open-loop OTA, as the steepest differential slope while both outputs are within 0.6 to 1.2 V. Itail is the core's own supply current in ``ota_ac``.
 

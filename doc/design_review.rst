@@ -199,7 +199,7 @@ Figures are from the CI run of ``signoff run signoff/saptca.toml``, with the OTA
    * - m5
      - No bench gave the untrimmed offset.
      - The ``offset`` bench at dC = 0 with 30 fixed-seed samples, and the row ``output_offset_sigma`` at 8 mV against a Pelgrom estimate of 5.9 mV (``doc/notes/offset-samples.md``).
-     - 6.18 mV extracted. The schematic reads 8.75 mV with its own 30 samples, which is not judged.
+     - 6.18 mV extracted. The schematic reads 8.75 mV with its own 30 samples, which is not judged. Over 300 samples, run once, the two views read 6.93 and 6.67 mV.
    * - m6
      - The sampled reset noise is absent from ``.noise``.
      - The datasheet states it beside the ``.noise`` estimate, with their root-sum-square, all marked as estimates.

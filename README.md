@@ -48,7 +48,7 @@ The extracted figures come from the CI run of `signoff run signoff/saptca.toml`,
 | Input common-mode feedback output in transfer (project rows) | 0.25 to 1.55 V | 0.89 to 0.92 V | 0.52 to 1.21 V | 0.89 to 0.92 V | 0.51 to 1.21 V | met |
 | Input common-mode feedback phase margin, transfer (project row) | at least 60 deg | 89.5 deg | 89.1 deg (ff_hot) | 89.5 deg | 89.1 deg (ff_hot) | met |
 | Input common-mode feedback at unity gain in reset (project row) | at least 45 deg | 56.0 deg | 51.3 deg (ff_hot) | 56.0 deg | 51.3 deg (ff_hot) | met |
-| Untrimmed output offset, sigma of 30 samples (project row) | at most 8 mV | 8.75 mV | | 6.18 mV | | met extracted, missed on the schematic |
+| Untrimmed output offset, sigma of 30 samples (project row) | at most 8 mV | 8.75 mV | | 6.18 mV | | met extracted, missed on the schematic (6.67 mV schematic and 6.93 mV extracted over 300 samples) |
 | Power-up, `ready` with `rst_n` at 10.25 us (project row) | 19 to 20 us | | | 19.00 us | 19.00 us | met |
 | Power-up, transfers before `ready` (project row) | none | | | 0 | 0 | met |
 | Power-up, first transfer after `ready`, dC of +0.5 pF, offset included (project row) | at most 1 % | | | 0.26 % | 0.42 % (ss_cold) | met |
@@ -67,7 +67,7 @@ The power-up bench (`benches/powerup.sp`) ramps the supply from 0 over 10 us, wi
 
 The datasheet, with each of the OTA's measured entries beside its hand formula and the noise estimates side by side, is `doc/datasheet.rst`.
 
-Everything that is not met or not fully understood yet is listed in `signoff/pending`, which CI prints: the two schematic cases above, the input common-mode residue that alternates between periods at some temperatures, and the power-up with the sequencer's routed netlist at ff_hot. The four planted faults are a start-up held off, caught by the bias settling row, the resistor of the `vbnc` replica cut to a tenth, caught by the OTA's gain row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
+Everything that is not met or not fully understood yet is listed in `signoff/pending`, which CI prints: the schematic crossing case above, the input common-mode residue that alternates between periods at some temperatures, and the power-up with the sequencer's routed netlist at ff_hot. The four planted faults are a start-up held off, caught by the bias settling row, the resistor of the `vbnc` replica cut to a tenth, caught by the OTA's gain row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
 
 ## Model
 

@@ -16,9 +16,11 @@ That gives 5.9 mV of output sigma. The cancellation capacitors' mismatch adds ab
 
 ## Result
 
-| View | Sigma of 30 samples | Range |
-|---|---|---|
-| OTA and CMFB extracted | 6.18 mV | -14.6 to 14.0 mV |
-| schematic | 8.75 mV | -20.8 to 20.3 mV |
+| View | Samples | Sigma | Range |
+|---|---|---|---|
+| OTA and CMFB extracted | 30 | 6.18 mV | -14.6 to 14.0 mV |
+| schematic | 30 | 8.75 mV | -20.8 to 20.3 mV |
+| OTA and CMFB extracted | 300 | 6.93 mV | -20.6 to 19.7 mV |
+| schematic | 300 | 6.67 mV | -20.8 to 20.3 mV |
 
-The two views draw different random numbers for the same seed, because their netlists differ, so their samples are not paired. The extracted figure sits on the estimate. The schematic figure is 46 % above it and misses the 8 mV bound. Two independent estimates of one sigma 1.8 standard errors apart can happen by chance, and no extra source of offset in the schematic has been found. Only the extracted run is judged. A longer run (300 samples) would settle it and has not been made.
+The 30-sample runs are `signoff sim ... offset --corner tt --samples 30`, the 300-sample runs the same with `--samples 300`, each run once. The two views draw different random numbers for the same seed, because their netlists differ, so their samples are not paired. The 30-sample schematic figure missed the 8 mV bound, and the 300-sample runs show it was the spread of a short run: both views agree within 4 % at 300 samples, 15 % above the estimate, which leaves out the cancellation capacitors, the cascodes and the switches. Only the 30-sample extracted run is judged in CI.
