@@ -7,16 +7,11 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+sys.path.insert(0, os.path.dirname(__file__))
 import measure  # noqa: E402
+from tables import write  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-
-
-def write(path, names, rows):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def transfer_table(path, vod, icm_shift, idd, ocm_by_period=None, cf=1e-12, exn_error=0.0, icmo_swing=(0.0, 0.0),

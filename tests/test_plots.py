@@ -5,16 +5,11 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+sys.path.insert(0, os.path.dirname(__file__))
 import plots  # noqa: E402
+from tables import write  # noqa: E402
 
 LARGEST_PNG = 100e3
-
-
-def write(path, names, rows):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def sweep(start, stop, points=40):

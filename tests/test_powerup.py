@@ -4,17 +4,12 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+sys.path.insert(0, os.path.dirname(__file__))
 import measure  # noqa: E402
 import netlist_spice  # noqa: E402
+from tables import write  # noqa: E402
 
 VDD = 1.8
-
-
-def write(path, names, rows):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def powerup_table(path, ready_at=19e-6, vod=-0.45, early=(), end=20.5e-6, cf=1e-12):
