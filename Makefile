@@ -15,10 +15,10 @@ condition:
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "CORNER=$(CORNER) is not a corner; use tt, ss or ff" >&2; exit 2;; esac
 	@$(PYTHON) tools/condition.py vdd "$(VDD)" && $(PYTHON) tools/condition.py temp "$(TEMP)"
 
-sim: condition
+sim: condition layout
 	signoff sim $(CONFIG) transfer --corner $(corner_$(CORNER)) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0
 
-noise: condition
+noise: condition layout
 	@echo "output noise from .noise, an estimate: ngspice has no periodic noise analysis"
 	signoff sim $(CONFIG) noise --corner $(corner_$(CORNER)) --at vdd=$(VDD) --at temp=$(TEMP)
 
