@@ -36,10 +36,10 @@ proc pin {name layer x1 y1 x2 y2 index} {
 }
 
 # floor plan
-set ota_w 71.0
+set ota_w 75.2
 set ota_h 106.65
 set cmfb_w 25.85
-set cmfb_x 75.0
+set cmfb_x [expr {$ota_w + 4.0}]
 set cmfb_y 7.4
 set core_w [expr {$cmfb_x + $cmfb_w}]
 place saptca_ota 0 0
@@ -56,8 +56,8 @@ set cmfb_axis [expr {$cmfb_y + 18.0}]
 
 # outputs
 # nested L's down the gap: outn turns first, so neither crosses the other
-set outn_x 71.6
-set outp_x 72.4
+set outn_x [expr {$ota_w + 0.6}]
+set outp_x [expr {$ota_w + 1.4}]
 rect metal2 [expr {$ota_w - 0.5}] [expr {$ota_outn - 0.3}] [expr {$outn_x + 0.2}] [expr {$ota_outn + 0.3}]
 via2 $outn_x $ota_outn
 rect metal3 [expr {$outn_x - 0.2}] [expr {$cmfb_outn - 0.2}] [expr {$outn_x + 0.2}] $ota_outn
@@ -68,13 +68,13 @@ rect metal3 [expr {$outp_x - 0.2}] [expr {$cmfb_outp - 0.2}] [expr {$outp_x + 0.
 rect metal3 [expr {$outp_x - 0.2}] [expr {$cmfb_outp - 0.2}] [expr {$cmfb_x + 0.7}] [expr {$cmfb_outp + 0.2}]
 
 # vcmfb straight across on metal2, up to metal4 past the outn riser
-set stack_x 73.6
+set stack_x [expr {$ota_w + 2.6}]
 rect metal2 [expr {$ota_w - 0.5}] [expr {$ota_vcmfb - 0.2}] [expr {$stack_x + 0.14}] [expr {$ota_vcmfb + 0.2}]
 stack $stack_x $ota_vcmfb
 rect metal4 [expr {$stack_x - 0.2}] [expr {$cmfb_axis - 0.3}] [expr {$cmfb_x + 0.4}] [expr {$cmfb_axis + 0.3}]
 
 # vbn under vcmfb, on the thin metal3 that the sense capacitors allow
-set vbn_x 74.4
+set vbn_x [expr {$ota_w + 3.4}]
 rect metal2 [expr {$ota_w - 0.5}] [expr {$ota_vbn - 0.2}] [expr {$vbn_x + 0.14}] [expr {$ota_vbn + 0.2}]
 via2 $vbn_x $ota_vbn
 rect metal3 [expr {$vbn_x - 0.2}] [expr {$ota_vbn - 0.2}] [expr {$vbn_x + 0.2}] [expr {$cmfb_axis + 0.15}]

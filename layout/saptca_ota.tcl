@@ -1,6 +1,7 @@
-# Rows from the vss rail up: tail M0a M0b M0b M0a, input pair d M1 M2 M2 M1 d
-# (d: dummies on vss), nmos cascodes M3 M4 M4 M3, pmos cascodes M5 M6 M6 M5 and
-# loads M7 M8 M8 M7, each in its own ring of taps. Sources and drains meet on
+# Rows from the vss rail up: tail d M0a M0b M0b M0a d, input pair d M1 M2 M2 M1 d,
+# nmos cascodes d M3 M4 M4 M3 d, pmos cascodes d M5 M6 M6 M5 d and loads
+# d M7 M8 M8 M7 d, each in its own ring of taps. The dummies (d) sit on the
+# row's own rail, vss or vdd, so every matched unit sees the same neighbours. Sources and drains meet on
 # metal2 straps over each row, rows join through metal3 risers placed
 # symmetrically about the axis, and gates leave on metal2 tracks.
 
@@ -124,6 +125,14 @@ proc dummy {name ty} {
     pnt m1 [expr {$xc-0.25}] $a [expr {$xc+0.25}] $b
     pnt mcon [expr {$xc-0.2}] [expr {$ty-0.085}] [expr {$xc+0.2}] [expr {$ty+0.085}]
 }
+# end dummies of a row from x0 to xe, one finger of the row's width and length
+proc ends {name type w l pads x0 xe yb ty} {
+    global g
+    set ud [uw 1 $l]
+    unit ${name}l $type $w $l 1 $pads [expr {$x0 - $g - $ud}] $yb
+    unit ${name}r $type $w $l 1 $pads [expr {$xe + $g}] $yb
+    dummy ${name}l $ty; dummy ${name}r $ty
+}
 proc strap {y x1 x2} { pnt m2 $x1 [expr {$y-0.3}] $x2 [expr {$y+0.3}] }
 proc track {y x1 x2} { pnt m2 $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}] }
 proc riser {x y1 y2} {
@@ -137,11 +146,11 @@ proc pin {name layer x1 y1 x2 y2 idx} {
 }
 
 # floor plan
-set W  71.0            ;# cell width
+set W  75.2            ;# cell width
 set c  [expr {$W/2}]   ;# axis of symmetry
 set g  0.5             ;# gap between units' diffusions
-set nr [expr {[uw 8 1]*2 + 1.5*$g + 1.0}]   ;# half width of the nmos rings, set by the tail row
-set pr [expr {[uw 12 1]*2 + 1.5*$g + 1.0}]  ;# half width of the pmos rings
+set nr [expr {[uw 8 1]*2 + 2.5*$g + [uw 1 1] + 1.0}]   ;# half width of the nmos rings, set by the tail row
+set pr [expr {[uw 12 1]*2 + 2.5*$g + [uw 1 1] + 1.0}]  ;# half width of the pmos rings
 
 # y of each row's diffusion (bottom), taps and tracks
 set yTail 3.0;   set wTail 5.0
@@ -178,6 +187,7 @@ unit xm0b1 nfet 5 1 8 top [expr {$x0 + ($u+$g)}] $yTail
 unit xm0b2 nfet 5 1 8 top [expr {$x0 + 2*($u+$g)}] $yTail
 unit xm0a2 nfet 5 1 8 top [expr {$x0 + 3*($u+$g)}] $yTail
 set xe [expr {$x0 + 4*$u + 3*$g}]
+ends xd0 nfet 5 1 top $x0 $xe $yTail 1.0
 set sTail [expr {$yTail + $wTail - 1.0}]
 strap $sTail $x0 $xe
 foreach n {xm0a1 xm0b1 xm0b2 xm0a2} { stretch $n 0 1.0; tie $n 1 $sTail }
@@ -192,16 +202,13 @@ pin vcmfb m2 [expr {$W-0.5}] [expr {$tVcm-0.2}] $W [expr {$tVcm+0.2}] 8
 # input row
 # dummy M1 M2 M2 M1 dummy; sources (tail) on the lower strap, drains on the upper two
 set u [uw 5 0.5]
-set ud [uw 1 0.5]
 set x0 [expr {$c - 2*$u - 1.5*$g}]
-unit xdl nfet 15 0.5 1 bot [expr {$x0 - $g - $ud}] $yIn
 unit xm1a nfet 15 0.5 5 bot $x0 $yIn
 unit xm2a nfet 15 0.5 5 bot [expr {$x0 + ($u+$g)}] $yIn
 unit xm2b nfet 15 0.5 5 bot [expr {$x0 + 2*($u+$g)}] $yIn
 unit xm1b nfet 15 0.5 5 bot [expr {$x0 + 3*($u+$g)}] $yIn
 set xe [expr {$x0 + 4*$u + 3*$g}]
-unit xdr nfet 15 0.5 1 bot [expr {$xe + $g}] $yIn
-dummy xdl 26.6; dummy xdr 26.6
+ends xd1 nfet 15 0.5 bot $x0 $xe $yIn 26.6
 set sTi [expr {$yIn + 1.2}]
 set sXn [expr {$yIn + $wIn - 2.2}]
 set sXp [expr {$yIn + $wIn - 1.0}]
@@ -227,6 +234,7 @@ unit xm4a nfet 12.5 1 6 top [expr {$x0 + ($u+$g)}] $yNc
 unit xm4b nfet 12.5 1 6 top [expr {$x0 + 2*($u+$g)}] $yNc
 unit xm3b nfet 12.5 1 6 top [expr {$x0 + 3*($u+$g)}] $yNc
 set xe [expr {$x0 + 4*$u + 3*$g}]
+ends xd3 nfet 12.5 1 top $x0 $xe $yNc 46.2
 set sCp [expr {$yNc + 0.8}]
 set sCn [expr {$yNc + 2.0}]
 set sOn [expr {$yNc + $wNc - 2.0}]
@@ -252,6 +260,7 @@ unit xm6a pfet 15 1 12 bot [expr {$x0 + ($u+$g)}] $yPc
 unit xm6b pfet 15 1 12 bot [expr {$x0 + 2*($u+$g)}] $yPc
 unit xm5b pfet 15 1 12 bot [expr {$x0 + 3*($u+$g)}] $yPc
 set xe [expr {$x0 + 4*$u + 3*$g}]
+ends xd5 pfet 15 1 bot $x0 $xe $yPc 64.4
 set sPn [expr {$yPc + 0.9}]
 set sPp [expr {$yPc + 2.1}]
 set sYp [expr {$yPc + $wPc - 2.1}]
@@ -279,6 +288,7 @@ unit xm8a pfet 18.75 1 8 bot [expr {$x0 + ($u+$g)}] $yLd
 unit xm8b pfet 18.75 1 8 bot [expr {$x0 + 2*($u+$g)}] $yLd
 unit xm7b pfet 18.75 1 8 bot [expr {$x0 + 3*($u+$g)}] $yLd
 set xe [expr {$x0 + 4*$u + 3*$g}]
+ends xd7 pfet 18.75 1 bot $x0 $xe $yLd 105.15
 set sLp [expr {$yLd + 0.9}]
 set sLn [expr {$yLd + 2.1}]
 strap $sLp $x0 $xe; strap $sLn $x0 $xe
