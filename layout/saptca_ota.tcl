@@ -201,12 +201,12 @@ pin vcmfb m2 [expr {$W-0.5}] [expr {$tVcm-0.2}] $W [expr {$tVcm+0.2}] 8
 
 # input row
 # dummy M1 M2 M2 M1 dummy; sources (tail) on the lower strap, drains on the upper two
-set u [uw 5 0.5]
+set u [uw 10 0.5]
 set x0 [expr {$c - 2*$u - 1.5*$g}]
-unit xm1a nfet 15 0.5 5 bot $x0 $yIn
-unit xm2a nfet 15 0.5 5 bot [expr {$x0 + ($u+$g)}] $yIn
-unit xm2b nfet 15 0.5 5 bot [expr {$x0 + 2*($u+$g)}] $yIn
-unit xm1b nfet 15 0.5 5 bot [expr {$x0 + 3*($u+$g)}] $yIn
+unit xm1a nfet 15 0.5 10 bot $x0 $yIn
+unit xm2a nfet 15 0.5 10 bot [expr {$x0 + ($u+$g)}] $yIn
+unit xm2b nfet 15 0.5 10 bot [expr {$x0 + 2*($u+$g)}] $yIn
+unit xm1b nfet 15 0.5 10 bot [expr {$x0 + 3*($u+$g)}] $yIn
 set xe [expr {$x0 + 4*$u + 3*$g}]
 ends xd1 nfet 15 0.5 bot $x0 $xe $yIn 26.6
 set sTi [expr {$yIn + 1.2}]

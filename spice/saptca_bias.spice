@@ -24,7 +24,7 @@ xm0r vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.
 xmpb1 vicm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three units, lower output resistance for the reset charge
 xmpb2 vicm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
 xmpb3 vicm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
-xm1r vicm vicm tail vss sky130_fd_pr__nfet_01v8 w=28.125 l=0.5 nf=3 ad=5.438 as=5.438 pd=38.66 ps=38.66 $ 3/16 of m1 at 22.5 ua
+xm1r vicm vicm tail vss sky130_fd_pr__nfet_01v8 w=56.25 l=0.5 nf=6 ad=10.876 as=10.876 pd=77.32 ps=77.32 $ 3/16 of m1 at 22.5 ua
 xrt tail vss vss sky130_fd_pr__res_high_po w=1.41 l=37 $ 8.8 kohm, 0.19 v tail at 27 c, ptat
 
 * vbnc = vgs of the cascode + drain level of the pair

@@ -13,11 +13,12 @@ xm0b1 tail vcmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=6.525 as=7.25 
 xm0b2 tail vcmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=6.525 as=7.25 pd=51.6 ps=60.4 $ half of m0b, 40/1 nf=8
 
 * input pair, common centroid: dummy M1 M2 M2 M1 dummy (the dummies are on vss, not listed)
-* m1 and m2 each 150/0.5 nf=10: gm/id near 20 for low white noise, area for flicker
-xm1a xp inp tail vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=5 ad=10.875 as=10.875 pd=79.5 ps=79.5 $ half of m1, 75/0.5 nf=5
-xm1b xp inp tail vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=5 ad=10.875 as=10.875 pd=79.5 ps=79.5 $ half of m1, 75/0.5 nf=5
-xm2a xn inn tail vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=5 ad=10.875 as=10.875 pd=79.5 ps=79.5 $ half of m2, 75/0.5 nf=5
-xm2b xn inn tail vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=5 ad=10.875 as=10.875 pd=79.5 ps=79.5 $ half of m2, 75/0.5 nf=5
+* m1 and m2 each 300/0.5 nf=20: 150 um2 a side halves the flicker power that sets the
+* noise below the loop's bandwidth, and gm/id near 22 adds gain; the larger cin costs beta about 5 %
+xm1a xp inp tail vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=23.925 pd=162.9 ps=179.2 $ half of m1, 150/0.5 nf=10
+xm1b xp inp tail vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=23.925 pd=162.9 ps=179.2 $ half of m1, 150/0.5 nf=10
+xm2a xn inn tail vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=23.925 pd=162.9 ps=179.2 $ half of m2, 150/0.5 nf=10
+xm2b xn inn tail vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=23.925 pd=162.9 ps=179.2 $ half of m2, 150/0.5 nf=10
 
 * nmos cascodes, drawn M3 M4 M4 M3
 * m3 and m4 each 150/1 nf=12: wide for a low vdsat, so the gain holds at the 0.65 V output low end at 125 C
