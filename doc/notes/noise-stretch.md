@@ -85,7 +85,7 @@ M1 and M2 are four units of 150/0.5 um (ten fingers of 15 um) in place of 75/0.5
 
 ## Binding rows after the change
 
-All from `signoff sim signoff/saptca.toml BENCH --corner C --samples 0`, extracted OTA and CMFB, with `.options method=gear reltol=1e-4` in the transfer bench.
+All from `signoff sim signoff/saptca.toml BENCH --corner C --samples 0`, extracted OTA and CMFB, with `.options method=gear reltol=1e-4` in the transfer and offset benches.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -111,8 +111,9 @@ All from `signoff sim signoff/saptca.toml BENCH --corner C --samples 0`, extract
 | `ready_time` | 19 to 20 us | 19.00 us | 19.00 us | 19.00 us | 19.00 us |
 | `held_transfers` | none | 0 | 0 | 0 | 0 |
 | `first_transfer_error` | 1 % | 0.27 % | 0.44 % | 0.25 % | 0.26 % |
+| `model_agreement` | 0.25 pp | 0.063 pp | 0.044 pp | 0.070 pp | 0.160 pp |
 
-Before the change `input_cm_room` read 51.5, 43.8, 64.1 and 63.0 mV, the loop's crossover at ss_cold 9.66 MHz and `cm_phase_margin` there 76.4 deg. The assembled core's own gain (`signoff run signoff/saptca_core.toml --only spec`, `core_ac`) reads 73.6 to 75.0 dB at tt, ss_cold and ff_hot, and DRC and LVS of the core pass. The crossings of `signoff/saptca_crossings.toml` read 72.5 to 75.5 dB of gain (72.54 dB at ff, 1.62 V, 125 C with passives low), 57.8 mV of `load_headroom` at ss, 1.62 V, -40 C with passives low, and a transfer error of 0.10 to 0.42 %, every row met. The planted faults on the bias still fail their rows (`dc_gain` 17.0 dB at ff_hot with the `vbnc` resistor short, `bias_settle` 30 us at tt without start-up).
+Before the change `input_cm_room` read 51.5, 43.8, 64.1 and 63.0 mV, the loop's crossover at ss_cold 9.66 MHz, `cm_phase_margin` there 76.4 deg and `model_agreement` 0.125 pp at ff_hot. The model's agreement at ff_hot lost 0.035 pp, since the model takes the gain at the balanced operating point and the transistors' error at the swing ends moved less than that gain did. The model's time constant at ss_cold is 16.2 ns, 29.7 of them in the transfer phase. The assembled core's own gain (`signoff run signoff/saptca_core.toml --only spec`, `core_ac`) reads 73.6 to 75.0 dB at tt, ss_cold and ff_hot, and DRC and LVS of the core pass. The crossings of `signoff/saptca_crossings.toml` read 72.5 to 75.5 dB of gain (72.54 dB at ff, 1.62 V, 125 C with passives low), 57.8 mV of `load_headroom` at ss, 1.62 V, -40 C with passives low, and a transfer error of 0.10 to 0.42 %, every row met. The planted faults on the bias still fail their rows (`dc_gain` 17.0 dB at ff_hot with the `vbnc` resistor short, `bias_settle` 30 us at tt without start-up).
 
 ## Datasheet entries
 
