@@ -172,7 +172,7 @@ Each measured entry stands beside its hand formula. The formulas take the operat
      - 133.9 MHz
      - 121.9 MHz
    * - non-dominant pole
-     - gm3 / (2 pi Cx)
+     - (gm3 + gmb3) / (2 pi Cx)
      - 420 MHz
      - 259 MHz
      - 498 MHz

@@ -24,3 +24,5 @@ That gives 5.9 mV of output sigma. The cancellation capacitors' mismatch adds ab
 | schematic | 300 | 6.67 mV | -20.8 to 20.3 mV |
 
 The 30-sample runs are `signoff sim ... offset --corner tt --samples 30`, the 300-sample runs the same with `--samples 300`, each run once. The two views draw different random numbers for the same seed, because their netlists differ, so their samples are not paired. The 30-sample schematic figure missed the 8 mV bound, and the 300-sample runs show it was the spread of a short run: both views agree within 4 % at 300 samples, 15 % above the estimate, which leaves out the cancellation capacitors, the cascodes and the switches. Only the 30-sample extracted run is judged in CI.
+
+With the input pair doubled to 300/0.5 um a side (`doc/notes/noise-stretch.md`), W1 L1 is 150 um2 and the noise gain 9.73, so the same estimate gives 0.49 mV at the input and 4.8 mV at the output. The extracted OTA with its end dummies reads 6.04 mV over 30 samples at tt.
