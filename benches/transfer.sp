@@ -1,6 +1,7 @@
 saptca channel charge transfer
 .param dc=0.5e-12
 .include channel_bench.spice
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
@@ -11,11 +12,11 @@ save v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit) v(xdut.exn) v(vcm) v(xdut.ic
 * the figures come from tools/measure.py, which reads these two tables
 alterparam dc = 0.5e-12
 reset
-tran 0.5n 7u
+tran 0.5n 11u
 wrdata transfer_pos.dat v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit) v(xdut.exn) v(vcm) v(xdut.icmo)
 alterparam dc = -0.5e-12
 reset
-tran 0.5n 7u
+tran 0.5n 11u
 wrdata transfer_neg.dat v(inp) v(inn) v(outp) v(outn) i(vsup) v(cfkit) v(xdut.exn) v(vcm) v(xdut.icmo)
 .endc
 .end
