@@ -15,14 +15,14 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def transfer_table(path, vod, icm_shift, idd, ocm_by_period=None, cf=1e-12, exn_error=0.0, icmo_swing=(0.0, 0.0),
-                   icmo_reset=0.9):
+                   icmo_reset=0.9, length=7e-6):
     """A channel run whose outputs hold vod through each transfer phase and return to zero in reset.
 
     In each transfer the feedback's output dips from 0.9 V by the first of icmo_swing, and then
     rises above 0.9 V by the second. In reset it sits at icmo_reset."""
     rows = []
     step = 1e-9
-    for n in range(7001):
+    for n in range(round(length / step) + 1):
         time = n * step
         phase = time % 1e-6
         period = int(time // 1e-6)
@@ -92,16 +92,96 @@ def test_exn_error_takes_the_larger_run_in_either_order(folder, first, second):
     assert measure.transfer(folder)["exn_err_mv"] == pytest.approx(1.5, abs=1e-6)
 
 
-@pytest.mark.parametrize("drift, period, ocm", [
-    ([0.95, 0.93, 0.91, 0.905, 0.9049, 0.9049, 0.9049], 4, 4.9),
-    ([0.99, 0.96, 0.93, 0.90, 0.87, 0.84, 0.81], 6, -90.0),
+@pytest.mark.parametrize("drift, period", [
+    ([0.95, 0.93, 0.91, 0.905, 0.9049, 0.9049, 0.9049], 4),
+    ([0.99, 0.96, 0.93, 0.90, 0.87, 0.84, 0.81, 0.81, 0.81], 6),
 ])
-def test_transfer_reads_the_first_settled_period_or_the_sixth(folder, drift, period, ocm):
-    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, drift)
-    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3, drift)
+def test_transfer_reads_the_first_period_within_2_mv_or_the_sixth(folder, drift, period):
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, drift, length=9e-6)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3, drift, length=9e-6)
     figures = measure.transfer(folder)
     assert figures["period_pos"] == period
-    assert figures["ocm_mv"] == pytest.approx(ocm, abs=1e-6)
+    assert figures["period_neg"] == period
+
+
+def test_output_common_mode_known_answer(folder):
+    # ten periods after preset: 30, 10, 5, 2, 1, 0.5 and then 0.4 mV from vcm, so the
+    # common mode is steady at the seventh and the transfer reads the fifth
+    drift = [0.95, 0.93, 0.91, 0.905, 0.902, 0.901, 0.9005, 0.9004, 0.9004, 0.9004, 0.9004]
+    for name, sign in (("transfer_pos.dat", -1), ("transfer_neg.dat", 1)):
+        transfer_table(os.path.join(folder, name), sign * 0.45, 0.0, 0.3e-3, drift, length=11e-6)
+    figures = measure.transfer(folder)
+    assert figures["ocm_mv"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["ocm_period_pos"] == 7
+    assert figures["ocm_period_neg"] == 7
+    assert figures["period_pos"] == 5
+    assert [figures[f"ocm_period{k}_mv"] for k in range(1, 11)] == pytest.approx(
+        [30, 10, 5, 2, 1, 0.5, 0.4, 0.4, 0.4, 0.4], abs=1e-6)
+
+
+def test_output_common_mode_settles_late(folder):
+    # steps of 1, 0.5, 0.3, 0.25, 0.21 and then 0.15 mV, so steady only at the seventh period
+    levels = [20, 17, 16, 15.5, 15.2, 14.95, 14.74, 14.59, 14.5, 14.45, 14.45]
+    drift = [0.9 - 1e-3 * level for level in levels]
+    for name, sign in (("transfer_pos.dat", -1), ("transfer_neg.dat", 1)):
+        transfer_table(os.path.join(folder, name), sign * 0.45, 0.0, 0.3e-3, drift, length=11e-6)
+    figures = measure.transfer(folder)
+    assert figures["ocm_period_pos"] == 7
+    assert figures["ocm_mv"] == pytest.approx(-14.59, abs=1e-6)
+    assert figures["period_pos"] == 2
+
+
+def test_output_common_mode_that_never_settles_fails_with_its_last_period(folder):
+    # 1 mV a period down to 4 mV at the tenth
+    drift = [0.9 + 1e-3 * (14 - k) for k in range(11)]
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, drift, length=11e-6)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3, length=11e-6)
+    with pytest.raises(measure.Unsettled) as failure:
+        measure.transfer(folder)
+    figures = failure.value.figures
+    assert figures["ocm_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["ocm_period_pos"] == 0
+    assert figures["ocm_period_neg"] == 2
+    assert figures["ocm_period10_mv"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_unsettled_run_prints_its_figures_and_fails(folder, capsys):
+    drift = [0.9 - 1e-3 * (14 - k) for k in range(11)]
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, length=11e-6)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3, drift, length=11e-6)
+    assert measure.main(["transfer", folder]) == 1
+    printed = capsys.readouterr()
+    assert "ocm_mv = -4\n" in printed.out
+    assert "ocm_period_neg = 0" in printed.out
+    assert "0.2 mV" in printed.err
+
+
+@pytest.mark.parametrize("first, second", [(0.9030, 0.8965), (0.8965, 0.9030)])
+def test_output_common_mode_takes_the_larger_run_in_either_order(folder, first, second):
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, [first], length=11e-6)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3, [second], length=11e-6)
+    figures = measure.transfer(folder)
+    assert figures["ocm_mv"] == pytest.approx(-3.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("slow_run", ["transfer_pos.dat", "transfer_neg.dat"])
+def test_output_common_mode_of_runs_settled_in_different_periods(folder, slow_run):
+    # one run settles at the fifth period on 3 mV, the other at the second on -1 mV
+    slow = [0.93, 0.92, 0.91, 0.905, 0.903, 0.903]
+    for name, sign in (("transfer_pos.dat", -1), ("transfer_neg.dat", 1)):
+        drift = slow if name == slow_run else [0.899]
+        transfer_table(os.path.join(folder, name), sign * 0.45, 0.0, 0.3e-3, drift, length=11e-6)
+    figures = measure.transfer(folder)
+    periods = (figures["ocm_period_pos"], figures["ocm_period_neg"])
+    assert periods == ((5, 2) if slow_run == "transfer_pos.dat" else (2, 5))
+    assert figures["ocm_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_transfer_shorter_than_six_periods_fails(folder):
+    transfer_table(os.path.join(folder, "transfer_pos.dat"), -0.45, 0.0, 0.3e-3, length=6.5e-6)
+    transfer_table(os.path.join(folder, "transfer_neg.dat"), 0.45, 0.0, 0.3e-3, length=6.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.transfer(folder)
 
 
 def test_transfer_prints_the_output_common_mode_of_each_period(folder):

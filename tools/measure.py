@@ -13,6 +13,7 @@ TRANSFER_READ = 970e-9
 TRANSFER_END = 980e-9
 PERIODS = 6
 OCM_SETTLED = 2e-3
+OCM_STEADY = 0.2e-3
 VEX = 0.9
 DC_SPAN = 1e-12
 
@@ -90,19 +91,39 @@ def mean(xs, ys, start, end):
 TRANSFER_COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "i(vsup)", "v(cfkit)", "v(xdut.exn)", "v(vcm)", "v(xdut.icmo)"]
 
 
+class Unsettled(MeasureError):
+    """A run measured in full whose output common mode never settled; figures holds what was read."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
+def first_settled(readings, step, last=None):
+    """First period (from 1) within step of the one before, or None."""
+    end = len(readings) if last is None else min(last, len(readings))
+    for k in range(2, end + 1):
+        if abs(readings[k - 1] - readings[k - 2]) < step:
+            return k
+    return None
+
+
 def transfer_run(table):
     time = table["time"]
     ocm = [(p + n) / 2 for p, n in zip(table["v(outp)"], table["v(outn)"])]
     icm = [(p + n) / 2 for p, n in zip(table["v(inp)"], table["v(inn)"])]
     vod = [p - n for p, n in zip(table["v(outp)"], table["v(outn)"])]
 
-    # first transfer period settled within 2 mV of the one before, else the last
-    readings = [at(time, ocm, k * PERIOD + TRANSFER_READ) for k in range(1, PERIODS + 1)]
-    pick = PERIODS
-    for k in range(2, PERIODS + 1):
-        if abs(readings[k - 1] - readings[k - 2]) < OCM_SETTLED:
-            pick = k
-            break
+    # every whole transfer period that the run holds
+    count = int((time[-1] - TRANSFER_READ) / PERIOD + 1e-9)
+    if count < PERIODS:
+        raise MeasureError(f"the run holds {count} transfer periods, {PERIODS} needed")
+    readings = [at(time, ocm, k * PERIOD + TRANSFER_READ) for k in range(1, count + 1)]
+
+    # The transfer keeps the 2 mV rule and the sixth period at the latest. The end-point
+    # slope drops the common mode, and moves by under 0.01 points from there to the period
+    # that the output common mode reads.
+    pick = first_settled(readings, OCM_SETTLED, PERIODS) or PERIODS
 
     start = pick * PERIOD
     icm_reset = at(time, icm, start + RESET_READ)
@@ -111,8 +132,8 @@ def transfer_run(table):
     return {
         "period": pick,
         "ocm_periods": readings,
+        "ocm_period": first_settled(readings, OCM_STEADY),
         "vod": at(time, vod, start + TRANSFER_READ),
-        "ocm": readings[pick - 1],
         "icm_shift": at(time, icm, start + TRANSFER_READ) - icm_reset,
         "icm_peak": max(abs(value - icm_reset) for value in excursion),
         "idd": -mean(time, table["i(vsup)"], start, start + PERIOD),
@@ -127,6 +148,12 @@ def larger(first, second):
     return second if abs(second) > abs(first) else first
 
 
+def steady_ocm(run):
+    """The output common mode of the run's first period within 0.2 mV of the one before, else its last period's."""
+    readings = run["ocm_periods"]
+    return readings[(run["ocm_period"] or len(readings)) - 1] - 0.9
+
+
 def transfer(folder):
     positive = transfer_run(read_table(os.path.join(folder, "transfer_pos.dat"), TRANSFER_COLUMNS))
     negative = transfer_run(read_table(os.path.join(folder, "transfer_neg.dat"), TRANSFER_COLUMNS))
@@ -138,7 +165,7 @@ def transfer(folder):
     ideal = -VEX / positive["cf"]
     error = 100 * (slope / ideal - 1)
     shift = larger(positive["icm_shift"], negative["icm_shift"])
-    return {
+    figures = {
         "error_pct": abs(error),
         "error_signed_pct": error,
         "icm_shift_mv": 1e3 * abs(shift),
@@ -147,7 +174,7 @@ def transfer(folder):
         "icm_shift_mean_mv": 1e3 * (positive["icm_shift"] + negative["icm_shift"]) / 2,
         "icm_peak_mv": 1e3 * max(positive["icm_peak"], negative["icm_peak"]),
         "idd_ma": 1e3 * max(positive["idd"], negative["idd"]),
-        "ocm_mv": 1e3 * (larger(positive["ocm"] - 0.9, negative["ocm"] - 0.9)),
+        "ocm_mv": 1e3 * larger(steady_ocm(positive), steady_ocm(negative)),
         "vod_pos_mv": 1e3 * positive["vod"],
         "vod_neg_mv": 1e3 * negative["vod"],
         "exn_err_mv": 1e3 * abs(larger(positive["exn_error"], negative["exn_error"])),
@@ -155,8 +182,18 @@ def transfer(folder):
         "icmfb_out_max_v": max(positive["icmo_max"], negative["icmo_max"]),
         "period_pos": positive["period"],
         "period_neg": negative["period"],
+        "ocm_period_pos": positive["ocm_period"] or 0,
+        "ocm_period_neg": negative["ocm_period"] or 0,
         **{f"ocm_period{k}_mv": 1e3 * (value - 0.9) for k, value in enumerate(positive["ocm_periods"], start=1)},
     }
+
+    # A common mode still moving at the run's end has no steady value for the row to judge,
+    # and a last reading that happens to lie inside the limit must not pass, so the run fails
+    # with its figures printed and the last period's value as ocm_mv.
+    if not positive["ocm_period"] or not negative["ocm_period"]:
+        raise Unsettled(f"the output common mode moved by {1e3 * OCM_STEADY:g} mV or more in every period "
+                        f"up to the last ({len(positive['ocm_periods'])})", figures)
+    return figures
 
 
 def offset(folder):
@@ -478,6 +515,11 @@ def powerup(folder):
 BENCHES = {"transfer": transfer, "offset": offset, "ota_ac": ota_ac, "ota_range": ota_range, "ota_slew": ota_slew, "loop": loop, "noise": noise, "noise_pair": noise_pair, "startup": startup, "switches": switches, "icmfb_ac": icmfb_ac, "powerup": powerup}
 
 
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(arguments):
     if not arguments or arguments[0] not in BENCHES:
         print(f"usage: measure.py {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
@@ -488,11 +530,14 @@ def main(arguments):
         return 2
     try:
         figures = BENCHES[arguments[0]](folder)
+    except Unsettled as error:
+        show(error.figures)
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    show(figures)
     return 0
 
 
