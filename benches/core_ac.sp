@@ -1,7 +1,8 @@
 saptca extracted core open-loop dc gain, transfer phase held after the cmfb settles
 .include ../spice/saptca_bias.spice
 .param vid=40u
-.options reltol=1e-5 vntol=1e-8
+* gear integration, as the other transient benches (doc/notes/step-convergence.md)
+.options method=gear reltol=1e-5 vntol=1e-8
 
 * the switched cmfb leaves vcmfb with no dc path, so the operating point alone rails the
 * outputs (op_ocm_mv). The gain is read instead in a held transfer phase once the cmfb has

@@ -1,6 +1,9 @@
 saptca ota slew rate, open loop in the transfer-phase load, large differential step
 .include ota_bench.spice
 
+* the transient benches' integration settings (doc/notes/step-convergence.md)
+.options method=gear reltol=1e-4
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -32,6 +32,9 @@ cexn exn 0 4p
 .save @m.xbias.xms1.msky130_fd_pr__pfet_01v8[id]
 .save @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
 
+* the transient benches' integration settings (doc/notes/step-convergence.md)
+.options method=gear reltol=1e-4
+
 .control
 set num_threads=1
 set wr_singlescale
