@@ -9,7 +9,7 @@ corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_hot
 
-.PHONY: sim noise check test signoff condition layout drc lvs pex png flow logic seq-spice plots plot-noise plot-loop plot-temperature matplotlib model-check tempsweep clean
+.PHONY: FORCE sim noise check test signoff condition layout drc lvs pex png flow logic seq-spice plots plot-noise plot-loop plot-temperature matplotlib model-check tempsweep clean
 
 condition:
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "CORNER=$(CORNER) is not a corner; use tt, ss or ff" >&2; exit 2;; esac
@@ -66,18 +66,26 @@ pex: layout
 	  done; \
 	done
 
-# the sequencer as kit cells, for the power-up bench: the plain synthesis below, or with
-# SEQ_NETLIST=$(FLOW_NETLIST) the flow's routed netlist, whose counter miscounts at ff_hot
+# the sequencer as kit cells, for the power-up bench: the flow's routed netlist, which is
+# what would be taped out, or with SEQ_NETLIST=build/seq/saptca_seq.v the plain synthesis below
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 FLOW_NETLIST := build/flow/results/sky130hd/saptca_seq/base/6_final.v
-SEQ_NETLIST ?= build/seq/saptca_seq.v
+SEQ_NETLIST ?= $(FLOW_NETLIST)
 SEQ_PORTS := ph1 ph2 rst_n rst xfer preset ready
 
 seq-spice: build/seq/saptca_seq.spice
 
-build/seq/saptca_seq.spice: $(SEQ_NETLIST) tools/netlist_spice.py
+build/seq/saptca_seq.spice: $(SEQ_NETLIST) build/seq/netlist.source tools/netlist_spice.py
 	@mkdir -p build/seq
 	$(PYTHON) tools/netlist_spice.py $(SEQ_NETLIST) $(HD)/spice/sky130_fd_sc_hd.spice $@ $(SEQ_PORTS)
+
+# names the netlist behind build/seq/saptca_seq.spice, rewritten only when SEQ_NETLIST
+# changes, so that a switch between the two netlists types the spice out again
+build/seq/netlist.source: FORCE
+	@mkdir -p build/seq
+	@echo "$(SEQ_NETLIST)" | cmp -s - $@ || echo "$(SEQ_NETLIST)" > $@
+
+FORCE:
 
 $(FLOW_NETLIST): rtl/saptca_seq.sv $(wildcard flow/*)
 	tools/flow.sh
