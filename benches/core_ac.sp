@@ -1,7 +1,7 @@
 saptca extracted core open-loop dc gain, transfer phase held after the cmfb settles
 .include ../spice/saptca_bias.spice
 .param vid=40u
-* gear integration, as the other transient benches (doc/notes/step-convergence.md)
+* gear as in the other transient benches, tolerances tight for the reading below
 .options method=gear reltol=1e-5 vntol=1e-8
 
 * the switched cmfb leaves vcmfb with no dc path, so the operating point alone rails the

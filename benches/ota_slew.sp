@@ -1,7 +1,7 @@
 saptca ota slew rate, open loop in the transfer-phase load, large differential step
 .include ota_bench.spice
 
-* the transient benches' integration settings (doc/notes/step-convergence.md)
+* integration as in the other transient benches
 .options method=gear reltol=1e-4
 
 .control

@@ -55,9 +55,9 @@ rdp inp xdut.vicm 1e12 noisy=0
 rdn inn xdut.vicm 1e12 noisy=0
 rde xdut.exn vcm 1e12 noisy=0
 
-* Gear integration and a tenfold tighter reltol than the default resolve the sequencer's
-* clock tree and latches, which the trapezoidal method at its default steps of about
-* 0.28 ns crosses in one step and so miscounts at ff_hot (doc/notes/step-convergence.md)
+* gear at reltol 1e-4 resolves the sequencer's clock tree and latches, which one default
+* trapezoidal step of 0.28 ns crosses whole, miscounting at ff_hot (note "Time step of the
+* transient benches")
 .options method=gear reltol=1e-4
 
 .control

@@ -32,7 +32,7 @@ cexn exn 0 4p
 .save @m.xbias.xms1.msky130_fd_pr__pfet_01v8[id]
 .save @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
 
-* the transient benches' integration settings (doc/notes/step-convergence.md)
+* integration as in the other transient benches
 .options method=gear reltol=1e-4
 
 .control

@@ -2,10 +2,9 @@ saptca channel charge transfer
 .param dc=0.5e-12
 .include channel_bench.spice
 
-* Gear integration and a tenfold tighter reltol than the default resolve the switches'
-* gate edges, about 40 ps apart in the input common-mode feedback's auto-zero, that the
-* trapezoidal method steps over at its default 0.2 ns; without them the residue alternates
-* between two states from one period to the next (doc/notes/step-convergence.md)
+* gear at reltol 1e-4 resolves the auto-zero's gate edges, 40 ps apart, which the default
+* trapezoidal steps of 0.2 ns take out of order in alternate periods (note "Time step of
+* the transient benches")
 .options method=gear reltol=1e-4
 
 .control
