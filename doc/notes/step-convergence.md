@@ -1,0 +1,135 @@
+# Time step of the transient benches
+
+Every transient bench runs with gear integration and a relative tolerance of 1e-4 (`.options method=gear reltol=1e-4`), in place of ngspice's trapezoidal method at its default 1e-3. `core_ac` keeps its tighter reltol of 1e-5 and vntol of 1e-8, which its gain reading needs, and takes gear as well. With the defaults, the transfer bench at tt crosses the 1.4 ns around a `ph1` edge in 12 steps of up to 0.21 ns, and the power-up bench in 9 or 10 steps of up to 0.29 ns. The auto-zero's gate drive in the input common-mode feedback (`rstb`, `rstt`, `rstd`) switches in stages about 40 ps apart, and the routed sequencer's clock path (three clock buffers and a flop) in about 0.3 ns, so the default resolves them out of order in some steps. Two figures depended on it, the input common-mode residue that alternated between periods and the routed sequencer's miscount at ff_hot (notes "Input common-mode residue alternating between periods" and "Routed sequencer at ff_hot"). With the setting, the same 1.4 ns takes 52 to 77 steps, down to a few ps.
+
+The transfer bench's two runs now last 11 us each, the preset period and ten transfer periods, so that the output common mode can be read once it has settled.
+
+## Settings and run time
+
+Run times are of ngspice alone on copies of the `signoff sim` run decks at tt, two at a time on a machine shared with other runs, so they carry about 10 % of noise. The "before" column is the deck of commit 9a9f723 (trapezoidal, default reltol), the "after" column the deck of commit 027457d. The power-up bench runs the flow's routed netlist in both.
+
+| Bench | Setting | Before | After |
+|---|---|---|---|
+| `transfer` | gear, reltol 1e-4, two runs of 11 us (7 us before) | 26.8 s | 42.7 s |
+| `offset` | gear, reltol 1e-4 | 13.5 s | 13.9 s |
+| `powerup` | gear, reltol 1e-4 | 263 s (tt), 147 s (ff_hot) | 253 s (tt), 180 s (ff_hot) |
+| `startup` | gear, reltol 1e-4 | 2.8 s | 3.0 s |
+| `ota_slew` | gear, reltol 1e-4 | 4.4 s | 4.6 s |
+| `core_ac` | gear, reltol 1e-5, vntol 1e-8 (trapezoidal before) | 7.9 s | 8.5 s |
+| `model` (`tools/model_bench.py`) | from `benches/transfer.sp` | 35.6 s | 51.6 s |
+
+Per microsecond of simulated time the transfer costs the same as before (1.91 against 1.94 s), and the rest of the transfer's and the model bench's increase is the longer run. The power-up times at tt come from three runs at once (trapezoidal, gear, and gear at reltol 1e-4, which took 263, 204 and 253 s), those at ff_hot from two. At ff_hot the setting costs 22 % more, where the trapezoidal run is also the one that miscounts. The model bench takes its transfer from `benches/transfer.sp` through its includes, so it and `make tempsweep` inherit the setting without a change of their own.
+
+Other settings were measured on the transfer at tt and 30.7 C, in 7 us runs five at once: trapezoidal at the default reltol 31 s, gear alone 28 s, reltol 1e-4 alone 35 s, gear at reltol 1e-4 32 s, and a 25 ps step limit 428 s (gear at reltol 1e-5 took 34 s in a later batch). Gear alone left the residue moving by 0.15 mV between periods, and reltol 1e-4 alone by 0.02 mV, against 0.012 mV with both.
+
+## Step check
+
+Each figure was read from the committed deck (converged) and from a copy of the same `signoff sim` run deck with reltol ten times tighter (`.options method=gear reltol=1e-5`, for `core_ac` 1e-6), run with `ngspice -b run.sp` in a folder of its own. The transfer was also run with the step limit halved (`tran 0.25n 11u`). The margin is the figure's distance from its row's limit in `signoff/saptca.toml` and the locked limits, and a figure passes when the difference is within a tenth of it. OTA and CMFB are extracted, the other blocks schematic, as in every `signoff sim` run of `signoff/saptca.toml`.
+
+The converged runs are `signoff sim signoff/saptca.toml BENCH --corner CORNER --samples 0` (offset `--samples 2`) and `signoff sim signoff/saptca_core.toml core_ac --corner CORNER --samples 0`, at commit 7e04363, whose decks are those of 027457d. The model bench's tightened run is `tools/model_bench.py` from a copy of the tree whose `benches/transfer.sp` carries reltol 1e-5, with `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` of the converged run.
+
+### transfer, reltol 1e-5
+
+`icm_peak_mv` has no row in this configuration, and its margin is taken against 30 mV. `supply_current` holds at tt only. `ocm_mv` is the bench's reading at this commit, in the first period within 2 mV of the one before, and `ocm_steady_mv` the reading in the first period within 0.2 mV of the one before.
+
+| Corner | Figure | Converged | Tightened | Difference | Tenth of margin | Within |
+|---|---|---|---|---|---|---|
+| tt | error_pct | 0.20167 | 0.19924 | -0.00244 | 0.0798 | yes |
+| tt | icm_shift_mv | 0.24783 | 0.26977 | 0.02195 | 2.975 | yes |
+| tt | icm_peak_mv | 28.034 | 28.139 | 0.105 | 0.197 | yes |
+| tt | idd_ma | 0.34100 | 0.34099 | -0.00001 | 0.0059 | yes |
+| tt | ocm_mv | 3.9248 | 2.8582 | -1.0666 | 0.608 | no |
+| tt | ocm_steady_mv | 2.0011 | 1.9540 | -0.0471 | 0.800 | yes |
+| tt | exn_err_mv | 0.000722 | 0.000706 | -0.000015 | 0.0199 | yes |
+| tt | icmfb_out_min_v | 0.88547 | 0.88538 | -0.00009 | 0.0636 | yes |
+| tt | icmfb_out_max_v | 0.92165 | 0.92172 | 0.00008 | 0.0628 | yes |
+| ff_hot | error_pct | 0.45664 | 0.45334 | -0.00330 | 0.0543 | yes |
+| ff_hot | icm_shift_mv | 0.76171 | 0.72083 | -0.04087 | 2.924 | yes |
+| ff_hot | icm_peak_mv | 24.374 | 24.531 | 0.157 | 0.563 | yes |
+| ff_hot | idd_ma | 0.50556 | 0.50556 | 0.00000 | no row | |
+| ff_hot | ocm_mv | 3.7861 | 3.7976 | 0.0115 | 0.621 | yes |
+| ff_hot | ocm_steady_mv | 2.7296 | 2.7348 | 0.0052 | 0.727 | yes |
+| ff_hot | exn_err_mv | 0.000496 | 0.000497 | 0.000001 | 0.0200 | yes |
+| ff_hot | icmfb_out_min_v | 0.50897 | 0.50864 | -0.00032 | 0.0259 | yes |
+| ff_hot | icmfb_out_max_v | 0.91719 | 0.91719 | 0.00000 | 0.0633 | yes |
+
+The one figure that moves is `ocm_mv` at tt, and only because the 2 mV rule picks a different period. The common mode still falls by 1.0 mV a period when that rule is met, and the converged run reads period 2 of its negative run while the tightened one reads period 3. Each period's reading agrees within 0.05 mV between the two runs, and the reading on the 0.2 mV rule holds.
+
+### transfer, step limit halved
+
+| Corner | Figure | Converged | Halved step | Difference | Tenth of margin | Within |
+|---|---|---|---|---|---|---|
+| tt | error_pct | 0.20167 | 0.20143 | -0.00024 | 0.0798 | yes |
+| tt | icm_shift_mv | 0.24783 | 0.25539 | 0.00756 | 2.975 | yes |
+| tt | icm_peak_mv | 28.034 | 27.966 | -0.069 | 0.197 | yes |
+| tt | idd_ma | 0.34100 | 0.34099 | -0.00001 | 0.0059 | yes |
+| tt | ocm_mv | 3.9248 | 3.9214 | -0.0034 | 0.608 | yes |
+| tt | ocm_steady_mv | 2.0011 | 2.0057 | 0.0046 | 0.800 | yes |
+| tt | exn_err_mv | 0.000722 | 0.000722 | 0.000001 | 0.0199 | yes |
+| tt | icmfb_out_min_v | 0.88547 | 0.88552 | 0.00005 | 0.0636 | yes |
+| tt | icmfb_out_max_v | 0.92165 | 0.92161 | -0.00004 | 0.0628 | yes |
+| ff_hot | error_pct | 0.45664 | 0.45769 | 0.00105 | 0.0543 | yes |
+| ff_hot | icm_shift_mv | 0.76171 | 0.75924 | -0.00247 | 2.924 | yes |
+| ff_hot | icm_peak_mv | 24.374 | 24.404 | 0.030 | 0.563 | yes |
+| ff_hot | idd_ma | 0.50556 | 0.50556 | 0.00000 | no row | |
+| ff_hot | ocm_mv | 3.7861 | 3.7822 | -0.0039 | 0.621 | yes |
+| ff_hot | ocm_steady_mv | 2.7296 | 2.7117 | -0.0179 | 0.727 | yes |
+| ff_hot | exn_err_mv | 0.000496 | 0.000497 | 0.000001 | 0.0200 | yes |
+| ff_hot | icmfb_out_min_v | 0.50897 | 0.50930 | 0.00033 | 0.0259 | yes |
+| ff_hot | icmfb_out_max_v | 0.91719 | 0.91720 | 0.00001 | 0.0633 | yes |
+
+### offset, reltol 1e-5
+
+Two mismatch samples at tt. The row holds the sigma of 30 samples to 8 mV, and the margin is taken from the extracted sigma of 6.18 mV.
+
+| Corner | Figure | Converged | Tightened | Difference | Tenth of margin | Within |
+|---|---|---|---|---|---|---|
+| tt, sample 1 | out_offset_mv | -6.1787 | -6.1786 | 0.0001 | 0.182 | yes |
+| tt, sample 2 | out_offset_mv | -5.1936 | -5.1937 | -0.0001 | 0.182 | yes |
+
+### powerup, reltol 1e-5
+
+`ready_us` lies 1.0 to 1.2 ns after the `ph1` edge at 19 us, and that is its margin. A count of transfers has no margin and must not change.
+
+| Corner | Figure | Converged | Tightened | Difference | Tenth of margin | Within |
+|---|---|---|---|---|---|---|
+| tt | ready_us | 19.00119 | 19.00119 | -0.000002 | 0.000119 | yes |
+| tt | early_transfers | 0 | 0 | 0 | 0 | yes |
+| tt | first_error_pct | 0.18182 | 0.18143 | -0.00040 | 0.0818 | yes |
+| ff_hot | ready_us | 19.00101 | 19.00101 | -0.000002 | 0.000101 | yes |
+| ff_hot | early_transfers | 0 | 0 | 0 | 0 | yes |
+| ff_hot | first_error_pct | 0.25789 | 0.25632 | -0.00158 | 0.0742 | yes |
+
+### startup, reltol 1e-5
+
+| Corner | Figure | Converged | Tightened | Difference | Tenth of margin | Within |
+|---|---|---|---|---|---|---|
+| tt | settle_us | 0 | 0 | 0 | 0.5 | yes |
+| ff_hot | settle_us | 0 | 0 | 0 | 0.5 | yes |
+| ss_cold | settle_us | 0.52335 | 0.52339 | 0.00004 | 0.448 | yes |
+
+The bias settles before the ramp ends at tt and ff_hot, so ss_cold, where it does not, was added.
+
+### model, reltol 1e-5 in its transfer
+
+| Corner | Figure | Converged | Tightened | Difference | Tenth of margin | Within |
+|---|---|---|---|---|---|---|
+| tt | agreement_pp | 0.03800 | 0.03807 | 0.00007 | 0.0212 | yes |
+| ff_hot | agreement_pp | 0.12289 | 0.12284 | -0.00005 | 0.0127 | yes |
+
+### core_ac, reltol 1e-6
+
+| Corner | Figure | Converged | Tightened | Difference | Tenth of margin | Within |
+|---|---|---|---|---|---|---|
+| tt | core_dc_gain_db | 73.6436 | 73.6436 | 0.0000 | 0.964 | yes |
+| tt | ocm_mv | 4.0726 | 4.0944 | 0.0218 | 1.593 | yes |
+| ff_hot | core_dc_gain_db | 71.9865 | 71.9867 | 0.0002 | 0.799 | yes |
+| ff_hot | ocm_mv | 2.9752 | 3.0268 | 0.0517 | 1.703 | yes |
+
+### ota_slew, reltol 1e-5
+
+No row reads it. At tt 62.2248 and 62.2240 V/us, at ff_hot 92.1815 and 92.1835 V/us.
+
+## What the default had read
+
+Against the converged runs, the trapezoidal default read the transfer at tt 0.234 % against 0.202 %, `icm_shift_signed_mv` +0.04 against -0.25 mV, and `icm_peak_mv` 20.8 against 28.0 mV, because the peak lies on the edges that it stepped over. The power-up bench's first transfer at tt read 0.260 % against 0.182 %.
