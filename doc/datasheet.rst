@@ -289,7 +289,7 @@ Loop and transfer
 
 .. image:: transfer_temperature.png
 
-``doc/transfer_temperature.png``, the magnitude of the transfer error over temperature. The line is the model at tt and 1.8 V at fifteen temperatures (``make tempsweep``, ``doc/tempsweep.csv``), each with its parameters from block benches at that temperature, and the points are the transistor channel at the four corners (extracted). The model reads 0.02 to 0.07 points below the transistors at tt, and 0.12 points at ff_hot, because it takes the OTA's gain at the balanced operating point, while the transistors lose gain at the ends of the swing. At 30.7, 42.5 and 101.4 C the input common-mode residue alternates between periods and the reading falls in a period of low residue (``doc/notes/icmfb-alternation.md``).
+``doc/transfer_temperature.png``, the magnitude of the transfer error over temperature. The line is the model at tt and 1.8 V at fifteen temperatures (``make tempsweep``, ``doc/tempsweep.csv``), each with its parameters from block benches at that temperature, and the points are the transistor channel at the four corners (extracted, ``signoff sim signoff/saptca.toml transfer --corner tt,ss_cold,ss_hot,ff_hot --samples 0`` at commit 7e04363). The model reads 0.04 to 0.07 points below the transistors at tt over the fifteen temperatures, and 0.12 points at ff_hot, because it takes the OTA's gain at the balanced operating point, while the transistors lose gain at the ends of the swing.
 
 Start-up
 --------

@@ -51,7 +51,7 @@ The extracted figures come from the CI run of `signoff run signoff/saptca.toml`,
 | Untrimmed output offset, sigma of 30 samples (project row) | at most 8 mV | 8.75 mV | | 6.18 mV | | met extracted, missed on the schematic (6.67 mV schematic and 6.93 mV extracted over 300 samples) |
 | Power-up, `ready` with `rst_n` at 10.25 us (project row) | 19 to 20 us | | | 19.00 us | 19.00 us | met |
 | Power-up, transfers before `ready` (project row) | none | | | 0 | 0 | met |
-| Power-up, first transfer after `ready`, dC of +0.5 pF, offset included (project row) | at most 1 % | | | 0.26 % | 0.42 % (ss_cold) | met |
+| Power-up, first transfer after `ready`, dC of +0.5 pF, offset included (project row) | at most 1 % | | | 0.18 % | 0.42 % (ss_cold) | met |
 | Model against transistors, transfer error difference | at most 0.25 pp | not run | | 0.039 pp | 0.125 pp (ff_hot) | met |
 | Sequencer testbench around the model, failed checks | 0 | | | 0 | | met (logic, no corner) |
 | Sequencer reset test, outputs unknown after reset | 0 | | | 0 | | met (logic, no corner) |
@@ -63,11 +63,11 @@ The transfer error comes mostly from the OTA's finite gain at the swing ends, ab
 
 The blocks' own benches and the transfer also run at seven crossings of the specification's ranges in `signoff/saptca_crossings.toml`, with the OTA and the CMFB extracted, where every row is met. The transfer error there is 0.10 % to 0.46 %, the tightest block figures are the DC gain, 70.9 dB at ss and at ff, 1.62 V, 125 C with passives low, and M7's headroom, 57 mV at ss, 1.62 V, -40 C with them low. The same crossings on the schematic miss one row: the output common mode reads 11.2 mV at ff, 1.62 V, 125 C with passives low, where the extracted CMFB reads 2.7 mV. That case is listed in `signoff/pending`.
 
-The power-up bench (`benches/powerup.sp`) ramps the supply from 0 over 10 us, with the clocks, `vcm` and the excitation scaled by the ramp, and raises `rst_n` at 10.25 us. The sequencer, synthesised by Yosys into sky130_fd_sc_hd cells (`make seq-spice`), drives the channel's `rst`, `xfer` and `preset` from its transistor netlists. At every corner `preset` falls at 17.0 us, `ready` rises at 19.0 us with no transfer before it, and the first transfer, read 470 ns after `xfer` rises, lies within 0.24 to 0.42 % of -dC Vex / Cf. The output common mode at that transfer reads 9.8 to 13.8 mV from `vcm`, which no row holds, against the 1.7 to 3.3 mV that `output_common_mode` reads once the transfer bench has settled. In a copy of the ss_cold run extended to 23.5 us, the output common mode during the held reset after preset sits 21 mV high in each `ph1` half and 3.6 mV high in each `ph2` half, and the next two transfers read 3.3 and 1.8 mV, so the residue is gone by the third transfer after `ready`. The excitation keeps running through the held reset and lifts `vicm` in each `ph2` half, where the CMFB refreshes (`doc/notes/held-reset-common-mode.md`). The figures come from `signoff sim signoff/saptca.toml powerup --corner CORNER`, with the OTA and the CMFB extracted, and each run takes 117 to 160 s.
+The power-up bench (`benches/powerup.sp`) ramps the supply from 0 over 10 us, with the clocks, `vcm` and the excitation scaled by the ramp, and raises `rst_n` at 10.25 us. The sequencer's routed netlist from the flow, typed out as kit cells (`make seq-spice`), drives the channel's `rst`, `xfer` and `preset` from its transistor netlists. At every corner `preset` falls at 17.0 us, `ready` rises at 19.0 us with no transfer before it, and the first transfer, read 470 ns after `xfer` rises, lies within 0.18 to 0.42 % of -dC Vex / Cf. The output common mode at that transfer reads 9.7 to 12.3 mV from `vcm`, which no row holds, against the few mV that `output_common_mode` reads once the transfer bench has settled. In a copy of the ss_cold run extended to 23.5 us, the output common mode during the held reset after preset sits 21 mV high in each `ph1` half and 3.6 mV high in each `ph2` half, and the next two transfers read 3.3 and 1.8 mV, so the residue is gone by the third transfer after `ready`. The excitation keeps running through the held reset and lifts `vicm` in each `ph2` half, where the CMFB refreshes (`doc/notes/held-reset-common-mode.md`). The figures come from `signoff sim signoff/saptca.toml powerup --corner CORNER` at commit 7e04363, with the OTA and the CMFB extracted, and each run takes 165 to 231 s on a shared machine (note "Routed sequencer at ff_hot").
 
 The datasheet, with each of the OTA's measured entries beside its hand formula and the noise estimates side by side, is `doc/datasheet.rst`.
 
-Everything that is not met or not fully understood yet is listed in `signoff/pending`, which CI prints: the schematic crossing case above, the input common-mode residue that alternates between periods at some temperatures, and the power-up with the sequencer's routed netlist at ff_hot. The four planted faults are a start-up held off, caught by the bias settling row, the resistor of the `vbnc` replica cut to a tenth, caught by the OTA's gain row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
+Everything that is not met or not fully understood yet is listed in `signoff/pending`, which CI prints: the schematic crossing case above. The four planted faults are a start-up held off, caught by the bias settling row, the resistor of the `vbnc` replica cut to a tenth, caught by the OTA's gain row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
 
 ## Model
 
@@ -110,9 +110,9 @@ The `model` bench of `signoff/saptca.toml` (`tools/model_bench.py`) runs `ota_ac
 | ss_hot | -0.123 % | -0.169 % | 0.046 pp | 43 s |
 | ff_hot | -0.345 % | -0.469 % | 0.125 pp | 43 s |
 
-These come from `make model-check` with `CORNER` tt, ss and ff and from `signoff sim signoff/saptca.toml model --corner ss_hot --samples 0`, at commit 2daa661, each on one thread. The model reads the error smaller than the transistors by 0.02 to 0.12 points, most at ff_hot. It takes the OTA's gain at the balanced operating point, while the transistors lose gain as the outputs swing 0.22 to 0.25 V each way, which is the likely remainder and is not modelled. dVi/Vex is worth up to 0.09 points (ff_hot). The extracted input to output coupling nets -0.7 aF on Cf, under 0.001 points.
+These come from `make model-check` with `CORNER` tt, ss and ff and from `signoff sim signoff/saptca.toml model --corner ss_hot --samples 0`, at commit 2daa661, each on one thread. With the transient benches' integration settings and the 11 us transfer (commit 7e04363) the bench reads -0.164 % against -0.202 % at tt (0.038 pp) and -0.334 % against -0.457 % at ff_hot (0.123 pp), in 70 s each on a shared machine. The model reads the error smaller than the transistors by 0.02 to 0.12 points, most at ff_hot. It takes the OTA's gain at the balanced operating point, while the transistors lose gain as the outputs swing 0.22 to 0.25 V each way, which is the likely remainder and is not modelled. dVi/Vex is worth up to 0.09 points (ff_hot). The extracted input to output coupling nets -0.7 aF on Cf, under 0.001 points.
 
-`make tempsweep` runs the model bench at tt and 1.8 V at fifteen temperatures from -40 to 125 C and writes the model's error at each to `doc/tempsweep.csv`, with the failure in place of `ok` where a run fails. At tt the error does not move monotonically with temperature. At 30.7 C the input common-mode residue alternates between +0.04 and -0.57 mV from one period to the next, and the transfer bench reads whichever period settles first, so the transistors read -0.169 % there against -0.233 % at 18.9 C (`doc/notes/icmfb-alternation.md`). The model follows, because it takes dVi from the same run.
+`make tempsweep` runs the model bench at tt and 1.8 V at fifteen temperatures from -40 to 125 C and writes the model's error at each to `doc/tempsweep.csv`, with the failure in place of `ok` where a run fails. At tt the model's error is smallest in magnitude near 20 to 40 C (-0.163 %) and grows to -0.169 % at -40 C and -0.192 % at 125 C, with neighbouring temperatures at most 0.01 points apart. An earlier sweep stepped by up to 0.08 points, because the transfer's input common-mode residue alternated between periods under the simulator's default time step (note "Input common-mode residue alternating between periods").
 
 With the planted fault `tests/faults/vbnc_resistor_short.patch` the OTA's gain falls to 19 to 20 dB at every corner, which `dc_gain` catches. The model bench reads -89 % from the model and -54 % from the transistors at tt under it, so `model_agreement` fails as well, because a single pole at the 81 kHz crossover that `loop` then measures is far from settled when vod is read.
 
@@ -184,7 +184,7 @@ Run the sequencer's testbench and reset test, or take it through the flow and na
     make logic
     make flow
 
-`make seq-spice` synthesises `rtl/saptca_seq.sv` into sky130_fd_sc_hd cells with Yosys and types the netlist out as `build/seq/saptca_seq.spice`, which the power-up bench includes. `SEQ_NETLIST=build/flow/results/sky130hd/saptca_seq/base/6_final.v` takes the flow's routed netlist instead (running the flow first where it is missing). With it the bench reads `ready` at 15.0 us at ff_hot, four periods early, because the counter's flops miscount there, and 19.0 us at the other three corners. That case is listed in `signoff/pending`. The bench instantiates the kit's cells by name, and `signoff` supplies their transistor netlists from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/`, so they are neither listed in the configuration nor included in the deck.
+`make seq-spice` types the flow's routed netlist (`build/flow/results/sky130hd/saptca_seq/base/6_final.v`, running the flow first where it is missing) out as `build/seq/saptca_seq.spice`, which the power-up bench includes. `make seq-spice SEQ_NETLIST=build/seq/saptca_seq.v` takes the plain Yosys synthesis of `rtl/saptca_seq.sv` into sky130_fd_sc_hd cells instead, and the spice is typed out again whenever `SEQ_NETLIST` changes. Both read `ready` at 19.0 us at ff_hot. The bench instantiates the kit's cells by name, and `signoff` supplies their transistor netlists from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/`, so they are neither listed in the configuration nor included in the deck.
 
 `make plots` draws the datasheet's plots into `doc/` from recorded runs, and installs matplotlib with pip where it is missing. Each plot has a caption beside it (the `.txt` of the same name) that names the run and its conditions.
 
@@ -206,7 +206,7 @@ Run the tests (unit tests of the measurements, plots and netlist conversion, the
 | `saptca_flat.toml` | models | the transfer with the flat extracted core, joins included |
 | `saptca_schematic.toml` | models | figures that read device parameters by name (`ota_op`, the input pair's noise share), and the noise on the schematic |
 
-`.ci/run` installs pytest and runs `make check`. The whole run took 401 s on 8 cores and 1146 s on 2 (the same run held to two cores with taskset), ending in SIGNOFF PASS for every configuration. The slowest bench runs are the power-up bench's, 96 to 104 s each, then the transfer's two 7 us transients, 37 s, and the model bench, 43 to 49 s of one thread at each corner. The sequencer's flow takes 52 s on two threads.
+`.ci/run` installs pytest and runs `make check`. The whole run took 401 s on 8 cores and 1146 s on 2 (the same run held to two cores with taskset), ending in SIGNOFF PASS for every configuration. The slowest bench runs are the power-up bench's, 96 to 104 s each, then the transfer's two 7 us transients, 37 s, and the model bench, 43 to 49 s of one thread at each corner. These times predate the transient benches' gear integration and the transfer's 11 us runs, which cost the transfer and the model bench about half as much again and the power-up bench up to a fifth more (note "Time step of the transient benches"). The sequencer's flow takes 52 s on two threads.
 
 ## Files
 
