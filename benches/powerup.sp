@@ -55,6 +55,11 @@ rdp inp xdut.vicm 1e12 noisy=0
 rdn inn xdut.vicm 1e12 noisy=0
 rde xdut.exn vcm 1e12 noisy=0
 
+* gear at reltol 1e-4 resolves the sequencer's clock tree and latches, which one default
+* trapezoidal step of 0.28 ns crosses whole, miscounting at ff_hot (note "Time step of the
+* transient benches")
+.options method=gear reltol=1e-4
+
 .control
 set num_threads=1
 set wr_singlescale
