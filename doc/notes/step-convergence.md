@@ -133,3 +133,57 @@ No row reads it. At tt 62.2248 and 62.2240 V/us, at ff_hot 92.1815 and 92.1835 V
 ## What the default had read
 
 Against the converged runs, the trapezoidal default read the transfer at tt 0.234 % against 0.202 %, `icm_shift_signed_mv` +0.04 against -0.25 mV, and `icm_peak_mv` 20.8 against 28.0 mV, because the peak lies on the edges that it stepped over. The power-up bench's first transfer at tt read 0.260 % against 0.182 %.
+
+## The same check on the channel as signed off
+
+The tables above were run at commit 7e04363, before the input pair was doubled and `exn`'s drive was changed. The transfer and offset checks were run again on copies of the decks of the CI run of commit f912cf5, each in a folder of its own with signoff's `.spiceinit` (`set ngbehavior=hsa` and the rest), with only the `.options` line or the `tran` step changed. Without that `.spiceinit` ngspice reads the kit's mismatch differently and a sample's offset moves by 13 mV, so a copy is only comparable with it. `ocm_mv` is read on the 0.2 mV rule here. Each tightened or halved transfer took 81 to 112 s on a machine running two other jobs.
+### transfer, reltol 1e-5, commit f912cf5
+
+| Corner | Figure | Converged | Tightened | Difference | Tenth of margin | Within |
+|---|---|---|---|---|---|---|
+| tt | error_pct | 0.20649 | 0.20474 | -0.0017 | 0.0794 | yes |
+| tt | icm_shift_mv | 0.26465 | 0.27849 | +0.014 | 2.97 | yes |
+| tt | icm_peak_mv | 12.274 | 12.353 | +0.079 | 1.77 | yes |
+| tt | idd_ma | 0.33913 | 0.33913 | -1e-06 | 0.00609 | yes |
+| tt | ocm_mv | 0.90943 | 0.82569 | -0.084 | 0.909 | yes |
+| tt | exn_err_mv | 0.00054157 | 0.00054647 | +4.9e-06 | 0.0199 | yes |
+| tt | icmfb_out_min_v | 0.89194 | 0.8917 | -0.00024 | 0.0642 | yes |
+| tt | icmfb_out_max_v | 0.90831 | 0.90833 | +2.2e-05 | 0.0642 | yes |
+| ff_hot | error_pct | 0.46248 | 0.45766 | -0.0048 | 0.0538 | yes |
+| ff_hot | icm_shift_mv | 0.75081 | 0.70304 | -0.048 | 2.92 | yes |
+| ff_hot | icm_peak_mv | 21.326 | 21.287 | -0.04 | 0.867 | yes |
+| ff_hot | idd_ma | 0.50329 | 0.50329 | -5e-06 | no row | |
+| ff_hot | ocm_mv | 1.2627 | 1.287 | +0.024 | 0.874 | yes |
+| ff_hot | exn_err_mv | 0.00031165 | 0.00031102 | -6.2e-07 | 0.02 | yes |
+| ff_hot | icmfb_out_min_v | 0.51067 | 0.51001 | -0.00067 | 0.0261 | yes |
+| ff_hot | icmfb_out_max_v | 0.90755 | 0.90721 | -0.00033 | 0.0642 | yes |
+
+### transfer, step limit halved, commit f912cf5
+
+| Corner | Figure | Converged | Halved step | Difference | Tenth of margin | Within |
+|---|---|---|---|---|---|---|
+| tt | error_pct | 0.20649 | 0.20691 | +0.00041 | 0.0794 | yes |
+| tt | icm_shift_mv | 0.26465 | 0.26298 | -0.0017 | 2.97 | yes |
+| tt | icm_peak_mv | 12.274 | 12.262 | -0.012 | 1.77 | yes |
+| tt | idd_ma | 0.33913 | 0.33913 | +1e-06 | 0.00609 | yes |
+| tt | ocm_mv | 0.90943 | 1.0244 | +0.12 | 0.909 | yes |
+| tt | exn_err_mv | 0.00054157 | 0.00052117 | -2e-05 | 0.0199 | yes |
+| tt | icmfb_out_min_v | 0.89194 | 0.89213 | +0.00019 | 0.0642 | yes |
+| tt | icmfb_out_max_v | 0.90831 | 0.9083 | -4e-06 | 0.0642 | yes |
+| ff_hot | error_pct | 0.46248 | 0.4612 | -0.0013 | 0.0538 | yes |
+| ff_hot | icm_shift_mv | 0.75081 | 0.73412 | -0.017 | 2.92 | yes |
+| ff_hot | icm_peak_mv | 21.326 | 21.296 | -0.03 | 0.867 | yes |
+| ff_hot | idd_ma | 0.50329 | 0.50329 | -3e-06 | no row | |
+| ff_hot | ocm_mv | 1.2627 | 1.2803 | +0.018 | 0.874 | yes |
+| ff_hot | exn_err_mv | 0.00031165 | 0.00031187 | +2.3e-07 | 0.02 | yes |
+| ff_hot | icmfb_out_min_v | 0.51067 | 0.51055 | -0.00012 | 0.0261 | yes |
+| ff_hot | icmfb_out_max_v | 0.90755 | 0.90745 | -9.3e-05 | 0.0642 | yes |
+
+### offset, reltol 1e-5, commit f912cf5
+
+| Corner | Figure | Converged | Tightened | Difference | Tenth of margin | Within |
+|---|---|---|---|---|---|---|
+| tt, sample 1 | out_offset_mv | 2.35256 | 2.35253 | -0.00003 | 0.200 | yes |
+| tt, sample 2 | out_offset_mv | -10.3778 | -10.3776 | 0.0002 | 0.200 | yes |
+
+The margin of the offset is taken from the CI run's sigma of 30 samples, 6.00 mV against 8 mV.
