@@ -208,3 +208,80 @@ Figures are from the CI run of ``signoff run signoff/saptca.toml``, with the OTA
      - The thinnest margins are noise and supply current, and the drawn core must not spend them.
      - The OTA's wiring at X and the outputs is short and symmetric. Its extraction holds 52 fF on each X and 93 to 96 fF on each output, most of it inside the generators' fingers.
      - ``output_noise`` 347.6 uV extracted at ff_hot, 125 C (351.0 uV on the schematic in ``signoff/saptca_schematic.toml``), ``supply_current`` 0.341 mA at tt.
+
+Review after the core was drawn
+-------------------------------
+
+The whole specification had signed off with the OTA and the CMFB extracted, with three open cases. This review reran the landed benches, read the netlists, layout scripts, measurements and datasheet, and traced the open cases in copies of the benches. Figures in this table are from the CI run of ``.ci/run`` at commit f912cf5 (``signoff run`` of every configuration, OTA and CMFB extracted, the other blocks as schematics), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - At ss_cold the inputs' common mode rose 39 mV above its reset level at the start of the transfer, because the ``exn`` pull-down's gate sat two inverters behind ``xfer`` and ``exn`` floated up with the inputs for 0.9 ns. No row read the excursion.
+     - serious
+     - An 8 um finger of the pull-down is gated by ``xfer`` itself and starts ``exn``'s fall with the excitation, and a skewed chain with a low-threshold input stage turns on the other four fingers 0.2 ns later, which keep the time constant (``doc/notes/exn-timing.md``). A project row ``icm_peak`` holds ``transfer.icm_peak_mv`` to 30 mV. What is left at the capacitor corners is ``Ccan``'s charge error against the sensor, which the input common-mode feedback returns.
+     - ``icm_peak``: 12.3 mV at tt and 20.3 to 21.3 mV at the other corners, 20.0 to 21.3 mV at the seven crossings. With the old drive and the converged benches it read 28.0 mV at tt and 39.0 mV at ss_cold.
+   * - R22
+     - The input common-mode residue alternated between periods (+0.04 and -0.57 mV at tt and 30.7 C), because the default transient steps of about 0.2 ns resolved the auto-zero's gate chain, 40 ps a stage, out of order in alternate periods. The tempsweep stepped by up to 0.08 points between neighbouring temperatures for the same reason.
+     - serious
+     - Every transient bench (``transfer``, ``offset``, ``powerup``, ``startup``, ``ota_slew``, ``core_ac``, and the model bench's and tempsweep's transfer through ``benches/transfer.sp``) runs with ``.options method=gear reltol=1e-4``, at about the same cost per simulated microsecond. 2 and 5 fF added on ``rstd`` and ``rstt`` move the residue by 0.058 mV at most (ff_hot), under the 0.5 mV that would call for a new gate drive, so the drive is unchanged (``doc/notes/icmfb-alternation.md``).
+     - Twelve periods at tt and 30.7 C within 0.019 mV of each other, and no alternation at the tempsweep's fifteen temperatures (commit 7e04363). ``make tempsweep`` at commit f912cf5: -0.143 to -0.168 %, neighbours within 0.010 points. Halving the step, or a tenfold tighter reltol, moves no row figure of ``transfer``, ``offset``, ``powerup``, ``startup``, ``model`` or ``core_ac`` by more than a tenth of its margin at tt and ff_hot, at commit 7e04363 and again for ``transfer`` and ``offset`` at f912cf5 (``doc/notes/step-convergence.md``).
+   * - R23
+     - The routed sequencer counted wrong at ff_hot (``ready`` at 15.0 us), because the trapezoidal method stepped over its clock tree and a flop's latch in one 0.28 ns step.
+     - serious
+     - The power-up bench resolves its edges as above and runs the flow's routed netlist, which is what would be taped out. The plain synthesis stays reachable with ``make seq-spice SEQ_NETLIST=build/seq/saptca_seq.v`` (``doc/notes/routed-sequencer-ff-hot.md``).
+     - ``powerup`` with the routed netlist: ``ready_time`` 19.001 to 19.002 us, ``held_transfers`` 0 and ``first_transfer_error`` 0.20 to 0.44 % at every corner. The same deck without the ``.options`` line reads 15.0 us at ff_hot again.
+   * - R24
+     - The output common mode was read in the first period within 2 mV of the one before, while it was still moving, and the schematic CMFB read 7 mV more than the extracted one at ff, 1.62 V, 125 C with passives low.
+     - serious
+     - ``ocm_mv`` is read in the first period within 0.2 mV of the one before, over ten transfer periods, and a run that never settles fails. The transfer error keeps the 2 mV rule, from which it moves by under 0.002 points. The schematic's difference was the default time step, which stalled the CMFB's correction at arbitrary levels. With the converged settings the two views settle within 0.3 mV of each other at that crossing (``doc/notes/cmfb-schematic-extracted.md``).
+     - ``output_common_mode``: 0.9 to 1.8 mV at the corners and 0.7 to 2.5 mV at the crossings, read in periods 3 to 6. ``tests/test_measure.py`` covers a known settling period, a run that never settles, too short a run and both orders of the two runs. The schematic reads -0.5 to 3.9 mV at the crossings (commit 19001da).
+   * - R25
+     - The OTA's tail, cascode and load rows had no end dummies, so M7's units took both row ends and M8's neither.
+     - serious
+     - A one-finger dummy of the row's own size at each end of every matched row, tied to the row's rail. The OTA grew from 71.0 to 75.2 um in width and the core script places the CMFB from the OTA's width (``doc/notes/layout-end-dummies.md``).
+     - ``signoff/saptca_core.toml``: zero DRC errors in Magic and KLayout and an LVS match, and the layout fault still caught. ``output_offset_sigma`` 6.00 mV over 30 samples. The kit's mismatch model has no term for a unit's place in its row, so the samples cannot show the systematic part that the dummies remove.
+
+.. list-table:: Minor findings
+   :header-rows: 1
+   :widths: 6 36 29 29
+
+   * - Case
+     - Finding
+     - Fix
+     - Covered by
+   * - m8
+     - The datasheet's Y pole was 149 MHz where gm5/(2 pi Cy) gives 159 MHz, and the non-dominant pole took gm3 where the gain formula takes gm3 + gmb3.
+     - The datasheet gives the Y pole with and without gmb5 and the non-dominant pole as (gm3 + gmb3)/(2 pi Cx), both from ``ota_op``.
+     - ``doc/datasheet.rst``, OTA: 158 and 196 MHz for Y and 454 MHz for X at tt (``ota_op`` on the schematic, ``doc/notes/noise-stretch.md``).
+   * - m9
+     - The datasheet quoted the input noise at 30 MHz, which no bench prints.
+     - The entry quotes ``in_noise_nv``, which the ``noise`` bench prints at 1 MHz.
+     - ``noise`` at 125 C: 9.37 nV/rtHz at tt and 9.07 nV/rtHz at ff_hot.
+   * - m10
+     - The gain, loop and noise benches set the CMFB's operating point with a behavioural follower behind a 1 GH inductor, an ideal element beside the block.
+     - Kept as a bench technique. An ``.ac`` or ``.noise`` run has no clock, so the switched CMFB cannot set ``vcmfb``, and 1 TOhm alone is dragged by volts by junction leakage at 125 C. The follower sets ``vcmfb`` to the output common mode less ``vcm - vbn``, where the switched CMFB settles, and the inductor keeps it out of every frequency the benches read. Each bench prints its output common mode.
+     - ``core_ac`` in ``signoff/saptca_core.toml`` runs the assembled core with its real CMFB clocked: 75.0 dB at tt, 74.4 dB at ss_cold and 73.6 dB at ff_hot, against 75.1, 74.4 and 73.6 dB from ``ota_ac`` with the follower. Rows ``ac_output_cm``, ``loop_output_cm`` and ``noise_output_cm`` (0.4 mV at most).
+   * - m11
+     - The sampled reset noise and the ``.noise`` estimate add to 455 to 472 uV by root-sum-square.
+     - Stated in the datasheet as it is. The wider input pair lowers the ``.noise`` term, and the larger input capacitance raises the sampled term slightly.
+     - ``doc/datasheet.rst``, Noise: the ``.noise`` estimate, the sampled noise and their root-sum-square at tt and ff_hot.
+   * - m12
+     - The stretch rows were missed: 71.99 dB at ff_hot against 72 dB, and 305 to 351 uV against 250 uV.
+     - The noise was split into the term that the load sets and the rest first (``doc/notes/noise-stretch.md``). The input pair went from 150/0.5 to 300/0.5 um a side, which halves its flicker power and raises gm/Id. A capacitor on each output and longer loads were tried and not kept.
+     - ``dc_gain_stretch`` met at every corner, 73.6 dB at ff_hot. ``output_noise_stretch`` missed, 276.8 to 314.8 uV, after three recorded attempts: 250 uV needs about twice the gm1 at the crossover that the settling budget requires, which the supply current row cannot give. Listed in ``signoff/pending``.
+   * - m13
+     - On a fresh clone ``make sim`` and ``make noise`` stopped because neither built the layout that it simulates.
+     - Both depend on ``layout``, and ``.ci/run`` runs ``make sim CORNER=ss VDD=1.62 TEMP=-40`` before ``make check``.
+     - The CI log of commit f912cf5, which starts with that command on a fresh clone.
+   * - m14
+     - A larger output load alone does not reach 250 uV, since about 207 uV does not move with the load.
+     - The split shows that term to be the input pair's flicker noise, integrated from 100 Hz with the kit's slope of 0.84, and the levers were chosen from it.
+     - ``doc/notes/noise-stretch.md``: thermal power fits A/(CL + 1.47 pF) within 0.1 uV over 2 to 6 pF, the flicker term 217 to 201 uV.

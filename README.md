@@ -27,47 +27,48 @@ Saptca is a fully differential switched-capacitor charge amplifier for a differe
 
 ![The drawn core: the OTA on the left, its input pair in the middle row, and the CMFB on the right](doc/saptca_core.png)
 
-The OTA's PMOS loads are high-swing cascode current sources whose gate bias comes from a replica with its load gate tied to the cascode drain. They are sized for gm7/gm1 near 0.7, which keeps the loads' share of noise and offset small. The reset phase (`ph1`) returns the inputs to their own reference `vicm`, shorts the outputs together and returns `exn` to `vcm`. The transfer phase (`ph2`) pulls `exn` down through a resistor whose time constant matches the excitation's, so both charges arrive together, and the input common-mode feedback returns the inputs' common mode to where the reset left it. The design's plan, its budgets and the faults found in it are in `doc/design_review.rst` and `doc/notes/`.
+The OTA's PMOS loads are high-swing cascode current sources whose gate bias comes from a replica with its load gate tied to the cascode drain. They are sized for gm7/gm1 near 0.65 against an input pair of 300/0.5 um a side, which keeps the loads' share of noise and offset small. The reset phase (`ph1`) returns the inputs to their own reference `vicm`, shorts the outputs together and returns `exn` to `vcm`. The transfer phase (`ph2`) pulls `exn` down through a resistor whose time constant matches the excitation's, starting on the edge of `xfer` itself, so both charges arrive together, and the input common-mode feedback returns the inputs' common mode to where the reset left it. The design's plan, its budgets and the faults found in it are in `doc/design_review.rst` and `doc/notes/`.
 
 ## Results
 
-The extracted figures come from the CI run of `signoff run signoff/saptca.toml`, in which the OTA and the CMFB are simulated from their extracted layouts (capacitance only) and the bias, switches and input common-mode feedback from their schematics. The schematic figures come from one `signoff run` of a copy of that configuration without the two layout keys. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_hot (1.98 V, 125 C, low). The noise rows run at 125 C at every corner, and the mismatch rows at tt.
+The extracted figures come from the CI run of `signoff run signoff/saptca.toml` at commit f912cf5, in which the OTA and the CMFB are simulated from their extracted layouts (capacitance only) and the bias, switches and input common-mode feedback from their schematics. The schematic figures come from one `signoff run` of a copy of that configuration without the two layout keys and the planted faults, at the same commit. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_hot (1.98 V, 125 C, low). The noise rows run at 125 C at every corner, and the mismatch rows at tt. Every transient bench resolves its switch and clock edges (gear integration at a relative tolerance of 1e-4), and halving its step moves no figure by more than a tenth of its margin at tt and ff_hot (`doc/notes/step-convergence.md`).
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|---|
-| Transfer error, dC of +-0.5 pF | at most 1.0 % | 0.20 % | 0.46 % (ff_hot) | 0.23 % | 0.47 % (ff_hot) | met |
-| Transfer error, eight mismatch samples | at most 1.0 % | 0.17 to 0.25 % | 0.25 % | 0.13 to 0.23 % | 0.23 % | met |
-| Input common-mode shift in transfer | at most 30 mV | 0.43 mV | 0.99 mV (ff_hot) | 0.04 mV | 0.85 mV (ff_hot) | met |
-| Supply current | at most 0.40 mA | 0.341 mA | | 0.341 mA | | met |
-| OTA DC gain | at least 64 dB | 73.7 dB | 72.0 dB (ff_hot) | 73.7 dB | 72.0 dB (ff_hot) | met, stretch 72 dB missed at ff_hot by 0.02 dB |
-| Differential-loop phase margin | at least 60 deg | 88.5 deg | 88.5 deg (tt) | 88.5 deg | 88.5 deg (tt) | met |
-| Common-mode loop phase margin | at least 60 deg | 84.2 deg | 76.7 deg (ss_cold) | 84.1 deg | 76.4 deg (ss_cold) | met |
-| Output noise, 100 Hz to 100 MHz at 125 C (estimate from .noise) | at most 400 uV | 327.5 uV | 351.0 uV (ff_hot) | 324.3 uV | 347.6 uV (ff_hot) | met, stretch 250 uV missed |
-| Bias settling after a 10 us ramp | at most 5 us | 0 us | 0.53 us (ss_cold) | 0 us | 0.52 us (ss_cold) | met |
-| Output common mode after preset (project row) | within 10 mV | 3.8 mV | 6.4 mV (ff_hot) | 1.7 mV | 3.3 mV (ss_hot) | met |
-| Input common-mode feedback output in transfer (project rows) | 0.25 to 1.55 V | 0.89 to 0.92 V | 0.52 to 1.21 V | 0.89 to 0.92 V | 0.51 to 1.21 V | met |
-| Input common-mode feedback phase margin, transfer (project row) | at least 60 deg | 89.5 deg | 89.1 deg (ff_hot) | 89.5 deg | 89.1 deg (ff_hot) | met |
+| Transfer error, dC of +-0.5 pF | at most 1.0 % | 0.20 % | 0.45 % (ff_hot) | 0.21 % | 0.46 % (ff_hot) | met |
+| Transfer error, eight mismatch samples | at most 1.0 % | 0.13 to 0.26 % | 0.26 % | 0.09 to 0.25 % | 0.25 % | met |
+| Input common-mode shift in transfer | at most 30 mV | 0.27 mV | 0.78 mV (ss_hot) | 0.26 mV | 0.78 mV (ss_hot) | met |
+| Input common-mode peak in transfer (project row) | at most 30 mV | 12.3 mV | 21.1 mV (ff_hot) | 12.3 mV | 21.3 mV (ff_hot) | met |
+| Supply current | at most 0.40 mA | 0.339 mA | | 0.339 mA | | met |
+| OTA DC gain | at least 64 dB | 75.1 dB | 73.7 dB (ff_hot) | 75.1 dB | 73.6 dB (ff_hot) | met, stretch 72 dB met |
+| Differential-loop phase margin | at least 60 deg | 88.1 deg | 88.1 deg (tt) | 88.0 deg | 88.0 deg (tt) | met |
+| Common-mode loop phase margin | at least 60 deg | 83.0 deg | 75.5 deg (ss_cold) | 83.0 deg | 75.3 deg (ss_cold) | met |
+| Output noise, 100 Hz to 100 MHz at 125 C (estimate from .noise) | at most 400 uV | 297.2 uV | 318.0 uV (ff_hot) | 294.2 uV | 314.8 uV (ff_hot) | met, stretch 250 uV missed |
+| Bias settling after a 10 us ramp | at most 5 us | 0 us | 0.49 us (ss_cold) | 0 us | 0.49 us (ss_cold) | met |
+| Output common mode after preset, settled within 0.2 mV a period (project row) | within 10 mV | -0.2 mV | 1.9 mV (ff_hot) | 0.9 mV | 1.8 mV (ss_hot) | met |
+| Input common-mode feedback output in transfer (project rows) | 0.25 to 1.55 V | 0.89 to 0.91 V | 0.52 to 1.21 V | 0.89 to 0.91 V | 0.51 to 1.21 V | met |
+| Input common-mode feedback phase margin, transfer (project row) | at least 60 deg | 89.4 deg | 89.1 deg (ff_hot) | 89.5 deg | 89.1 deg (ff_hot) | met |
 | Input common-mode feedback at unity gain in reset (project row) | at least 45 deg | 56.0 deg | 51.3 deg (ff_hot) | 56.0 deg | 51.3 deg (ff_hot) | met |
-| Untrimmed output offset, sigma of 30 samples (project row) | at most 8 mV | 8.75 mV | | 6.18 mV | | met extracted, missed on the schematic (6.67 mV schematic and 6.93 mV extracted over 300 samples) |
-| Power-up, `ready` with `rst_n` at 10.25 us (project row) | 19 to 20 us | | | 19.00 us | 19.00 us | met |
-| Power-up, transfers before `ready` (project row) | none | | | 0 | 0 | met |
-| Power-up, first transfer after `ready`, dC of +0.5 pF, offset included (project row) | at most 1 % | | | 0.18 % | 0.42 % (ss_cold) | met |
-| Model against transistors, transfer error difference | at most 0.25 pp | not run | | 0.039 pp | 0.125 pp (ff_hot) | met |
+| Untrimmed output offset, sigma of 30 samples (project row) | at most 8 mV | 6.82 mV | | 6.00 mV | | met |
+| Power-up, `ready` with `rst_n` at 10.25 us (project row) | 19 to 20 us | 19.00 us | 19.00 us | 19.00 us | 19.00 us | met |
+| Power-up, transfers before `ready` (project row) | none | 0 | 0 | 0 | 0 | met |
+| Power-up, first transfer after `ready`, dC of +0.5 pF, offset included (project row) | at most 1 % | 0.19 % | 0.43 % (ss_cold) | 0.20 % | 0.44 % (ss_cold) | met |
+| Model against transistors, transfer error difference | at most 0.25 pp | 0.058 pp | 0.149 pp (ff_hot) | 0.063 pp | 0.160 pp (ff_hot) | met |
 | Sequencer testbench around the model, failed checks | 0 | | | 0 | | met (logic, no corner) |
 | Sequencer reset test, outputs unknown after reset | 0 | | | 0 | | met (logic, no corner) |
 | Sequencer flow: violations, worst setup and hold slack, slow and fast corners with a 5 % derate | 0, at least 0 ns, at least 0 ns | | | 0, 17.36 ns, 0.20 ns | | met (routed) |
 
-The transfer with the assembled core extracted flat, joins included (`signoff/saptca_flat.toml`), reads 0.2344 % at tt and 0.4691 % at ff_hot, against 0.2344 % and 0.4693 % with the two extracted leaves, so the joins carry no coupling that the leaves miss. `make pex` prints the two side by side.
+The transfer with the assembled core extracted flat, joins included (`signoff/saptca_flat.toml`), reads 0.2064 % at tt and 0.4614 % at ff_hot, against 0.2065 % and 0.4625 % with the two extracted leaves, so the joins carry no coupling that the leaves miss. `make pex` prints the two side by side.
 
-The transfer error comes mostly from the OTA's finite gain at the swing ends, about 0.25 % at ff_hot from the balanced gain of 72 dB and a feedback factor of 0.100 with the capacitors low, and more where the outputs approach their limits. The input common-mode residue adds under 0.1 %. The untrimmed offset's Pelgrom estimate is 5.9 mV at the output (`doc/notes/offset-samples.md`). The sampled reset noise, about 225 uV rms on each output at 125 C by hand from sqrt(kT Ctot)/Cf with Ctot of 9.25 pF, does not appear in `.noise` and is not in the noise figure.
+The transfer error comes mostly from the OTA's finite gain at the swing ends, about 0.22 % at ff_hot from the balanced gain of 73.6 dB and a feedback factor near 0.097 with the capacitors low, and more where the outputs approach their limits. The input common-mode residue adds under 0.1 %. The untrimmed offset's Pelgrom estimate is 4.8 mV at the output (`doc/notes/offset-samples.md`). The sampled reset noise, about 231 uV rms on each output at 125 C by hand from sqrt(kT Ctot)/Cf with Ctot of 9.73 pF, does not appear in `.noise` and is not in the noise figure.
 
-The blocks' own benches and the transfer also run at seven crossings of the specification's ranges in `signoff/saptca_crossings.toml`, with the OTA and the CMFB extracted, where every row is met. The transfer error there is 0.10 % to 0.46 %, the tightest block figures are the DC gain, 70.9 dB at ss and at ff, 1.62 V, 125 C with passives low, and M7's headroom, 57 mV at ss, 1.62 V, -40 C with them low. The same crossings on the schematic miss one row: the output common mode reads 11.2 mV at ff, 1.62 V, 125 C with passives low, where the extracted CMFB reads 2.7 mV. That case is listed in `signoff/pending`.
+The blocks' own benches and the transfer also run at seven crossings of the specification's ranges in `signoff/saptca_crossings.toml`, with the OTA and the CMFB extracted, where every row is met. The transfer error there is 0.11 % to 0.42 %, `icm_peak` 20.0 to 21.3 mV, and the tightest block figures are the DC gain, 72.5 dB at ff, 1.62 V, 125 C with passives low, M7's headroom, 57.8 mV at ss, 1.62 V, -40 C with passives low, and the input common-mode feedback's margin at unity gain, 48.1 deg there. On the schematic the output common mode at those crossings reads -0.5 to 3.9 mV (commit 19001da). It once read 11.2 mV at ff, 1.62 V, 125 C with passives low, which was the default time step stalling the CMFB's correction (`doc/notes/cmfb-schematic-extracted.md`).
 
-The power-up bench (`benches/powerup.sp`) ramps the supply from 0 over 10 us, with the clocks, `vcm` and the excitation scaled by the ramp, and raises `rst_n` at 10.25 us. The sequencer's routed netlist from the flow, typed out as kit cells (`make seq-spice`), drives the channel's `rst`, `xfer` and `preset` from its transistor netlists. At every corner `preset` falls at 17.0 us, `ready` rises at 19.0 us with no transfer before it, and the first transfer, read 470 ns after `xfer` rises, lies within 0.18 to 0.42 % of -dC Vex / Cf. The output common mode at that transfer reads 9.7 to 12.3 mV from `vcm`, which no row holds, against the few mV that `output_common_mode` reads once the transfer bench has settled. In a copy of the ss_cold run extended to 23.5 us, the output common mode during the held reset after preset sits 21 mV high in each `ph1` half and 3.6 mV high in each `ph2` half, and the next two transfers read 3.3 and 1.8 mV, so the residue is gone by the third transfer after `ready`. The excitation keeps running through the held reset and lifts `vicm` in each `ph2` half, where the CMFB refreshes (`doc/notes/held-reset-common-mode.md`). The figures come from `signoff sim signoff/saptca.toml powerup --corner CORNER` at commit 7e04363, with the OTA and the CMFB extracted, and each run takes 165 to 231 s on a shared machine (note "Routed sequencer at ff_hot").
+The power-up bench (`benches/powerup.sp`) ramps the supply from 0 over 10 us, with the clocks, `vcm` and the excitation scaled by the ramp, and raises `rst_n` at 10.25 us. The sequencer's routed netlist from the flow, typed out as kit cells (`make seq-spice`), drives the channel's `rst`, `xfer` and `preset` from its transistor netlists. At every corner `preset` falls at 17.0 us, `ready` rises at 19.0 us with no transfer before it, and the first transfer, read 470 ns after `xfer` rises, lies within 0.20 to 0.44 % of -dC Vex / Cf. The output common mode at that transfer reads 7.6 to 10.4 mV from `vcm`, which no row holds, against the few mV that `output_common_mode` reads once the transfer bench has settled. In a copy of the ss_cold run extended to 23.5 us, the output common mode during the held reset after preset sits 21 mV high in each `ph1` half and 3.6 mV high in each `ph2` half, and the next two transfers read 3.3 and 1.8 mV, so the residue is gone by the third transfer after `ready`. The excitation keeps running through the held reset and lifts `vicm` in each `ph2` half, where the CMFB refreshes (`doc/notes/held-reset-common-mode.md`). The figures come from the CI run at commit f912cf5, with the OTA and the CMFB extracted, where each power-up run took 273 to 301 s (note "Routed sequencer at ff_hot" has the runs that traced its miscount at ff_hot to the time step).
 
 The datasheet, with each of the OTA's measured entries beside its hand formula and the noise estimates side by side, is `doc/datasheet.rst`.
 
-Everything that is not met or not fully understood yet is listed in `signoff/pending`, which CI prints: the schematic crossing case above. The four planted faults are a start-up held off, caught by the bias settling row, the resistor of the `vbnc` replica cut to a tenth, caught by the OTA's gain row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
+Everything that is not met yet is listed in `signoff/pending`, which CI prints: the output noise's stretch row of 250 uV, which reads 276.8 to 314.8 uV extracted after three recorded attempts (`doc/notes/noise-stretch.md`). The four planted faults are a start-up held off, caught by the bias settling row, the resistor of the `vbnc` replica cut to a tenth, caught by the OTA's gain row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
 
 ## Model
 
@@ -105,29 +106,29 @@ The `model` bench of `signoff/saptca.toml` (`tools/model_bench.py`) runs `ota_ac
 
 | Corner | Model error | Transistor error, extracted | agreement_pp | Bench time |
 |---|---|---|---|---|
-| tt | -0.196 % | -0.234 % | 0.039 pp | 49 s |
-| ss_cold | -0.119 % | -0.143 % | 0.024 pp | 46 s |
-| ss_hot | -0.123 % | -0.169 % | 0.046 pp | 43 s |
-| ff_hot | -0.345 % | -0.469 % | 0.125 pp | 43 s |
+| tt | -0.143 % | -0.206 % | 0.063 pp | 79 s |
+| ss_cold | -0.101 % | -0.145 % | 0.044 pp | 84 s |
+| ss_hot | -0.097 % | -0.167 % | 0.070 pp | 77 s |
+| ff_hot | -0.302 % | -0.462 % | 0.160 pp | 81 s |
 
-These come from `make model-check` with `CORNER` tt, ss and ff and from `signoff sim signoff/saptca.toml model --corner ss_hot --samples 0`, at commit 2daa661, each on one thread. With the transient benches' integration settings and the 11 us transfer (commit 7e04363) the bench reads -0.164 % against -0.202 % at tt (0.038 pp) and -0.334 % against -0.457 % at ff_hot (0.123 pp), in 70 s each on a shared machine. The model reads the error smaller than the transistors by 0.02 to 0.12 points, most at ff_hot. It takes the OTA's gain at the balanced operating point, while the transistors lose gain as the outputs swing 0.22 to 0.25 V each way, which is the likely remainder and is not modelled. dVi/Vex is worth up to 0.09 points (ff_hot). The extracted input to output coupling nets -0.7 aF on Cf, under 0.001 points.
+These come from the CI run at commit f912cf5, each bench on one thread of a machine running eight. The model reads the error smaller than the transistors by 0.04 to 0.16 points, most at ff_hot. It takes the OTA's gain at the balanced operating point, while the transistors lose gain as the outputs swing 0.20 to 0.25 V each way, which is the likely remainder and is not modelled. dVi/Vex is worth up to 0.09 points (ff_hot). The extracted input to output coupling nets 12 aF on Cf, about 0.001 points.
 
-`make tempsweep` runs the model bench at tt and 1.8 V at fifteen temperatures from -40 to 125 C and writes the model's error at each to `doc/tempsweep.csv`, with the failure in place of `ok` where a run fails. At tt the model's error is smallest in magnitude near 20 to 40 C (-0.163 %) and grows to -0.169 % at -40 C and -0.192 % at 125 C, with neighbouring temperatures at most 0.01 points apart. An earlier sweep stepped by up to 0.08 points, because the transfer's input common-mode residue alternated between periods under the simulator's default time step (note "Input common-mode residue alternating between periods").
+`make tempsweep` runs the model bench at tt and 1.8 V at fifteen temperatures from -40 to 125 C and writes the model's error at each to `doc/tempsweep.csv`, with the failure in place of `ok` where a run fails. At commit f912cf5 it reads -0.143 to -0.168 %, lowest near 40 C, and neighbouring temperatures differ by 0.010 points at most. The steps of up to 0.08 points that it once showed came from the default time step, which resolved the auto-zero's gate chain out of order in alternate periods (`doc/notes/icmfb-alternation.md`).
 
-With the planted fault `tests/faults/vbnc_resistor_short.patch` the OTA's gain falls to 19 to 20 dB at every corner, which `dc_gain` catches. The model bench reads -89 % from the model and -54 % from the transistors at tt under it, so `model_agreement` fails as well, because a single pole at the 81 kHz crossover that `loop` then measures is far from settled when vod is read.
+With the planted fault `tests/faults/vbnc_resistor_short.patch` the OTA's gain falls to 16.3 to 17.0 dB at every corner in the CI run, which `dc_gain` catches. At commit 2daa661, with the narrower input pair, the model bench read -89 % from the model and -54 % from the transistors at tt under it, so `model_agreement` fails as well, because a single pole at the 81 kHz crossover that `loop` then measures is far from settled when vod is read.
 
 ## Layout
 
-The core is drawn by three Magic Tcl scripts in `layout/` from the kit's device generators and measures 100.9 by 106.7 um. `saptca_ota.tcl` draws the OTA in rows from the ground rail up: the tail halves interdigitated as M0a M0b M0b M0a, the input pair as a common-centroid row M1 M2 M2 M1 with a dummy at each end, then the NMOS cascodes, the PMOS cascodes and the loads, each interdigitated the same way and ringed by its own taps. `saptca_cmfb.tcl` draws the CMFB's four capacitors as one column of equal plates, with the sense pair in the middle, and its switches as a mirror-symmetric array. `saptca_core.tcl` places the two and draws only the joins between them (outputs, `vcmfb`, `vbn` and the rails), so the core's inputs and outputs are the OTA's own pins.
+The core is drawn by three Magic Tcl scripts in `layout/` from the kit's device generators and measures 105.05 by 106.65 um. `saptca_ota.tcl` draws the OTA in rows from the ground rail up: the tail halves interdigitated as M0a M0b M0b M0a, the input pair as a common-centroid row M1 M2 M2 M1, then the NMOS cascodes, the PMOS cascodes and the loads, each interdigitated the same way, with a one-finger dummy of the row's own size at each end of every row, and ringed by its own taps. `saptca_cmfb.tcl` draws the CMFB's four capacitors as one column of equal plates, with the sense pair in the middle, and its switches as a mirror-symmetric array. `saptca_core.tcl` places the two and draws only the joins between them (outputs, `vcmfb`, `vbn` and the rails), so the core's inputs and outputs are the OTA's own pins.
 
 | Figure | Value | Source |
 |---|---|---|
-| core area | 10,756 um2 | `signoff run signoff/saptca_core.toml` |
-| wiring capacitance of the OTA, CMFB and core | 894.6, 103.9 and 1019.4 fF | `signoff extract` |
-| capacitance on X (each side) and on each output, in the OTA | 52 fF, 93 to 96 fF | `build/extracted/saptca_ota.spice` |
+| core area | 11,204 um2 | `signoff run signoff/saptca_core.toml` |
+| wiring capacitance of the OTA, CMFB and core | 973.1, 103.9 and 1097.9 fF | `signoff extract` |
+| capacitance on X (each side) and on each output, in the OTA | 71.5 fF, 93.4 and 98.6 fF | `build/extracted/saptca_ota.spice` |
 | added by the core's joins | 5.6 fF on outp, 6.5 fF on outn, 0.7 fF on `vcmfb` and `vbn` | core extraction less the leaves' |
-| input to output coupling | 0.016 fF in all | `build/extracted/saptca_ota.spice` |
-| open-loop DC gain of the extracted core | 73.6 dB at tt, 73.2 dB at ss_cold, 72.0 dB at ff_hot | `signoff run signoff/saptca_core.toml`, `benches/core_ac.sp` |
+| input to output coupling | 0.025 fF in all | `build/extracted/saptca_ota.spice` |
+| open-loop DC gain of the extracted core | 75.0 dB at tt, 74.4 dB at ss_cold, 73.6 dB at ff_hot | `signoff run signoff/saptca_core.toml`, `benches/core_ac.sp` |
 
 `signoff/saptca_core.toml` (kind analog) judges the assembled core: zero DRC errors in Magic and KLayout, an LVS match in netgen, and the core's gain in a bench of its own. The planted layout fault, `tests/faults/ota_input_gate.patch`, puts one unit of M1 on the `inn` track and is caught by that LVS.
 
@@ -158,7 +159,7 @@ The testbench `tb/saptca_seq_tb.sv` runs the sequencer around the real-number mo
 
 ## Tools
 
-The project needs ngspice, Magic, netgen, KLayout, Yosys (with its built-in `read_slang`), Verilator 5.046, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with pytest and matplotlib, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Every configuration now ends in SIGNOFF PASS, and `signoff/pending` holds only the project's own open cases, which CI prints.
+The project needs ngspice, Magic, netgen, KLayout, Yosys (with its built-in `read_slang`), Verilator 5.046, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with pytest and matplotlib, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Every configuration now ends in SIGNOFF PASS, and `signoff/pending` holds only the missed stretch row, which CI prints.
 
 Run the whole channel on transistors at one condition, and print its transfer figures:
 
@@ -206,7 +207,7 @@ Run the tests (unit tests of the measurements, plots and netlist conversion, the
 | `saptca_flat.toml` | models | the transfer with the flat extracted core, joins included |
 | `saptca_schematic.toml` | models | figures that read device parameters by name (`ota_op`, the input pair's noise share), and the noise on the schematic |
 
-`.ci/run` installs pytest and runs `make check`. The whole run took 401 s on 8 cores and 1146 s on 2 (the same run held to two cores with taskset), ending in SIGNOFF PASS for every configuration. The slowest bench runs are the power-up bench's, 96 to 104 s each, then the transfer's two 7 us transients, 37 s, and the model bench, 43 to 49 s of one thread at each corner. These times predate the transient benches' gear integration and the transfer's 11 us runs, which cost the transfer and the model bench about half as much again and the power-up bench up to a fifth more (note "Time step of the transient benches"). The sequencer's flow takes 52 s on two threads.
+`.ci/run` installs pytest, runs the first command above (`make sim CORNER=ss VDD=1.62 TEMP=-40`) as a new user would on a fresh clone, and then `make check`. The whole run at commit f912cf5 took 867 s on 8 cores, with one single-thread job beside it, and ended in SIGNOFF PASS for every configuration. The slowest bench runs are the power-up bench's, 273 to 301 s each, then the model bench, 77 to 84 s at each corner, and the transfer's two 11 us transients, about 75 s. Every transient bench runs with gear integration at a relative tolerance of 1e-4, which resolves the switch and clock edges (note "Time step of the transient benches"). The sequencer's flow takes about 50 s on two threads, and runs twice, once for the power-up bench's netlist and once as the `flow` bench.
 
 ## Files
 
