@@ -2,6 +2,11 @@
 .include ../spice/saptca_channel.spice
 .param cs=2e-12
 
+* gear at reltol 1e-4 resolves the auto-zero's gate edges, 40 ps apart, which the default
+* trapezoidal steps of 0.2 ns take out of order in alternate periods (note "Time step of
+* the transient benches")
+.options method=gear reltol=1e-4
+
 * cfw is the width of cf in saptca_channel, for the kit's value of cf at this corner
 .param cfw=22.21
 .param cf_kit={sw_cap_mim_ca*(cfw+sw_cap_mim_dw*1e6)*(cfw+sw_cap_mim_dw*1e6)}
