@@ -58,17 +58,17 @@ The extracted figures come from the CI run of `signoff run signoff/saptca.toml` 
 | Sequencer reset test, outputs unknown after reset | 0 | | | 0 | | met (logic, no corner) |
 | Sequencer flow: violations, worst setup and hold slack, slow and fast corners with a 5 % derate | 0, at least 0 ns, at least 0 ns | | | 0, 17.36 ns, 0.20 ns | | met (routed) |
 
-The transfer with the assembled core extracted flat, joins included (`signoff/saptca_flat.toml`), reads 0.2064 % at tt and 0.4614 % at ff_hot, against 0.2065 % and 0.4625 % with the two extracted leaves, so the joins carry no coupling that the leaves miss. `make pex` prints the two side by side.
+In the CI run at commit f912cf5 the transfer with the assembled core extracted flat, joins included (`signoff/saptca_flat.toml`), reads 0.2064 % at tt and 0.4614 % at ff_hot, against 0.2065 % and 0.4625 % with the two extracted leaves, so the joins carry no coupling that the leaves miss. `make pex` prints the two side by side.
 
 The transfer error comes mostly from the OTA's finite gain at the swing ends, about 0.22 % at ff_hot from the balanced gain of 73.6 dB and a feedback factor near 0.097 with the capacitors low, and more where the outputs approach their limits. The input common-mode residue adds under 0.1 %. The untrimmed offset's Pelgrom estimate is 4.8 mV at the output (`doc/notes/offset-samples.md`). The sampled reset noise, about 231 uV rms on each output at 125 C by hand from sqrt(kT Ctot)/Cf with Ctot of 9.73 pF, does not appear in `.noise` and is not in the noise figure.
 
-The blocks' own benches and the transfer also run at seven crossings of the specification's ranges in `signoff/saptca_crossings.toml`, with the OTA and the CMFB extracted, where every row is met. The transfer error there is 0.11 % to 0.42 %, `icm_peak` 20.0 to 21.3 mV, and the tightest block figures are the DC gain, 72.5 dB at ff, 1.62 V, 125 C with passives low, M7's headroom, 57.8 mV at ss, 1.62 V, -40 C with passives low, and the input common-mode feedback's margin at unity gain, 48.1 deg there. On the schematic the output common mode at those crossings reads -0.5 to 3.9 mV (commit 19001da). It once read 11.2 mV at ff, 1.62 V, 125 C with passives low, which was the default time step stalling the CMFB's correction (`doc/notes/cmfb-schematic-extracted.md`).
+The blocks' own benches and the transfer also run at seven crossings of the specification's ranges in `signoff/saptca_crossings.toml`, with the OTA and the CMFB extracted, where every row is met in the CI run at commit f912cf5. The transfer error there is 0.11 % to 0.42 %, `icm_peak` 20.0 to 21.3 mV, and the tightest block figures are the DC gain, 72.5 dB at ff, 1.62 V, 125 C with passives low, M7's headroom, 57.8 mV at ss, 1.62 V, -40 C with passives low, and the input common-mode feedback's margin at unity gain, 48.1 deg there. On the schematic the output common mode at those crossings reads -0.5 to 3.9 mV (commit 19001da). It once read 11.2 mV at ff, 1.62 V, 125 C with passives low, which was the default time step stalling the CMFB's correction (`doc/notes/cmfb-schematic-extracted.md`).
 
 The power-up bench (`benches/powerup.sp`) ramps the supply from 0 over 10 us, with the clocks, `vcm` and the excitation scaled by the ramp, and raises `rst_n` at 10.25 us. The sequencer's routed netlist from the flow, typed out as kit cells (`make seq-spice`), drives the channel's `rst`, `xfer` and `preset` from its transistor netlists. At every corner `preset` falls at 17.0 us, `ready` rises at 19.0 us with no transfer before it, and the first transfer, read 470 ns after `xfer` rises, lies within 0.20 to 0.44 % of -dC Vex / Cf. The output common mode at that transfer reads 7.6 to 10.4 mV from `vcm`, which no row holds, against the few mV that `output_common_mode` reads once the transfer bench has settled. In a copy of the ss_cold run extended to 23.5 us, the output common mode during the held reset after preset sits 21 mV high in each `ph1` half and 3.6 mV high in each `ph2` half, and the next two transfers read 3.3 and 1.8 mV, so the residue is gone by the third transfer after `ready`. The excitation keeps running through the held reset and lifts `vicm` in each `ph2` half, where the CMFB refreshes (`doc/notes/held-reset-common-mode.md`). The figures come from the CI run at commit f912cf5, with the OTA and the CMFB extracted, where each power-up run took 273 to 301 s (note "Routed sequencer at ff_hot" has the runs that traced its miscount at ff_hot to the time step).
 
 The datasheet, with each of the OTA's measured entries beside its hand formula and the noise estimates side by side, is `doc/datasheet.rst`.
 
-Everything that is not met yet is listed in `signoff/pending`, which CI prints: the output noise's stretch row of 250 uV, which reads 276.8 to 314.8 uV extracted after three recorded attempts (`doc/notes/noise-stretch.md`). The four planted faults are a start-up held off, caught by the bias settling row, the resistor of the `vbnc` replica cut to a tenth, caught by the OTA's gain row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the output noise's stretch row of 250 uV, which reads 276.8 to 314.8 uV extracted after three recorded attempts (`doc/notes/noise-stretch.md`), and the plan's parts not built yet, the drawn bias, switches, input common-mode feedback and capacitor leaves, the drawn channel, and the converter with its self-test. The four planted faults are a start-up held off, caught by the bias settling row, the resistor of the `vbnc` replica cut to a tenth, caught by the OTA's gain row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
 
 ## Model
 
@@ -119,7 +119,7 @@ With the planted fault `tests/faults/vbnc_resistor_short.patch` the OTA's gain f
 
 ## Layout
 
-The core is drawn by three Magic Tcl scripts in `layout/` from the kit's device generators and measures 105.05 by 106.65 um. `saptca_ota.tcl` draws the OTA in rows from the ground rail up: the tail halves interdigitated as M0a M0b M0b M0a, the input pair as a common-centroid row M1 M2 M2 M1, then the NMOS cascodes, the PMOS cascodes and the loads, each interdigitated the same way, with a one-finger dummy of the row's own size at each end of every row, and ringed by its own taps. `saptca_cmfb.tcl` draws the CMFB's four capacitors as one column of equal plates, with the sense pair in the middle, and its switches as a mirror-symmetric array. `saptca_core.tcl` places the two and draws only the joins between them (outputs, `vcmfb`, `vbn` and the rails), so the core's inputs and outputs are the OTA's own pins.
+The core is drawn by three Magic Tcl scripts in `layout/` from the kit's device generators and measures 105.05 by 106.65 um. `saptca_ota.tcl` draws the OTA in rows from the ground rail up: the tail halves interdigitated as M0a M0b M0b M0a, the input pair as a common-centroid row M1 M2 M2 M1, then the NMOS cascodes, the PMOS cascodes and the loads, each interdigitated the same way, with a one-finger dummy of the row's own size at each end of every row, and ringed by its own taps. `saptca_cmfb.tcl` draws the CMFB's four capacitors as one column of equal plates, with the sense pair in the middle, and its switches as a mirror-symmetric array. `saptca_core.tcl` places the two and draws only the joins between them (outputs, `vcmfb`, `vbn` and the rails), so the core's inputs and outputs are the OTA's own pins. The figures below are from the layout of commit f912cf5: its extractions by `signoff extract`, the X node's from `doc/notes/noise-stretch.md`, and the core's gain and area from the CI run.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -157,9 +157,11 @@ The testbench `tb/saptca_seq_tb.sv` runs the sequencer around the real-number mo
 | worst setup slack, slow and fast | 17.36 and 18.98 ns | same run |
 | worst hold slack, slow and fast | 1.06 and 0.20 ns | same run |
 
+The table's figures come from the runs that landed the sequencer. Its RTL and flow have not changed since, and the CI run at commit f912cf5 reads the same worst figures: no violation, 17.36 ns of setup slack and 0.20 ns of hold slack.
+
 ## Tools
 
-The project needs ngspice, Magic, netgen, KLayout, Yosys (with its built-in `read_slang`), Verilator 5.046, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with pytest and matplotlib, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Every configuration now ends in SIGNOFF PASS, and `signoff/pending` holds only the missed stretch row, which CI prints.
+The project needs ngspice, Magic, netgen, KLayout, Yosys (with its built-in `read_slang`), Verilator 5.046, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with pytest and matplotlib, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Every configuration now ends in SIGNOFF PASS, and `signoff/pending` holds the missed stretch row and the parts not built yet, which CI prints.
 
 Run the whole channel on transistors at one condition, and print its transfer figures:
 

@@ -187,3 +187,25 @@ The tables above were run at commit 7e04363, before the input pair was doubled a
 | tt, sample 2 | out_offset_mv | -10.3778 | -10.3776 | 0.0002 | 0.200 | yes |
 
 The margin of the offset is taken from the CI run's sigma of 30 samples, 6.00 mV against 8 mV.
+
+The transfer and offset benches take the setting from `benches/channel_bench.spice`, which both include, so it stands once for the two.
+
+### powerup, startup, model and core_ac at commit f912cf5
+
+The same copies of the CI run's decks, with reltol tightened tenfold (1e-6 for `core_ac`). The model bench ran `tools/model_bench.py` from a copy of the tree at f912cf5 whose transfer carries reltol 1e-5, with the CI run's `SIGNOFF_HEADER` and `SIGNOFF_NETLIST`. `ready_us` is printed to 0.1 ns, and both runs print the same value.
+
+| Corner | Figure | Converged | Tightened | Difference | Tenth of margin | Within |
+|---|---|---|---|---|---|---|
+| tt | ready_us | 19.0012 | 19.0012 | 0 | 0.00012 | yes |
+| tt | early_transfers | 0 | 0 | 0 | 0 | yes |
+| tt | first_error_pct | 0.19565 | 0.19519 | -0.00046 | 0.0804 | yes |
+| ff_hot | ready_us | 19.0010 | 19.0010 | 0 | 0.00010 | yes |
+| ff_hot | early_transfers | 0 | 0 | 0 | 0 | yes |
+| ff_hot | first_error_pct | 0.27847 | 0.27709 | -0.00138 | 0.0722 | yes |
+| ss_cold | settle_us | 0.491686 | 0.491699 | 0.000013 | 0.451 | yes |
+| tt | agreement_pp | 0.063237 | 0.063225 | -0.000012 | 0.0187 | yes |
+| ff_hot | agreement_pp | 0.160081 | 0.160040 | -0.000041 | 0.0090 | yes |
+| tt | core_dc_gain_db | 75.00263 | 75.00266 | 0.00003 | 1.10 | yes |
+| tt | core ocm_mv | 2.902 | 2.942 | 0.040 | 1.71 | yes |
+| ff_hot | core_dc_gain_db | 73.57196 | 73.57228 | 0.00032 | 0.957 | yes |
+| ff_hot | core ocm_mv | 1.507 | 1.583 | 0.076 | 1.85 | yes |
