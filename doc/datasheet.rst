@@ -302,14 +302,14 @@ All three are estimates. The specification's limit of 400 uV rms is held by the 
 
 .. image:: output_noise.png
 
-``doc/output_noise.png``, the output noise density at ff_hot and 125 C (``signoff sim signoff/saptca.toml noise --corner ff_hot``, extracted).
+``doc/output_noise.png``, the output noise density at ff_hot and 125 C (``signoff sim signoff/saptca.toml noise --corner ff_hot`` at commit f912cf5, extracted).
 
 Loop and transfer
 -----------------
 
 .. image:: loop_gain.png
 
-``doc/loop_gain.png``, the differential loop gain in the transfer phase by Tian's double injection at the OTA's outputs (``signoff sim signoff/saptca.toml loop --corner tt``, extracted). It crosses unity at 11.3 MHz with 88.0 degrees of phase margin.
+``doc/loop_gain.png``, the differential loop gain in the transfer phase by Tian's double injection at the OTA's outputs (``signoff sim signoff/saptca.toml loop --corner tt`` at commit f912cf5, extracted). It crosses unity at 11.3 MHz with 88.0 degrees of phase margin.
 
 .. image:: transfer_temperature.png
 

@@ -232,7 +232,7 @@ The whole specification had signed off with the OTA and the CMFB extracted, with
      - The input common-mode residue alternated between periods (+0.04 and -0.57 mV at tt and 30.7 C), because the default transient steps of about 0.2 ns resolved the auto-zero's gate chain, 40 ps a stage, out of order in alternate periods. The tempsweep stepped by up to 0.08 points between neighbouring temperatures for the same reason.
      - serious
      - Every transient bench (``transfer``, ``offset``, ``powerup``, ``startup``, ``ota_slew``, ``core_ac``, and the model bench's and tempsweep's transfer through ``benches/transfer.sp``) runs with ``.options method=gear reltol=1e-4``, at about the same cost per simulated microsecond. 2 and 5 fF added on ``rstd`` and ``rstt`` move the residue by 0.058 mV at most (ff_hot), under the 0.5 mV that would call for a new gate drive, so the drive is unchanged (``doc/notes/icmfb-alternation.md``).
-     - Twelve periods at tt and 30.7 C within 0.019 mV of each other, and no alternation at the tempsweep's fifteen temperatures (commit 7e04363). ``make tempsweep`` at commit f912cf5: -0.143 to -0.168 %, neighbours within 0.010 points. Halving the step, or a tenfold tighter reltol, moves no row figure of ``transfer``, ``offset``, ``powerup``, ``startup``, ``model`` or ``core_ac`` by more than a tenth of its margin at tt and ff_hot, at commit 7e04363, and again at f912cf5 (``doc/notes/step-convergence.md``).
+     - Twelve periods at tt and 30.7 C within 0.019 mV of each other, and no alternation at the tempsweep's fifteen temperatures (commit 7e04363). ``make tempsweep`` at commit f912cf5: -0.143 to -0.168 %, neighbours within 0.010 points. A tenfold tighter reltol moves no row figure of ``transfer``, ``offset``, ``powerup``, ``startup``, ``model`` or ``core_ac`` by more than a tenth of its margin at tt and ff_hot, at commit 7e04363 and again at f912cf5, and neither does halving the step, run on the transfer at those two commits and on the other five at c5e280c (``doc/notes/step-convergence.md``).
    * - R23
      - The routed sequencer counted wrong at ff_hot (``ready`` at 15.0 us), because the trapezoidal method stepped over its clock tree and a flop's latch in one 0.28 ns step.
      - serious

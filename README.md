@@ -187,7 +187,7 @@ Run the sequencer's testbench and reset test, or take it through the flow and na
     make logic
     make flow
 
-`make seq-spice` types the flow's routed netlist (`build/flow/results/sky130hd/saptca_seq/base/6_final.v`, running the flow first where it is missing) out as `build/seq/saptca_seq.spice`, which the power-up bench includes. `make seq-spice SEQ_NETLIST=build/seq/saptca_seq.v` takes the plain Yosys synthesis of `rtl/saptca_seq.sv` into sky130_fd_sc_hd cells instead, and the spice is typed out again whenever `SEQ_NETLIST` changes. Both read `ready` at 19.0 us at ff_hot. The bench instantiates the kit's cells by name, and `signoff` supplies their transistor netlists from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/`, so they are neither listed in the configuration nor included in the deck.
+`make seq-spice` types the flow's routed netlist (`build/flow/results/sky130hd/saptca_seq/base/6_final.v`, running the flow first where it is missing) out as `build/seq/saptca_seq.spice`, which the power-up bench includes. `make seq-spice SEQ_NETLIST=build/seq/saptca_seq.v` takes the plain Yosys synthesis of `rtl/saptca_seq.sv` into sky130_fd_sc_hd cells instead, and the spice is typed out again whenever `SEQ_NETLIST` changes. Both read `ready` at 19.0 us at ff_hot in `signoff sim signoff/saptca.toml powerup --corner ff_hot` at commit 7e04363, OTA and CMFB extracted (note "Routed sequencer at ff_hot"). The bench instantiates the kit's cells by name, and `signoff` supplies their transistor netlists from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/`, so they are neither listed in the configuration nor included in the deck.
 
 `make plots` draws the datasheet's plots into `doc/` from recorded runs, and installs matplotlib with pip where it is missing. Each plot has a caption beside it (the `.txt` of the same name) that names the run and its conditions.
 

@@ -209,3 +209,29 @@ The same copies of the CI run's decks, with reltol tightened tenfold (1e-6 for `
 | tt | core ocm_mv | 2.902 | 2.942 | 0.040 | 1.71 | yes |
 | ff_hot | core_dc_gain_db | 73.57196 | 73.57228 | 0.00032 | 0.957 | yes |
 | ff_hot | core ocm_mv | 1.507 | 1.583 | 0.076 | 1.85 | yes |
+
+### Step halved on the other transient benches, commit c5e280c
+
+The checks above halved the step of the transfer only and tightened reltol on the rest. Here the step limit of every other transient bench was halved as well, on copies of the decks of the CI run of commit c5e280c, each in a folder of its own with that run's `.spiceinit` and only the `tran` line changed: `offset` and `powerup` from 0.5 to 0.25 ns, `startup` from 10 to 5 ns, `core_ac` from 20 to 10 ns. The model bench ran `tools/model_bench.py` from a copy of the tree at c5e280c whose `benches/transfer.sp` steps at 0.25 ns, with the CI run's `SIGNOFF_HEADER` and `SIGNOFF_NETLIST`. The halved offset run holds 29,642 points against 15,766. Each figure is printed by `tools/measure.py` (`core_ac` and the model bench print their own) on the CI run's folder and on the copy. The halved power-up runs took 500 and 519 s, the halved model benches 153 and 158 s, six to eleven runs at once.
+
+| Corner | Figure | Converged | Halved step | Difference | Tenth of margin | Within |
+|---|---|---|---|---|---|---|
+| tt, sample 1 | out_offset_mv | 2.35256 | 2.35256 | 0 | 0.200 | yes |
+| tt, sample 2 | out_offset_mv | -10.3778 | -10.3778 | 0 | 0.200 | yes |
+| tt | ready_us | 19.0012 | 19.0012 | 0 | 0.00012 | yes |
+| tt | early_transfers | 0 | 0 | 0 | 0 | yes |
+| tt | first_error_pct | 0.19565 | 0.195559 | -0.00009 | 0.0804 | yes |
+| ff_hot | ready_us | 19.0010 | 19.0010 | 0 | 0.00010 | yes |
+| ff_hot | early_transfers | 0 | 0 | 0 | 0 | yes |
+| ff_hot | first_error_pct | 0.278471 | 0.278558 | +0.00009 | 0.0722 | yes |
+| tt | settle_us | 0 | 0 | 0 | 0.500 | yes |
+| ff_hot | settle_us | 0 | 0 | 0 | 0.500 | yes |
+| ss_cold | settle_us | 0.491686 | 0.491742 | +0.00006 | 0.451 | yes |
+| tt | agreement_pp | 0.063237 | 0.063257 | +0.00002 | 0.0187 | yes |
+| ff_hot | agreement_pp | 0.160081 | 0.160114 | +0.00003 | 0.0090 | yes |
+| tt | core_dc_gain_db | 75.00263 | 75.00256 | -0.00007 | 1.10 | yes |
+| tt | core ocm_mv | 2.902 | 2.899 | -0.002 | 1.71 | yes |
+| ff_hot | core_dc_gain_db | 73.57196 | 73.57200 | +0.00004 | 0.957 | yes |
+| ff_hot | core ocm_mv | 1.507 | 1.527 | +0.020 | 1.85 | yes |
+
+`ready_us` is printed to 0.1 ns, and both runs print the same value. The power-up's `first_ocm_mv`, which no row holds, moves by 0.003 mV at tt and 0.019 mV at ff_hot. `ota_slew` has no row and was not run with the halved step. With these, halving the step moves no row figure of any transient bench by more than a tenth of its margin at tt and ff_hot.
