@@ -15,6 +15,7 @@ PERIODS = 6
 OCM_SETTLED = 2e-3
 OCM_STEADY = 0.2e-3
 VEX = 0.9
+VCM = 0.9  # the benches' vcm, against which the output common mode is read
 DC_SPAN = 1e-12
 
 
@@ -151,7 +152,7 @@ def larger(first, second):
 def steady_ocm(run):
     """The output common mode of the run's first period within 0.2 mV of the one before, else its last period's."""
     readings = run["ocm_periods"]
-    return readings[(run["ocm_period"] or len(readings)) - 1] - 0.9
+    return readings[(run["ocm_period"] or len(readings)) - 1] - VCM
 
 
 def transfer(folder):
@@ -184,7 +185,7 @@ def transfer(folder):
         "period_neg": negative["period"],
         "ocm_period_pos": positive["ocm_period"] or 0,
         "ocm_period_neg": negative["ocm_period"] or 0,
-        **{f"ocm_period{k}_mv": 1e3 * (value - 0.9) for k, value in enumerate(positive["ocm_periods"], start=1)},
+        **{f"ocm_period{k}_mv": 1e3 * (value - VCM) for k, value in enumerate(positive["ocm_periods"], start=1)},
     }
 
     # A common mode still moving at the run's end has no steady value for the row to judge,
@@ -506,7 +507,7 @@ def powerup(folder):
         "early_transfers": len(early),
         "first_transfer_us": 1e6 * later[0],
         "first_vod_mv": 1e3 * vod,
-        "first_ocm_mv": 1e3 * (ocm - 0.9),
+        "first_ocm_mv": 1e3 * (ocm - VCM),
         "first_error_pct": abs(error),
         "first_error_signed_pct": error,
     }
