@@ -1,0 +1,83 @@
+# drawing procedures that every layout script sources; coordinates in um, snapped to the
+# 5 nm grid
+
+proc um {v} { return [format "%.3fum" [expr {round($v * 200) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# vias centred on x y, each with its landings
+proc mcon {x y} {
+    rect locali [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# metal2 to metal4, with a metal3 landing tall enough for its area rule
+proc stack {x y} {
+    via2 $x $y
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.325}] [expr {$x + 0.2}] [expr {$y + 0.325}]
+    via3 $x $y
+}
+
+# a tap bar along a horizontal or vertical centre line, local interconnect over the tap
+# as the kit's guard rings are drawn; kind p ties the substrate, n a well
+proc tapbar {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {set contact psc; set diffusion psd} else {set contact nsc; set diffusion nsd}
+    if {$y1 == $y2} {
+        rect locali [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y1 + 0.085}]
+        paint $diffusion
+        rect $contact [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
+    } else {
+        rect locali [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x1 + 0.085}] [expr {$y2 + 0.085}]
+        paint $diffusion
+        rect $contact [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
+    }
+}
+
+# a kit generator's device centred on x y; returns its bounding box in um
+proc device {type name x y params} {
+    box 0 0 0 0
+    set p [sky130::${type}_defaults]
+    foreach {key value} $params { dict set p $key $value }
+    magic::gencell sky130::$type $name {*}$p
+    select cell $name
+    set bounds [select bbox]
+    set width [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}]
+    set height [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.005}]
+    set x1 [expr {$x - $width / 2.0}]
+    set y1 [expr {$y - $height / 2.0}]
+    move to [um $x1] [um $y1]
+    select clear
+    return [list $x1 $y1 [expr {$x1 + $width}] [expr {$y1 + $height}]]
+}
+
+# a drawn leaf's gds placed with its lower left corner at x y
+proc place {cell x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
