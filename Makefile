@@ -35,35 +35,41 @@ check: test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# layout of the core: two leaves, then the core that places and joins them
+# layout: every leaf, the core that joins the OTA and the CMFB, and the channel that places
+# the core and the other leaves
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-GDS := build/gds/saptca_ota.gds build/gds/saptca_cmfb.gds build/gds/saptca_core.gds
+LEAVES := saptca_ota saptca_cmfb saptca_bias saptca_switches saptca_icmfb saptca_caps
+GDS := $(LEAVES:%=build/gds/%.gds) build/gds/saptca_core.gds build/gds/saptca_channel.gds
+ANALOG := saptca_bias saptca_switches saptca_icmfb saptca_caps saptca_core saptca_channel
 
 layout: $(GDS)
 
-build/gds/saptca_core.gds: build/gds/saptca_ota.gds build/gds/saptca_cmfb.gds layout/saptca_core.tcl
+build/gds/saptca_core.gds: build/gds/saptca_ota.gds build/gds/saptca_cmfb.gds
+build/gds/saptca_channel.gds: build/gds/saptca_core.gds $(LEAVES:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/gds build/logs
 	$(MAGIC) $< > build/logs/$*.magic.log 2>&1 || { tail -20 build/logs/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "make: $< wrote no $@" >&2; exit 1; }
 
 drc lvs: layout
-	signoff run signoff/saptca_core.toml --only $@
-	@echo "reports: build/signoff/saptca_core/"
+	@for config in $(ANALOG); do signoff run signoff/$$config.toml --only $@ || exit 1; done
+	@echo "reports: $(ANALOG:%=build/signoff/%/)"
 
-# the transfer with the flat extracted core against the two extracted leaves; a
-# difference above 0.05 points means a join that the leaves' extractions miss
+# the transfer with the whole channel extracted flat against the leaves extracted one by
+# one; a difference above 0.05 points means a join that the leaves' extractions miss
 pex: layout
-	signoff run signoff/saptca_core.toml --only pex
-	signoff extract signoff/saptca_core.toml saptca_core
-	@echo "extracted core: build/extracted/saptca_core.spice"
+	signoff run signoff/saptca_channel.toml --only pex
+	signoff extract signoff/saptca_channel.toml saptca_channel
+	@echo "extracted channel: build/extracted/saptca_channel.spice"
+	@mkdir -p build/logs
 	@for corner in tt ff_hot; do \
-	  for config in signoff/saptca.toml signoff/saptca_flat.toml; do \
-	    signoff sim $$config transfer --corner $$corner --samples 0 > build/logs/pex_$$corner.log 2>&1; \
-	    figure=$$(grep -o 'error_signed_pct=[-0-9.e]*' build/logs/pex_$$corner.log) || { cat build/logs/pex_$$corner.log; exit 1; }; \
-	    echo "$$config $$corner: $$figure"; \
+	  for config in saptca saptca_channel; do \
+	    signoff sim signoff/$$config.toml transfer --corner $$corner --samples 0 > build/logs/pex_$${config}_$$corner.log 2>&1; \
+	    grep -o 'error_signed_pct=[-0-9.e]*' build/logs/pex_$${config}_$$corner.log > build/logs/pex_$${config}_$$corner.figure \
+	      || { cat build/logs/pex_$${config}_$$corner.log; exit 1; }; \
 	  done; \
+	  $(PYTHON) tools/pex_compare.py $$corner build/logs/pex_saptca_$$corner.figure build/logs/pex_saptca_channel_$$corner.figure || exit 1; \
 	done
 
 # the sequencer as kit cells, for the power-up bench: the flow's routed netlist, which is
@@ -119,9 +125,10 @@ plot-temperature: matplotlib
 matplotlib:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
-# the committed picture of the core in doc/
+# the committed pictures of the core and the channel in doc/
 png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/gds/saptca_core.gds doc/saptca_core.png
+	$(PYTHON_EXE) tools/layout_png.py build/gds/saptca_channel.gds doc/saptca_channel.png
 
 # the sequencer's place and route on sky130hd, which leaves its gate netlist of kit cells
 

@@ -7,9 +7,9 @@
 * the transient benches")
 .options method=gear reltol=1e-4
 
-* cfw is the width of cf in saptca_channel, for the kit's value of cf at this corner
-.param cfw=22.21
-.param cf_kit={sw_cap_mim_ca*(cfw+sw_cap_mim_dw*1e6)*(cfw+sw_cap_mim_dw*1e6)}
+* cf's two half plates in saptca_caps, for the kit's value of cf at this corner
+.param cfw=11.01 cfl=22.21
+.param cf_kit={2*sw_cap_mim_ca*(cfw+sw_cap_mim_dw*1e6)*(cfl+sw_cap_mim_dw*1e6)}
 
 * supply and references
 vsup sup 0 {vdd}
@@ -40,6 +40,8 @@ vcf cfkit 0 {cf_kit}
 
 * rst and xfer follow the phases, as the sequencer passes them once ready
 xdut vdd 0 inp inn outp outn vcm ph1 ph2 ph1 ph2 preset saptca_channel
+.include channel_joins.spice
+xjoins inp inn outp outn xdut.exn xdut.vicm xdut.sense xdut.icmo xdut.vbn saptca_channel_joins
 
 * dc paths for nodes that only capacitors reach; the cmfb needs none, because preset
 * and p1 hold its control gate and plates at the start of the run

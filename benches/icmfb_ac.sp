@@ -1,4 +1,5 @@
 saptca input common-mode feedback amplifier in its auto-zero loop, open
+.include ../spice/saptca_caps.spice
 vsup vdd 0 {vdd}
 vvcm vcmsrc 0 0.9
 rvcm vcmsrc vcm 100
@@ -11,11 +12,9 @@ xbias vdd 0 vbn vbnc vbpc vbp vicm saptca_bias
 vrst rst 0 {vdd}
 xicm vdd 0 sense out az vbn vcm rst saptca_icmfb
 
-* the sense node's capacitors to the held inputs, and the output's to the inputs
-xcsp sense 0 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcsn sense 0 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcip 0 out sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
-xcin 0 out sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+* the capacitor leaf with the inputs, outputs and exn held, so the sense capacitors load
+* sense and the drive capacitors out
+xcaps 0 0 0 0 0 0 sense out saptca_caps
 
 * the loop stays closed at dc through the inductor and is driven at ac
 lfb out fb 1e9

@@ -4,9 +4,9 @@ saptca power-up of the channel under its sequencer, the sequencer as kit cells
 .param cs=2e-12
 .param dc=0.5e-12
 
-* cfw is the width of cf in saptca_channel, for the kit's value of cf at this corner
-.param cfw=22.21
-.param cf_kit={sw_cap_mim_ca*(cfw+sw_cap_mim_dw*1e6)*(cfw+sw_cap_mim_dw*1e6)}
+* cf's two half plates in saptca_caps, for the kit's value of cf at this corner
+.param cfw=11.01 cfl=22.21
+.param cf_kit={2*sw_cap_mim_ca*(cfw+sw_cap_mim_dw*1e6)*(cfl+sw_cap_mim_dw*1e6)}
 
 * supply ramp from 0 over 10 us
 vsup sup 0 pwl(0 0 10u {vdd})
@@ -46,6 +46,8 @@ vcf cfkit 0 {cf_kit}
 
 xseq vdd 0 ph1 ph2 rst_n rst xfer preset ready saptca_seq
 xdut vdd 0 inp inn outp outn vcm ph1 ph2 rst xfer preset saptca_channel
+.include channel_joins.spice
+xjoins inp inn outp outn xdut.exn xdut.vicm xdut.sense xdut.icmo xdut.vbn saptca_channel_joins
 
 * ready's wire to the digital side
 cready ready 0 2f

@@ -1,5 +1,6 @@
 saptca bias start-up after a supply ramp, loaded by the core
 .include ../spice/saptca_core.spice
+.include ../spice/saptca_caps.spice
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 xbias vdd 0 vbn vbnc vbpc vbp vicm saptca_bias
@@ -14,17 +15,13 @@ rpre preset vdd 1k
 xcore vdd 0 inp inn outp outn vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb saptca_core
 xsw vdd 0 ph1 ph2 ph1 ph2 preset inp inn outp outn vicm vcm exn p1 p1b p2 p2b pre preb saptca_switches
 xicm vdd 0 sense icmo icmo vbn vcm ph1 saptca_icmfb
-xcsp sense inp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcsn sense inn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcip inp icmo sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
-xcin inn icmo sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+xcaps 0 inp inn outp outn exn sense icmo saptca_caps
 
-* the channel's capacitors on each node
-cinp inp 0 8p
-cinn inn 0 8p
-cloadp outp 0 3p
-cloadn outn 0 3p
-cexn exn 0 4p
+* the sensor arm and pad on each input, and the output loads
+cinp inp 0 5p
+cinn inn 0 5p
+cloadp outp 0 2p
+cloadn outn 0 2p
 
 .nodeset v(vbn)=0.68 v(vicm)=0.87 v(vbnc)=1.1 v(vbp)=0.7 v(vbpc)=0.4
 .save v(vbn) v(vbnc) v(vbpc) v(vbp) v(vicm)

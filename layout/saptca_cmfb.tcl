@@ -35,47 +35,14 @@ units microns
 cellname rename (UNNAMED) saptca_cmfb
 load saptca_cmfb
 
-proc um {v} {
-    return [format "%.3fum" [expr {round($v * 200) / 200.0}]]
-}
+source layout/draw.tcl
 
+# y is measured from the symmetry axis
 proc rect {layer x1 y1 x2 y2} {
     set ya [expr {min($y1, $y2) + $::half}]
     set yb [expr {max($y1, $y2) + $::half}]
     box [um [expr {min($x1, $x2)}]] [um $ya] [um [expr {max($x1, $x2)}]] [um $yb]
     paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# m2 strip to m4 through a landing tall enough for the m3 area rule
-proc stack {x y} {
-    via2 $x $y
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.325}] [expr {$x + 0.2}] [expr {$y + 0.325}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc mcon {x y} {
-    rect locali [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
 }
 
 # generator cell centred on (x, y)

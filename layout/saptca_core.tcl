@@ -8,32 +8,7 @@ gds read build/gds/saptca_cmfb.gds
 cellname rename (UNNAMED) saptca_core
 load saptca_core
 
-proc um {v} { return [format "%.3fum" [expr {round($v * 200) / 200.0}]] }
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-# metal2 to metal4, with a metal3 landing tall enough for its area rule
-proc stack {x y} {
-    via2 $x $y
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.325}] [expr {$x + 0.2}] [expr {$y + 0.325}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-proc place {cell x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
-}
-proc pin {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
+source layout/draw.tcl
 
 # floor plan
 set ota_w 75.2

@@ -17,10 +17,11 @@ CPAD = 3e-12
 CLOAD = 2e-12
 
 # cell names as in the configuration; their subcircuits come from SIGNOFF_NETLIST
-CELLS = ["saptca_ota", "saptca_cmfb", "saptca_bias", "saptca_switches", "saptca_icmfb"]
+CELLS = ["saptca_ota", "saptca_cmfb", "saptca_bias", "saptca_switches", "saptca_icmfb", "saptca_caps"]
 
 # the kit's mim capacitors of the channel, by width (square plates)
-MIM_WIDTHS = {"cf": 22.21, "ccan": 31.47, "cicm_sense": 8.51, "cicm_drive": 17.2}
+# plates of each capacitor in saptca_caps: width, length and count
+MIM_PLATES = {"cf": (11.01, 22.21, 2), "ccan": (22.21, 22.21, 2), "cicm_sense": (8.51, 8.51, 1), "cicm_drive": (17.2, 17.2, 1)}
 
 # input to output pairs of the ota, and the sign each takes in the effective cf
 COUPLINGS = {
@@ -88,11 +89,11 @@ def bench_deck(bench, header, netlist):
 
 def kit_deck(header):
     lines = ["saptca kit capacitors at the corner", f".include {header}"]
-    for name, width in MIM_WIDTHS.items():
-        lines.append(f"v{name} {name} 0 {{sw_cap_mim_ca*({width}+sw_cap_mim_dw*1e6)*({width}+sw_cap_mim_dw*1e6)}}")
+    for name, (width, length, count) in MIM_PLATES.items():
+        lines.append(f"v{name} {name} 0 {{{count}*sw_cap_mim_ca*({width}+sw_cap_mim_dw*1e6)*({length}+sw_cap_mim_dw*1e6)}}")
         lines.append(f"r{name} {name} 0 1")
     lines += [".control", "op"]
-    lines += [f"print v({name})" for name in MIM_WIDTHS]
+    lines += [f"print v({name})" for name in MIM_PLATES]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -172,7 +173,7 @@ def model_parameters(ota, ota_log, loop, transfer, kit_log, caps):
         # a cascode's drain at its source: outn down to x, outp up to y
         "output_range": 2 * min(y - VCM, VCM - x),
     }
-    for name in MIM_WIDTHS:
+    for name in MIM_PLATES:
         parameters[name] = printed(kit_log, f"v({name})")
     parameters.update(caps)
     for name in ("gain", "cin", "crossover", "tail_current", "output_range", "cf"):
