@@ -55,6 +55,22 @@ def test_coupling_by_pair():
     assert caps["c_inn_outn"] == pytest.approx(0.25e-15)
 
 
+def test_coupling_adds_the_capacitor_leaf():
+    leaf = """.subckt saptca_caps vss inp inn outp outn exn s o
+X0 inp outn sky130_fd_pr__cap_mim_m3_1 w=11.01 l=22.21
+C0 inp outp 0.25f
+C1 outn inp 2f
+C2 inp exn 7f
+.ends
+"""
+    caps = model_bench.coupling(OTA + leaf)
+    assert caps["c_inp_outp"] == pytest.approx(1.25e-15)
+    assert caps["c_inp_outn"] == pytest.approx(5e-15)
+    assert caps["c_inn_outn"] == pytest.approx(0.25e-15)
+    with pytest.raises(MeasureError):
+        model_bench.coupling(OTA + leaf.replace("vss inp inn outp outn", "vss inn inp outp outn"))
+
+
 def test_coupling_needs_the_ota():
     with pytest.raises(MeasureError):
         model_bench.coupling(OTA.replace("saptca_ota", "saptca_amp"))

@@ -126,9 +126,17 @@ def printed(log, name):
 
 # the extracted ota's coupling
 
+# the cells whose wiring couples an input to an output, with their first five ports
+COUPLED_CELLS = {
+    "saptca_ota": ["vdd", "vss", "inp", "inn", "outp"],
+    "saptca_caps": ["vss", "inp", "inn", "outp", "outn"],
+}
+
+
 def coupling(netlist):
-    """Capacitance between the ota's inputs and outputs, summed by pair, from its subcircuit."""
-    found = False
+    """Wiring capacitance between the inputs and the outputs, summed by pair over the extracted
+    ota and capacitor leaf. The ota must be there; a schematic capacitor leaf has no wiring."""
+    found = set()
     inside = False
     caps = {name: 0.0 for name in COUPLINGS.values()}
     for line in netlist.splitlines():
@@ -137,10 +145,11 @@ def coupling(netlist):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == "saptca_ota"
-            found = found or inside
-            if inside and words[2:7] != ["vdd", "vss", "inp", "inn", "outp"]:
-                raise MeasureError("saptca_ota's ports are not in the schematic's order")
+            inside = len(words) > 1 and words[1] in COUPLED_CELLS
+            if inside:
+                found.add(words[1])
+                if words[2:7] != COUPLED_CELLS[words[1]]:
+                    raise MeasureError(f"{words[1]}'s ports are not in the schematic's order")
         elif keyword == ".ends":
             inside = False
         elif inside and keyword.startswith("c") and len(words) >= 4:
@@ -148,7 +157,7 @@ def coupling(netlist):
             for key in (pair, pair[::-1]):
                 if key in COUPLINGS:
                     caps[COUPLINGS[key]] += spice_number(words[3])
-    if not found:
+    if "saptca_ota" not in found:
         raise MeasureError("the netlist holds no saptca_ota")
     return caps
 
