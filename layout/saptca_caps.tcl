@@ -4,9 +4,9 @@
 #          channel: inn|inp on the upper track, inp|inn on the lower, crossed at the axis
 #   row 2  d  Ccp2 Cfp2 | Cfn2 Ccn2  d  Cin  Csn  d
 # inside a ring of dummy plates on vss. Every input plate taps straight into the channel,
-# whose tracks run on metal4 between vss shields over a vss metal3 plane, and leave on
-# the east edge. Bottom plates leave on metal2 under the plates and under the plane, and
-# join on metal1 under the north ring.
+# whose tracks run on metal4 between vss shields over a vss metal3 plane and end in
+# metal2 pins on the east edge. Bottom plates leave on metal2 under the plates and under
+# the plane, and join on metal1 under the north ring.
 
 source layout/draw.tcl
 
@@ -19,6 +19,9 @@ set cc 22.21
 set cf 11.01
 set ci 17.2
 set cs 8.51
+
+# the OTA's inn pin, from the core's bottom edge; inp sits 1 um above it
+set inn_pin_y 27.6
 
 # a kit MIM reaches 0.2 um of metal3 past its capm, and 1.66 um on the side of its
 # bottom-plate strip (east as generated, west when flipped)
@@ -68,9 +71,9 @@ set shield_u [expr {$plane_y1 + 2.4}]
 # a MIM by the lower left corner of its metal3; records its capm box in capm(NAME)
 proc mim {name x1 y1 w l side} {
     global capm margin strip_margin
-    set width [expr {$w + $margin + $strip_margin}]
-    set height [expr {$l + 2 * $margin}]
-    device sky130_fd_pr__cap_mim_m3_1 $name [expr {$x1 + $width / 2.0}] [expr {$y1 + $height / 2.0}] [list w $w l $l]
+    set size_x [expr {$w + $margin + $strip_margin}]
+    set size_y [expr {$l + 2 * $margin}]
+    device sky130_fd_pr__cap_mim_m3_1 $name [expr {$x1 + $size_x / 2.0}] [expr {$y1 + $size_y / 2.0}] [list w $w l $l]
     if {$side eq "w"} {
         select cell $name
         sideways
@@ -119,12 +122,14 @@ foreach {column w side} $columns {
     set previous $column
     set previous_side $side
 }
-set width [expr {$x + 0.3}]
+# the input pins' stacks stand east of the last dummy, their metal3 1.34 um from its capm
+set pin_x [expr {$x - $margin + 1.54}]
+set width [expr {$pin_x + 0.5}]
 set axis [expr {($column_x(c2) + $column_w(c2) + $margin + $strip_margin + $column_x(c3)) / 2.0}]
 
 # plates
-foreach {row y names} [list 1 $row1_y {c1 xccn1 c2 xcfn1 c3 xcfp1 c4 xccp1} \
-                            2 $row2_y {c1 xccp2 c2 xcfp2 c3 xcfn2 c4 xccn2}] {
+foreach {y names} [list $row1_y {c1 xccn1 c2 xcfn1 c3 xcfp1 c4 xccp1} \
+                        $row2_y {c1 xccp2 c2 xcfp2 c3 xcfn2 c4 xccn2}] {
     foreach {column name} $names {
         mim $name $column_x($column) $y $column_w($column) $plate_l $column_side($column)
     }
@@ -158,7 +163,7 @@ foreach {column w side} $columns {
     via1 $x 0.7
     via2 $x 0.7
 }
-rect metal3 0.3 $plane_y1 [expr {$width - 0.3}] $plane_y2
+rect metal3 0.3 $plane_y1 [expr {$pin_x - 0.6}] $plane_y2
 foreach {place y} [list s [centre_y ds_c1] n [centre_y dn_c1]] {
     rect metal4 0.5 [expr {$y - 0.4}] [expr {$width - 0.5}] [expr {$y + 0.4}]
 }
@@ -202,7 +207,7 @@ lappend holes_l [list $strip1 $strip2]
 # tracks; the two cross at the axis, inp on metal4 and inn under it on metal3
 set west_end [expr {[centre_x xccn1] - 0.5}]
 set jog_x [expr {$column_x(east) - 0.22}]
-set drop [expr {$track2 - 27.6}]
+set drop [expr {$track2 - $inn_pin_y}]
 rect metal4 $west_end $track1 [expr {$axis - 0.5}] [expr {$track1 + 0.4}]
 rect metal4 $west_end $track2 [expr {$axis + 0.2}] [expr {$track2 + 0.4}]
 rect metal4 [expr {$axis - 0.2}] $track2 [expr {$axis + 0.2}] [expr {$track1 + 0.4}]
@@ -215,6 +220,7 @@ via3 [expr {$axis - 0.7}] [expr {$track1 + 0.2}]
 via3 [expr {$axis + 0.7}] [expr {$track2 + 0.2}]
 
 # shields, with a via to the plane every few um
+# via centres on a 10 nm grid keep both edges of the cut on the 5 nm grid
 proc shield {y x1 x2 holes} {
     set start $x1
     foreach hole [lsort -real -index 0 $holes] {
@@ -228,26 +234,32 @@ proc shield {y x1 x2 holes} {
         rect metal4 $a $y $b [expr {$y + 0.4}]
         set count [expr {max(1, int(($b - $a) / 6.0))}]
         for {set i 0} {$i < $count} {incr i} {
-            via3 [expr {$a + ($b - $a) * ($i + 0.5) / $count}] [expr {$y + 0.2}]
+            via3 [expr {round(($a + ($b - $a) * ($i + 0.5) / $count) * 100) / 100.0}] [expr {$y + 0.2}]
         }
     }
 }
 shield $shield_u 0.5 [expr {$jog_x + 2.5}] $holes_u
 shield $shield_l 0.5 [expr {$jog_x + 0.4}] $holes_l
 
-# east end: the four lines step down to the pins' heights, lowest first
-foreach {y offset} [list $shield_l 0.0 $track2 0.7 $track1 1.4 $shield_u 2.1] {
+# east end: the four lines step down to the pins' heights, lowest first, and past the
+# last dummy the inputs drop to metal2, the OTA's pin layer
+foreach {y offset end} [list $shield_l 0.0 $width $track2 0.7 $pin_x $track1 1.4 $pin_x $shield_u 2.1 $width] {
     set x [expr {$jog_x + $offset}]
     rect metal4 $x [expr {$y - $drop}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    rect metal4 $x [expr {$y - $drop}] $width [expr {$y - $drop + 0.4}]
+    rect metal4 $x [expr {$y - $drop}] $end [expr {$y - $drop + 0.4}]
+}
+foreach y [list $track1 $track2] {
+    set y [expr {$y - $drop + 0.2}]
+    stack $pin_x $y
+    rect metal2 $pin_x [expr {$y - 0.2}] $width [expr {$y + 0.2}]
 }
 
 # dummy columns tie the shields and both rings together
-set x [expr {[centre_x d1_west]}]
+set x [centre_x d1_west]
 rect metal4 [expr {$x - 0.4}] [expr {[centre_y ds_west] - 0.4}] [expr {$x + 0.4}] [expr {[centre_y dn_west] + 0.4}]
-foreach {column x} [list mid [centre_x d1_mid] east [expr {$column_x(east) + 3.0}]] {
-    if {$column eq "east"} { set low [expr {$shield_l - $drop + 0.4}]; set high [expr {$shield_u - $drop}] } \
-    else { set low [expr {$shield_l + 0.4}]; set high $shield_u }
+foreach {column x low high} [list \
+        mid [centre_x d1_mid] [expr {$shield_l + 0.4}] $shield_u \
+        east [expr {$column_x(east) + 3.0}] [expr {$shield_l - $drop + 0.4}] [expr {$shield_u - $drop}]] {
     rect metal4 [expr {$x - 0.4}] [expr {[centre_y ds_$column] - 0.4}] [expr {$x + 0.4}] $low
     rect metal4 [expr {$x - 0.4}] $high [expr {$x + 0.4}] [expr {[centre_y dn_$column] + 0.4}]
 }
@@ -307,8 +319,8 @@ foreach name {xcsp xcsn} {
 
 # ports
 pin vss metal1 0 0 $width 1.0 1
-pin inp metal4 [expr {$width - 0.4}] [expr {$track1 - $drop}] $width [expr {$track1 - $drop + 0.4}] 2
-pin inn metal4 [expr {$width - 0.4}] [expr {$track2 - $drop}] $width [expr {$track2 - $drop + 0.4}] 3
+pin inp metal2 [expr {$width - 0.4}] [expr {$track1 - $drop}] $width [expr {$track1 - $drop + 0.4}] 2
+pin inn metal2 [expr {$width - 0.4}] [expr {$track2 - $drop}] $width [expr {$track2 - $drop + 0.4}] 3
 set index 4
 foreach {name x} [list outp $outp_own outn $outn_own exn $exn_w s $s_x o $o_x] {
     pin $name metal2 [expr {$x - 0.2}] [expr {$top - 0.4}] [expr {$x + 0.2}] $top $index
