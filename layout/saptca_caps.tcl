@@ -69,11 +69,11 @@ set track1 [expr {$plane_y1 + 1.7}]
 set shield_u [expr {$plane_y1 + 2.4}]
 
 # a MIM by the lower left corner of its metal3; records its capm box in capm(NAME)
-proc mim {name x1 y1 w l side} {
+proc mim {name x1 y1 w l side {coverage 100}} {
     global capm margin strip_margin
     set size_x [expr {$w + $margin + $strip_margin}]
     set size_y [expr {$l + 2 * $margin}]
-    device sky130_fd_pr__cap_mim_m3_1 $name [expr {$x1 + $size_x / 2.0}] [expr {$y1 + $size_y / 2.0}] [list w $w l $l]
+    device sky130_fd_pr__cap_mim_m3_1 $name [expr {$x1 + $size_x / 2.0}] [expr {$y1 + $size_y / 2.0}] [list w $w l $l ccov $coverage]
     if {$side eq "w"} {
         select cell $name
         sideways
@@ -83,6 +83,39 @@ proc mim {name x1 y1 w l side} {
         set cx [expr {$x1 + $margin}]
     }
     set capm($name) [list $cx [expr {$y1 + $margin}] [expr {$cx + $w}] [expr {$y1 + $margin + $l}]]
+}
+
+# Magic counts metal4 and its edges over the bottom plate as wiring, although the capm
+# between them shields it, and so adds 22.8 fF to a half plate of cf. The active plates
+# therefore keep the generator's narrowest contact stripe (coverage 1 %), cut down to 1.5 um
+# at each end, where a tap can meet it, or in the middle, which leaves 0.36 fF a stub.
+# Plates of one size share one generated cell, so each cell is cut once.
+proc trim {name keep} {
+    global trimmed
+    set cell [instance list celldef $name]
+    if {[info exists trimmed($cell)]} { return }
+    set trimmed($cell) 1
+    lassign $::capm($name) x1 y1 x2 y2
+    if {$keep eq "ends"} {
+        set cuts [list [list [expr {$y1 + 1.7}] [expr {$y2 - 1.7}]]]
+    } else {
+        set y [expr {($y1 + $y2) / 2.0}]
+        set cuts [list [list [expr {$y1 - 0.5}] [expr {$y - 0.75}]] [list [expr {$y + 0.75}] [expr {$y2 + 0.5}]]]
+    }
+    select cell $name
+    edit
+    foreach cut $cuts {
+        lassign $cut a b
+        box [um $x1] [um $a] [um $x2] [um $b]
+        erase metal4
+        erase mimcc
+        # erasing the contact takes the capm under it, which is painted back
+        box [um $x1] [um [expr {max($a, $y1)}]] [um $x2] [um [expr {min($b, $y2)}]]
+        paint mimcap
+    }
+    select top cell
+    edit
+    select clear
 }
 
 # x of the bottom plate's metal3 beside the capm, on the strip side, clear of the capm
@@ -131,15 +164,17 @@ set axis [expr {($column_x(c2) + $column_w(c2) + $margin + $strip_margin + $colu
 foreach {y names} [list $row1_y {c1 xccn1 c2 xcfn1 c3 xcfp1 c4 xccp1} \
                         $row2_y {c1 xccp2 c2 xcfp2 c3 xcfn2 c4 xccn2}] {
     foreach {column name} $names {
-        mim $name $column_x($column) $y $column_w($column) $plate_l $column_side($column)
+        mim $name $column_x($column) $y $column_w($column) $plate_l $column_side($column) 1
     }
 }
 foreach {name y} [list xcip $row1_y xcin [expr {$row2_top - $ci - 2 * $margin}]] {
-    mim $name $column_x(ci) $y $ci $ci e
+    mim $name $column_x(ci) $y $ci $ci e 1
 }
 foreach {name y} [list xcsp $row1_y xcsn [expr {$row2_top - $cs - 2 * $margin}]] {
-    mim $name $column_x(cs) $y $cs $cs e
+    mim $name $column_x(cs) $y $cs $cs e +1
 }
+foreach name {xccn1 xcfn1 xcip} { trim $name ends }
+trim xcsp middle
 
 # dummy ring: a strip under and over every column, and the three dummy columns
 set dummies {}
