@@ -24,12 +24,12 @@ xm0r vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.
 xmpb1 vicm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three units, lower output resistance for the reset charge
 xmpb2 vicm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
 xmpb3 vicm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
-xm1r vicm vicm tail vss sky130_fd_pr__nfet_01v8 w=56.25 l=0.5 nf=6 ad=10.876 as=10.876 pd=77.32 ps=77.32 $ 3/16 of m1 at 22.5 ua
+xm1r vicm vicm tail vss sky130_fd_pr__nfet_01v8 w=56.25 l=0.5 nf=6 ad=8.161 as=10.881 pd=58.02 ps=77.36 $ 3/16 of m1 at 22.5 ua
 xrt tail vss vss sky130_fd_pr__res_high_po w=1.41 l=37 $ 8.8 kohm, 0.19 v tail at 27 c, ptat
 
 * vbnc = vgs of the cascode + drain level of the pair
 xmpc vbnc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
-xm3r vbnc vbnc pair_drain vss sky130_fd_pr__nfet_01v8 w=9.375 l=1 nf=1 ad=2.719 as=2.719 pd=19.33 ps=19.33 $ 1/16 of m3
+xm3r vbnc vbnc pair_drain vss sky130_fd_pr__nfet_01v8 w=9.375 l=1 nf=1 ad=2.72 as=2.72 pd=19.34 ps=19.34 $ 1/16 of m3
 xrx pair_drain vss vss sky130_fd_pr__res_high_po w=1.41 l=196 $ 45 kohm, x at 0.34 v at 27 c and 0.44 v at 125 c
 
 * vbpc = vdd - vsd of the load - vsg of the cascode
@@ -41,7 +41,7 @@ xmnd vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10
 xm7r cascode vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18.75 l=1 nf=1 ad=5.438 as=5.438 pd=38.08 ps=38.08 $ 1/16 of m7
 xm5s vbp vbpc cascode vdd sky130_fd_pr__pfet_01v8 w=22.5 l=1 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ 1/16 of m5
 xmne sink_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xm0r
-xmnc vbp vicm sink_drain vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1 ad=5.438 as=5.438 pd=38.58 ps=38.58 $ m1 density, holds the sink at the tail level
+xmnc vbp vicm sink_drain vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.5 nf=1 ad=5.438 as=5.438 pd=38.08 ps=38.08 $ m1 density, holds the sink at the tail level
 
 * decoupling
 xcn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ about 7 pf to vss
