@@ -35,8 +35,8 @@ let settle_us = 1e6*max(last_out - 10u, 0)
 if final_vbn lt 0.3
   let settle_us = 30
 end
-meas tran idd avg i(vsupply) from=25u to=30u
-let idd_ua = -1e6*idd
+meas tran isupply avg i(vsupply) from=25u to=30u
+let idd_ua = -1e6*isupply
 let vbn_v = final_vbn
 print settle_us idd_ua vbn_v
 .endc

@@ -159,13 +159,13 @@ proc tapstrip {kind y} {
 set W 126.0
 set H 104.0
 set g 0.5
-set ySupply 1.0
+set yVssTap 1.0
 set yT1 23.55
 set yT2 35.65
 set yT3 60.3
 set yT4 73.2
 set yT5 74.8
-set yDrain [expr {$H - 1.0}]
+set yVddTap [expr {$H - 1.0}]
 set ynw 74.2
 
 # rails, taps and the edge columns that join them
@@ -173,13 +173,13 @@ rect metal1 0 0 $W 2.0
 rect metal1 0 [expr {$H - 2.0}] $W $H
 pin vss metal1 0 0 $W 2.0 2
 pin vdd metal1 0 [expr {$H - 2.0}] $W $H 1
-foreach y [list $ySupply $yT1 $yT2 $yT3 $yT4] { tapstrip p $y }
-foreach y [list $yT5 $yDrain] { tapstrip n $y }
+foreach y [list $yVssTap $yT1 $yT2 $yT3 $yT4] { tapstrip p $y }
+foreach y [list $yT5 $yVddTap] { tapstrip n $y }
 foreach x [list 0.6 [expr {$W - 0.6}]] {
-    tapbar p $x $ySupply $x $yT4
-    tapbar n $x $yT5 $x $yDrain
-    rect mcon [expr {$x - 0.085}] [expr {$ySupply + 0.4}] [expr {$x + 0.085}] [expr {$yT4 - 0.4}]
-    rect mcon [expr {$x - 0.085}] [expr {$yT5 + 0.4}] [expr {$x + 0.085}] [expr {$yDrain - 0.4}]
+    tapbar p $x $yVssTap $x $yT4
+    tapbar n $x $yT5 $x $yVddTap
+    rect mcon [expr {$x - 0.085}] [expr {$yVssTap + 0.4}] [expr {$x + 0.085}] [expr {$yT4 - 0.4}]
+    rect mcon [expr {$x - 0.085}] [expr {$yT5 + 0.4}] [expr {$x + 0.085}] [expr {$yVddTap - 0.4}]
     rect metal1 [expr {$x - 0.4}] 0 [expr {$x + 0.4}] [expr {$yT4 + 0.3}]
     rect metal1 [expr {$x - 0.4}] [expr {$yT5 - 0.3}] [expr {$x + 0.4}] $H
 }
@@ -335,7 +335,7 @@ set mirror [lrange $order 1 end-1]
 bar $mirror
 foreach name $mirror { stretch $name 0 [expr {$H - 2.0}] }
 stretch xmp1 1 [lindex [padspan xmp1] 0]
-dummy xdma $yDrain; dummy xdmb $yDrain
+dummy xdma $yVddTap; dummy xdmb $yVddTap
 
 # vbp and vbpc replicas: d xm7r xm5s xm5r d
 prow xd7 18.75 1 1 [expr {$U(xdmb,xr) + 2.0}]
@@ -343,7 +343,7 @@ prow xm7r 18.75 1 1 [expr {$U(xd7,xr) + $g}]
 prow xm5s 22.5 1 1 [expr {$U(xm7r,xr) + $g}]
 prow xm5r 22.5 1 1 [expr {$U(xm5s,xr) + $g}]
 prow xd5 22.5 1 1 [expr {$U(xm5r,xr) + $g}]
-dummy xd7 $yDrain; dummy xd5 $yDrain
+dummy xd7 $yVddTap; dummy xd5 $yVddTap
 stretch xm7r 0 [expr {$H - 2.0}]
 bar xm7r
 bar {xm5s xm5r}
