@@ -64,7 +64,7 @@ The gate loads come from an AC analysis at 10 kHz, in a development deck (not ke
 
 ## Results
 
-From `signoff run signoff/saptca_bias.toml` at commit 120dd1e, on the extracted layout (capacitance only), which ended in SIGNOFF PASS with 930.8 fF of wiring capacitance:
+From `signoff run signoff/saptca_bias.toml` at commit 530baff, on the extracted layout (capacitance only), which ended in SIGNOFF PASS with 930.8 fF of wiring capacitance:
 
 | Corner | `settle_us` | `idd_ua` |
 |---|---|---|
