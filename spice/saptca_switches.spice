@@ -72,15 +72,4 @@ xdex2 exd xfert vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.
 xdex3 exd xfert vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ third finger
 xdex4 exd xfert vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fourth finger
 
-* estimated wiring
-cw_rstb rstb vss 15f $ to both input switches, about 150 um
-cw_rstt rstt vss 15f $ to both input switches, about 150 um
-cw_rstb2 rstb2 vss 10f $ output short and exn switch, about 100 um
-cw_rstt2 rstt2 vss 10f $ output short and exn switch, about 100 um
-cw_pre pre vss 10f $ both preset switches
-cw_preb preb vss 10f $ both preset switches
-cw_xfert xfert vss 5f $ local to the pull-down
-cw_exd exd vss 2f $ resistor to pull-down
-cw_exn exn vss 5f $ switch and resistor to the cancellation plates
-
 .ends saptca_switches

@@ -1,0 +1,49 @@
+saptca switch leaf on-resistance over the passed voltage
+vdds vdd 0 {vdd}
+vhi hi 0 {vdd}
+vlevel level 0 0.65
+
+* reset closed: both input switches, the short and the exn switch
+iinpa 0 inpa dc 0 ac 1
+iinna 0 inna dc 0 ac 1
+iouta 0 outpa dc 0 ac 1
+iexa 0 exna dc 0 ac 1
+xsta vdd 0 hi 0 hi 0 0 inpa inna outpa level level level exna p1a p1ba p2a p2ba prea preba saptca_switches
+
+* preset closed: both preset switches, the short open
+ioutpb 0 outpb dc 0 ac 1
+ioutnb 0 outnb dc 0 ac 1
+rinpb inpb level 1e12 noisy=0
+rinnb innb level 1e12 noisy=0
+rexnb exnb level 1e12 noisy=0
+xstb vdd 0 0 0 0 0 hi inpb innb outpb outnb level level exnb p1b p1bb p2b p2bb preb prebb saptca_switches
+
+.control
+set num_threads=1
+
+* 1 A at 1 kHz into each switch's far node while a source holds the near one, so the
+* far node's voltage is the on-resistance
+let levels = vector(15)*0.05 + 0.5
+let ron_in = vector(15)
+let ron_short = vector(15)
+let ron_exn = vector(15)
+let ron_pre = vector(15)
+let k = 0
+while k < 15
+  alter vlevel dc = levels[k]
+  ac lin 1 1k 1k
+  let ron_in[k] = max(abs(ac1.v(inpa)), abs(ac1.v(inna)))
+  let ron_short[k] = abs(ac1.v(outpa))
+  let ron_exn[k] = abs(ac1.v(exna))
+  let ron_pre[k] = max(abs(ac1.v(outpb)), abs(ac1.v(outnb)))
+  destroy
+  let k = k + 1
+end
+let ron_in_max_kohm = vecmax(ron_in)/1e3
+let ron_short_max_kohm = vecmax(ron_short)/1e3
+let ron_exn_max_kohm = vecmax(ron_exn)/1e3
+let ron_pre_max_kohm = vecmax(ron_pre)/1e3
+let ron_max_kohm = max(max(ron_in_max_kohm, ron_short_max_kohm), max(ron_exn_max_kohm, ron_pre_max_kohm))
+print ron_in_max_kohm ron_short_max_kohm ron_exn_max_kohm ron_pre_max_kohm ron_max_kohm
+.endc
+.end
