@@ -3,8 +3,11 @@
 * first stage, sense node against vcm
 xa0a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the bias unit, 7.5 uA
 xa0b tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second unit, 15 uA tail
-xa1 d1 s tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold keeps the tail out of triode with the gates at vcm, wide for gm
-xa2 d2 vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xa1
+* each input device in two fingers, interdigitated xa1a xa2a xa2b xa1b between end dummies
+xa1a d1 s tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold keeps the tail out of triode with the gates at vcm, wide for gm
+xa1b d1 s tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second finger
+xa2a d2 vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xa1a
+xa2b d2 vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xa1b
 xa3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode, low threshold, since a regular one leaves d1 at 0.34 V at ss_cold
 xa4 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
 
@@ -15,7 +18,13 @@ xa6b o vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=1
 xa6c o vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bias unit
 xa6d o vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bias unit, 30 uA sink
 xcm d2 mz sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pF miller, over 50 deg in the auto-zero loop
-xrz mz o vss sky130_fd_pr__res_high_po w=1.41 l=55 $ about 13 kohm, well above 1/gm of xa5, puts the miller zero in the left half-plane near the second pole
+* The zero resistor is folded in four segments for the layout, 11.3 kohm in all. The
+* extracted layout lost 5 degrees of the auto-zero margin at ss_cold, and the former
+* 12.9 kohm then left 42 degrees there against 54 at ff_hot.
+xrza mz rz1 vss sky130_fd_pr__res_high_po w=1.41 l=11 $ above 1/gm of xa5, puts the miller zero in the left half-plane near the second pole
+xrzb rz1 rz2 vss sky130_fd_pr__res_high_po w=1.41 l=11
+xrzc rz2 rz3 vss sky130_fd_pr__res_high_po w=1.41 l=11
+xrzd rz3 o vss sky130_fd_pr__res_high_po w=1.41 l=11
 
 * auto-zero in reset: az is tied to o in the channel, so the amplifier runs at unity gain
 * and the sense capacitors store its offset
@@ -39,11 +48,4 @@ xitp rstt rstb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xid rstd rstt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ xzdn gate alone
 xidp rstd rstt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice n
 
-* estimated wire loads
-cw_s s vss 5f
-cw_o o vss 10f
-cw_d2 d2 vss 3f
-cw_rstb rstb vss 3f
-cw_rstt rstt vss 3f
-cw_rstd rstd vss 2f
 .ends
