@@ -8,7 +8,7 @@ The first drawn amplifier read 54.5, 39.9 and 53.2 degrees in `icmfb_leaf_phase_
 
 ## Cause
 
-Two things took the margin at ss_cold. The 55 um zero resistor was folded into four segments of 13.75 um, and the three extra heads raised it from 12.94 to 13.78 kOhm, which cost 1.5 degrees on the schematic (44.9 against 46.4 degrees with the estimated loads). The extracted wiring cost 4.9 degrees more, spread over d1 (7 fF), d2 and mz (27 fF between them at the Miller capacitor's edge, on top of the kit's own perimeter term) and o (8 fF to vss). Removing each group from the netlist in turn gave back 1.1 to 1.7 degrees.
+Two things took the margin at ss_cold. The 55 um zero resistor was folded into four segments of 13.75 um, and the three extra heads raised it from 12.94 to 13.78 kOhm, and the schematic fell from 46.4 to 44.9 degrees, the former still with its estimated wire loads. The extracted wiring cost 4.9 degrees more, spread over d1 (7 fF), d2 and mz (27 fF between them at the Miller capacitor's edge, on top of the kit's own perimeter term) and o (8 fF to vss). Removing each group from the netlist in turn gave back 1.1 to 1.7 degrees.
 
 A larger zero resistor lowers the zero and raises the crossover, so the margin falls at ss_cold and rises at ff_hot:
 
