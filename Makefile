@@ -47,7 +47,7 @@ layout: $(GDS)
 build/gds/saptca_core.gds: build/gds/saptca_ota.gds build/gds/saptca_cmfb.gds
 build/gds/saptca_channel.gds: build/gds/saptca_core.gds $(LEAVES:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl layout/draw.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/fets.tcl
 	@mkdir -p build/gds build/logs
 	$(MAGIC) $< > build/logs/$*.magic.log 2>&1 || { tail -20 build/logs/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "make: $< wrote no $@" >&2; exit 1; }
