@@ -5,8 +5,9 @@
 #   row 2  d  Ccp2 Cfp2 | Cfn2 Ccn2  d  Cin  Csn  d
 # inside a ring of dummy plates on vss. Every input plate taps straight into the channel,
 # whose tracks run on metal4 between vss shields over a vss metal3 plane and end in
-# metal2 pins on the east edge. Bottom plates leave on metal2 under the plates and under
-# the plane, and join on metal1 under the north ring.
+# metal2 pins on the east edge. At the west end both inputs also turn north in a strip
+# along the west edge, up to the switch leaf's reset gates. Bottom plates leave on metal2
+# under the plates and under the plane, and join on metal1 under the north ring.
 
 source layout/draw.tcl
 
@@ -22,6 +23,12 @@ set cs 8.51
 
 # the OTA's inn pin, from the core's bottom edge; inp sits 1 um above it
 set inn_pin_y 27.6
+
+# a strip along the west edge carries both inputs up to the north edge, where the switch
+# leaf's input reset gates sit above them (inp at 1.1 um, inn at 1.9 um)
+set west_strip 3.6
+set branch_inp 1.1
+set branch_inn 1.9
 
 # a kit MIM reaches 0.2 um of metal3 past its capm, and 1.66 um on the side of its
 # bottom-plate strip (east as generated, west when flipped)
@@ -136,7 +143,7 @@ proc centre_y {name} {
 }
 
 # column positions
-set x 0.3
+set x [expr {0.3 + $west_strip}]
 set previous ""
 foreach {column w side} $columns {
     if {$previous ne ""} {
@@ -199,8 +206,8 @@ foreach {column w side} $columns {
     via2 $x 0.7
 }
 rect metal3 0.3 $plane_y1 [expr {$pin_x - 0.6}] $plane_y2
-foreach {place y} [list s [centre_y ds_c1] n [centre_y dn_c1]] {
-    rect metal4 0.5 [expr {$y - 0.4}] [expr {$width - 0.5}] [expr {$y + 0.4}]
+foreach {place y x} [list s [centre_y ds_c1] 0.5 n [centre_y dn_c1] [expr {$west_strip - 1.0}]] {
+    rect metal4 $x [expr {$y - 0.4}] [expr {$width - 0.5}] [expr {$y + 0.4}]
 }
 foreach {name side} $dummies {
     lassign $capm($name) x1 y1 x2 y2
@@ -243,8 +250,13 @@ lappend holes_l [list $strip1 $strip2]
 set west_end [expr {[centre_x xccn1] - 0.5}]
 set jog_x [expr {$column_x(east) - 0.22}]
 set drop [expr {$track2 - $inn_pin_y}]
-rect metal4 $west_end $track1 [expr {$axis - 0.5}] [expr {$track1 + 0.4}]
-rect metal4 $west_end $track2 [expr {$axis + 0.2}] [expr {$track2 + 0.4}]
+rect metal4 [expr {$branch_inn - 0.2}] $track1 [expr {$axis - 0.5}] [expr {$track1 + 0.4}]
+rect metal4 [expr {$branch_inp - 0.2}] $track2 [expr {$axis + 0.2}] [expr {$track2 + 0.4}]
+
+# west of the axis inn is on the upper track and inp on the lower, so inp turns north
+# further west and neither crosses the other
+rect metal4 [expr {$branch_inn - 0.2}] $track1 [expr {$branch_inn + 0.2}] $top
+rect metal4 [expr {$branch_inp - 0.2}] $track2 [expr {$branch_inp + 0.2}] $top
 rect metal4 [expr {$axis - 0.2}] $track2 [expr {$axis + 0.2}] [expr {$track1 + 0.4}]
 rect metal4 [expr {$axis - 0.2}] $track1 [expr {$jog_x + 1.8}] [expr {$track1 + 0.4}]
 rect metal4 [expr {$axis + 0.5}] $track2 [expr {$jog_x + 1.1}] [expr {$track2 + 0.4}]
@@ -273,7 +285,7 @@ proc shield {y x1 x2 holes} {
         }
     }
 }
-shield $shield_u 0.5 [expr {$jog_x + 2.5}] $holes_u
+shield $shield_u [expr {$west_strip - 1.0}] [expr {$jog_x + 2.5}] $holes_u
 shield $shield_l 0.5 [expr {$jog_x + 0.4}] $holes_l
 
 # east end: the four lines step down to the pins' heights, lowest first, and past the
@@ -290,8 +302,10 @@ foreach y [list $track1 $track2] {
 }
 
 # dummy columns tie the shields and both rings together
+# the west tie stops at the shields, where the inputs pass on their way to the west strip
 set x [centre_x d1_west]
-rect metal4 [expr {$x - 0.4}] [expr {[centre_y ds_west] - 0.4}] [expr {$x + 0.4}] [expr {[centre_y dn_west] + 0.4}]
+rect metal4 [expr {$x - 0.4}] [expr {[centre_y ds_west] - 0.4}] [expr {$x + 0.4}] [expr {$shield_l + 0.4}]
+rect metal4 [expr {$x - 0.4}] $shield_u [expr {$x + 0.4}] [expr {[centre_y dn_west] + 0.4}]
 foreach {column x low high} [list \
         mid [centre_x d1_mid] [expr {$shield_l + 0.4}] $shield_u \
         east [expr {$column_x(east) + 3.0}] [expr {$shield_l - $drop + 0.4}] [expr {$shield_u - $drop}]] {
