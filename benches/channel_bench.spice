@@ -41,7 +41,8 @@ vcf cfkit 0 {cf_kit}
 * rst and xfer follow the phases, as the sequencer passes them once ready
 xdut vdd 0 inp inn outp outn vcm ph1 ph2 ph1 ph2 preset saptca_channel
 .include channel_joins.spice
-xjoins inp inn outp outn xdut.exn xdut.vicm xdut.sense xdut.icmo xdut.vbn saptca_channel_joins
+xjoins inp inn outp outn xdut.exn xdut.vicm xdut.sense xdut.icmo xdut.vbn xdut.vbnc xdut.vbpc xdut.vbp vcm xdut.p1 xdut.p1b xdut.p2 xdut.p2b xdut.pre xdut.preb ph1
++ saptca_channel_joins
 
 * dc paths for nodes that only capacitors reach; the cmfb needs none, because preset
 * and p1 hold its control gate and plates at the start of the run

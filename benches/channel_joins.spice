@@ -1,15 +1,29 @@
 * wire loads of the channel's joins between its drawn leaves, for the benches that simulate
-* the leaves extracted one by one (joins=1). The flat extraction of the whole channel holds
-* these wires itself, so its bench sets joins=0. Estimates until the channel is drawn
+* the leaves extracted one by one (joins=1): each is the net's capacitance in the flat
+* extraction of the drawn channel less the leaves' own extractions on that net (signoff
+* extract of saptca_channel and of each leaf). The flat extraction holds these wires
+* itself, so its bench sets joins=0
 .param joins=1
-.subckt saptca_channel_joins inp inn outp outn exn vicm sense icmo vbn
-cjoin_outp outp 0 {joins*40f}
-cjoin_outn outn 0 {joins*40f}
-cjoin_inp inp 0 {joins*10f}
-cjoin_inn inn 0 {joins*10f}
-cjoin_exn exn 0 {joins*30f}
-cjoin_vicm vicm 0 {joins*20f}
-cjoin_sense sense 0 {joins*5f}
-cjoin_icmo icmo 0 {joins*10f}
-cjoin_vbn vbn 0 {joins*20f}
+.subckt saptca_channel_joins inp inn outp outn exn vicm sense icmo vbn vbnc vbpc vbp vcm
++ p1 p1b p2 p2b pre preb rst
+cjoin_inp inp 0 {joins*6.5f}
+cjoin_inn inn 0 {joins*6.7f}
+cjoin_outp outp 0 {joins*47.7f}
+cjoin_outn outn 0 {joins*36.6f}
+cjoin_exn exn 0 {joins*2.4f}
+cjoin_vicm vicm 0 {joins*14.5f}
+cjoin_sense sense 0 {joins*8.4f}
+cjoin_icmo icmo 0 {joins*10.3f}
+cjoin_vbn vbn 0 {joins*26.4f}
+cjoin_vbnc vbnc 0 {joins*21.4f}
+cjoin_vbpc vbpc 0 {joins*18.5f}
+cjoin_vbp vbp 0 {joins*15.6f}
+cjoin_vcm vcm 0 {joins*47.7f}
+cjoin_p1 p1 0 {joins*32.8f}
+cjoin_p1b p1b 0 {joins*34.4f}
+cjoin_p2 p2 0 {joins*33.3f}
+cjoin_p2b p2b 0 {joins*33.1f}
+cjoin_pre pre 0 {joins*35.7f}
+cjoin_preb preb 0 {joins*29.9f}
+cjoin_rst rst 0 {joins*16.8f}
 .ends

@@ -16,5 +16,6 @@ xbias vdd vss vbn vbnc vbpc vbp vicm saptca_bias
 xsw vdd vss ph1 ph2 ph1 ph2 preset inp inn olp oln vicm vcm exn p1 p1b p2 p2b pre preb saptca_switches
 xicm vdd vss sense ia ia vbn vcm ph1 saptca_icmfb
 xcaps vss inp inn olp oln exn sense il saptca_caps
-xjoins inp inn olp oln exn vicm sense il vbn saptca_channel_joins
+xjoins inp inn olp oln exn vicm sense il vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb ph1
++ saptca_channel_joins
 .ends

@@ -43,17 +43,20 @@ set columns {
     c3 $cf w
     c4 $cc e
     mid 2.0 w
-    ci $ci e
+    ci $ci w
     cs $cs e
     east 2.0 w
 }
 set columns [subst $columns]
 
 # metal3 gaps: strip sides may face at 0.5 um, a capm side needs 1.34 um from any other
-# metal3 (capm.11); the s riser runs between the drive and sense columns
+# metal3 (capm.11); the s riser runs between the drive and sense columns, 1.34 um from
+# the capm on either side. The drive column keeps its o strips on its west side, away
+# from s, because any coupling from o to s feeds the amplifier's output straight back
+# to its input, and the loop then leaves part of the input common-mode step uncorrected
 set gap_strips 0.5
 set gap_capm 1.2
-set gap_s 2.0
+set gap_s 2.7
 
 # rows, from the south edge
 set ring_y 0.3
@@ -175,7 +178,7 @@ foreach {y names} [list $row1_y {c1 xccn1 c2 xcfn1 c3 xcfp1 c4 xccp1} \
     }
 }
 foreach {name y} [list xcip $row1_y xcin [expr {$row2_top - $ci - 2 * $margin}]] {
-    mim $name $column_x(ci) $y $ci $ci e 1
+    mim $name $column_x(ci) $y $ci $ci w 1
 }
 foreach {name y} [list xcsp $row1_y xcsn [expr {$row2_top - $cs - 2 * $margin}]] {
     mim $name $column_x(cs) $y $cs $cs e +1
@@ -329,8 +332,8 @@ set outp_own [strip_x xcfn1 e]
 set outn_own [strip_x xcfp1 w]
 set outn_low [expr {[lindex $capm(xcfp2) 0] + 2.5}]
 set outp_low [expr {[lindex $capm(xcfn2) 2] - 2.5}]
-set o_x [strip_x xcin e]
-set s_x [expr {$column_x(ci) + $ci + $margin + $strip_margin + 0.6}]
+set o_x [strip_x xcin w]
+set s_x [expr {[lindex $capm(xcin) 2] + 1.54}]
 
 foreach x [list $exn_w $exn_e $o_x] {
     via2 $x $low_via
@@ -382,6 +385,7 @@ drc check
 drc catchup
 puts "drc count: [drc list count total]"
 puts [format "size: %.3f x %.3f" $width $top]
+puts [format "o at %.3f, s at %.3f" $o_x $s_x]
 file mkdir build/gds
 gds write build/gds/saptca_caps.gds
 quit -noprompt

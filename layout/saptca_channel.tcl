@@ -40,8 +40,8 @@ place saptca_bias $bias_x $bias_y
 
 # leaf pins in channel coordinates
 set caps_top 58.22
-set caps_east [expr {$caps_x + 128.23}]
-foreach {name x} {exn 9.42 outp 45.24 outn 48.06 o 108.5 s 110.26 inp 1.1 inn 1.9} {
+set caps_east [expr {$caps_x + 128.93}]
+foreach {name x} {exn 9.42 outp 45.24 outn 48.06 o 91.76 s 111.0 inp 1.1 inn 1.9} {
     set caps($name) [expr {$caps_x + $x}]
 }
 foreach {name x} {inp 0.8 inn 1.6 vicm 2.4 exn 23.72 outp 33.55 outn 36.45 vcm 40.9
@@ -166,10 +166,11 @@ h metal2 124.2 [expr {$strip_rst - 0.14}] [expr {$amp(rst) + 0.14}] 0.3
 via2 $amp(rst) 124.2
 v metal3 $amp(rst) [expr {$amp_top - 0.3}] 124.4 0.3
 
-# sense and output of the input common-mode feedback, o also to az, with vss shields
-# between them
+# sense and output of the input common-mode feedback, o also to az, with a vss shield
+# between them, since any coupling from o to s leaves part of the input common-mode step
+# uncorrected
 v metal2 $caps(o) [expr {$caps_top - 0.2}] 98.8 0.4
-h metal2 98.6 [expr {$amp(az) - 0.2}] [expr {$caps(o) + 0.2}] 0.3
+h metal2 98.6 [expr {$amp(az) - 0.2}] [expr {$amp(o) + 0.2}] 0.3
 foreach x [list $amp(az) $amp(o)] {
     via2 $x 98.6
     v metal3 $x 98.4 [expr {$amp_y + 0.6}] 0.3
@@ -179,7 +180,6 @@ h metal2 99.6 [expr {$amp(s) - 0.14}] [expr {$caps(s) + 0.2}] 0.3
 via2 $amp(s) 99.6
 v metal3 $amp(s) 99.4 [expr {$amp_y + 0.6}] 0.3
 h metal2 99.1 0.4 113.5 0.3
-v metal2 [expr {($caps(o) + $caps(s)) / 2.0}] 58.5 99.25 0.16
 via1 0.55 99.1
 
 # vbn from the bias to the amplifier and down the core's gap to its riser
@@ -230,7 +230,7 @@ set top [expr {$bias_y + 104.0}]
 set trunk [expr {$core_east + 4.45}]
 rect metal1 142.5 $switch_top 143.5 $amp_top
 rect metal1 [expr {$switch_x + 70.0}] [expr {$switch_top - 1.0}] 143.5 $switch_top
-rect metal1 $caps_east [expr {$amp_top - 1.0}] 143.5 $amp_top
+rect metal1 [expr {$amp_x + 77.6}] [expr {$amp_top - 1.0}] 143.5 $amp_top
 rect metal1 142.5 104.65 $core_x 106.65
 rect metal1 $core_east 104.65 [expr {$trunk + 1.0}] 106.65
 rect metal1 $trunk 104.65 [expr {$trunk + 1.0}] $top
