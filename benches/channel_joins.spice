@@ -1,8 +1,9 @@
 * wire loads of the channel's joins between its drawn leaves, for the benches that simulate
 * the leaves extracted one by one (joins=1): each is the net's capacitance in the flat
 * extraction of the drawn channel less the leaves' own extractions on that net (signoff
-* extract of saptca_channel and of each leaf). The flat extraction holds these wires
-* itself, so its bench sets joins=0
+* extract of saptca_channel and of each leaf). sense to icmo is the one coupling of the
+* joins kept as such, because the input common-mode feedback feeds it straight back. The
+* flat extraction holds these wires itself, so its bench sets joins=0
 .param joins=1
 .subckt saptca_channel_joins inp inn outp outn exn vicm sense icmo vbn vbnc vbpc vbp vcm
 + p1 p1b p2 p2b pre preb rst
@@ -14,6 +15,7 @@ cjoin_exn exn 0 {joins*2.4f}
 cjoin_vicm vicm 0 {joins*14.5f}
 cjoin_sense sense 0 {joins*8.4f}
 cjoin_icmo icmo 0 {joins*10.3f}
+cjoin_sense_icmo sense icmo {joins*0.24f}
 cjoin_vbn vbn 0 {joins*26.4f}
 cjoin_vbnc vbnc 0 {joins*21.4f}
 cjoin_vbpc vbpc 0 {joins*18.5f}

@@ -27,7 +27,8 @@ set caps_x 4.0
 set core_x 144.23
 set switch_x 4.3
 set switch_y 69.0
-set amp_x 54.585
+set amp_w 78.445
+set amp_x [expr {4.0 + 128.93 - $amp_w}]
 set amp_y 100.4
 set bias_x 4.0
 set bias_y 129.8
@@ -230,7 +231,7 @@ set top [expr {$bias_y + 104.0}]
 set trunk [expr {$core_east + 4.45}]
 rect metal1 142.5 $switch_top 143.5 $amp_top
 rect metal1 [expr {$switch_x + 70.0}] [expr {$switch_top - 1.0}] 143.5 $switch_top
-rect metal1 [expr {$amp_x + 77.6}] [expr {$amp_top - 1.0}] 143.5 $amp_top
+rect metal1 [expr {$amp_x + $amp_w - 0.5}] [expr {$amp_top - 1.0}] 143.5 $amp_top
 rect metal1 142.5 104.65 $core_x 106.65
 rect metal1 $core_east 104.65 [expr {$trunk + 1.0}] 106.65
 rect metal1 $trunk 104.65 [expr {$trunk + 1.0}] $top

@@ -286,10 +286,12 @@ via2 $o_x $o_y
 pin o metal3 [expr {$o_x - 0.2}] 0 [expr {$o_x + 0.2}] $o_y 4
 
 # miller capacitor over the zero resistor; d2 reaches its top plate on metal4
-set cm_x [expr {$a5_x + 1.48 + 0.5 + 9.53}]
+set cm_size 18.0
+set cm_half [expr {$cm_size / 2.0 + 0.93}]
+set cm_x [expr {$a5_x + 1.48 + 0.5 + $cm_half}]
 set cm_y 11.5
-device sky130_fd_pr__cap_mim_m3_1 xcm $cm_x $cm_y {w 17.2 l 17.2}
-set width [expr {$cm_x + 9.53 + 0.3}]
+device sky130_fd_pr__cap_mim_m3_1 xcm $cm_x $cm_y [list w $cm_size l $cm_size]
+set width [expr {$cm_x + $cm_half + 0.3}]
 stack $d2_down $cm_y
 rect metal4 [expr {$d2_down - 0.2}] [expr {$cm_y - 0.2}] [expr {$cm_x - 8.0}] [expr {$cm_y + 0.2}]
 set rz_x [expr {$cm_x + 4.3}]
@@ -308,7 +310,7 @@ set low_y [expr {$pad_low - 0.5}]
 via1 $seg_o $low_y
 strap $low_y [sd xa5 1] $seg_o
 via1 $seg_mz $low_y
-set mz_x [expr {$cm_x + 8.45}]
+set mz_x [expr {$cm_x + $cm_half - 1.08}]
 strap $low_y $seg_mz $mz_x
 via2 $mz_x $low_y
 set rz_ring [expr {$cm_y - $rz_l / 2.0 - 2.73 + 0.085}]

@@ -17,7 +17,7 @@ xa6a o vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=1
 xa6b o vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bias unit
 xa6c o vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bias unit
 xa6d o vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bias unit, 30 uA sink
-xcm d2 mz sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pF miller, 47 deg or more in the auto-zero loop as drawn
+xcm d2 mz sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.66 pF miller, 45 deg or more in the auto-zero loop as drawn at every crossing
 * The zero resistor is folded in four segments for the layout, 11.2 kohm in all. The
 * extracted layout lost 5 degrees of the auto-zero margin at ss_cold, where the former
 * 12.9 kohm then left 43 degrees against 52 at ff_hot.

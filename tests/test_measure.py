@@ -440,7 +440,7 @@ def test_command_line_fails_without_tables(folder, capsys):
 def startup_table(path, constants, stuck=False):
     """Each bias output rises after the ramp as 1 - exp(-(t - 10 us)/tau), with tau from constants."""
     names = ["time"] + [f"v({name})" for name in measure.BIAS_OUTPUTS]
-    names += [f"ref_{name}" for name in measure.BIAS_OUTPUTS] + ["istart", "ref_iref"]
+    names += [f"ref_{name}" for name in measure.BIAS_OUTPUTS]
     rows = []
     for n in range(3001):
         time = n * 10e-9
@@ -449,7 +449,7 @@ def startup_table(path, constants, stuck=False):
             tau = constants[name]
             rise = 0.0 if stuck or time < 10e-6 else 1 - math.exp(-(time - 10e-6) / tau)
             values.append(0.8 * rise)
-        rows.append([time] + values + [0.8] * len(values) + [0.0 if stuck else 0.05e-6, 7.5e-6])
+        rows.append([time] + values + [0.8] * len(values))
     write(path, names, rows)
 
 
@@ -460,8 +460,6 @@ def test_startup_takes_the_last_output_to_settle(folder, slow):
     startup_table(os.path.join(folder, "startup.dat"), constants)
     figures = measure.startup(folder)
     assert figures["settle_us"] == pytest.approx(0.8 * math.log(100), abs=0.01)
-    assert figures["startup_pct"] == pytest.approx(100 * 0.05 / 7.5, rel=1e-6)
-    assert figures["iref_ua"] == pytest.approx(7.5, rel=1e-6)
 
 
 def test_stuck_bias_reads_the_run_length(folder):
@@ -479,6 +477,31 @@ def test_startup_missing_reference_fails(folder):
         handle.writelines(lines)
     with pytest.raises(measure.MeasureError):
         measure.startup(folder)
+
+
+def startup_current_table(path, istart, iref, end=30e-6):
+    rows = [[n * end / 100, istart, iref] for n in range(101)]
+    write(path, ["time", "istart", "ref_iref"], rows)
+
+
+def test_startup_current_share(folder):
+    startup_current_table(os.path.join(folder, "startup_current.dat"), 0.05e-6, 7.5e-6)
+    figures = measure.startup_current(folder)
+    assert figures["startup_pct"] == pytest.approx(100 * 0.05 / 7.5, rel=1e-6)
+    assert figures["iref_ua"] == pytest.approx(7.5, rel=1e-6)
+
+
+def test_startup_current_without_reference_or_ramp_fails(folder):
+    path = os.path.join(folder, "startup_current.dat")
+    startup_current_table(path, 0.05e-6, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.startup_current(folder)
+    startup_current_table(path, 0.05e-6, 7.5e-6, end=5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.startup_current(folder)
+    os.remove(path)
+    with pytest.raises(measure.MeasureError):
+        measure.startup_current(folder)
 
 
 SWITCH_COLUMNS = ["levels", "ron_in", "ron_short", "ron_exn", "ron_pre", "ron_az"]

@@ -404,7 +404,7 @@ BIAS_OUTPUTS = ["vbn", "vbnc", "vbpc", "vbp", "vicm"]
 def startup(folder):
     path = os.path.join(folder, "startup.dat")
     columns = ["time"] + [f"v({name})" for name in BIAS_OUTPUTS]
-    columns += [f"ref_{name}" for name in BIAS_OUTPUTS] + ["istart", "ref_iref"]
+    columns += [f"ref_{name}" for name in BIAS_OUTPUTS]
     table = read_table(path, columns)
     time = table["time"]
     if time[-1] <= RAMP_END:
@@ -425,10 +425,18 @@ def startup(folder):
             continue
         share = (error[last] - SETTLE_BAND) / (error[last] - error[last + 1])
         settled = max(settled, time[last] + share * (time[last + 1] - time[last]))
+    return {"settle_us": time[-1] * 1e6 if settled >= time[-1] else max(0.0, settled - RAMP_END) * 1e6}
+
+
+def startup_current(folder):
+    """The start-up branch's current at the end of the run, as a share of the reference's."""
+    path = os.path.join(folder, "startup_current.dat")
+    table = read_table(path, ["time", "istart", "ref_iref"])
+    if table["time"][-1] <= RAMP_END:
+        raise MeasureError(f"{path}: the run ends before the ramp does")
     if table["ref_iref"][-1] <= 0:
         raise MeasureError(f"{path}: the reference operating point has no current")
     return {
-        "settle_us": time[-1] * 1e6 if settled >= time[-1] else max(0.0, settled - RAMP_END) * 1e6,
         "startup_pct": 100 * table["istart"][-1] / table["ref_iref"][-1],
         "iref_ua": 1e6 * table["ref_iref"][-1],
     }
@@ -513,7 +521,7 @@ def powerup(folder):
     }
 
 
-BENCHES = {"transfer": transfer, "offset": offset, "ota_ac": ota_ac, "ota_range": ota_range, "ota_slew": ota_slew, "loop": loop, "noise": noise, "noise_pair": noise_pair, "startup": startup, "switches": switches, "icmfb_ac": icmfb_ac, "powerup": powerup}
+BENCHES = {"transfer": transfer, "offset": offset, "ota_ac": ota_ac, "ota_range": ota_range, "ota_slew": ota_slew, "loop": loop, "noise": noise, "noise_pair": noise_pair, "startup": startup, "startup_current": startup_current, "switches": switches, "icmfb_ac": icmfb_ac, "powerup": powerup}
 
 
 def show(figures):

@@ -23,9 +23,11 @@ Saptca is a fully differential switched-capacitor charge amplifier for a differe
                        preset, exn to vcm in reset and down in transfer
      saptca_icmfb      senses inp and inn through 0.15 pF each against vcm and
                        drives them through 0.6 pF each, auto-zeroed in reset
+     saptca_caps       Cf and Ccan pairs, and the sense and drive pairs of
+                       saptca_icmfb
 ```
 
-![The drawn core: the OTA on the left, its input pair in the middle row, and the CMFB on the right](doc/saptca_core.png)
+![The drawn channel, 256.2 by 233.8 um: the capacitor leaf at the lower left with the core to its right, the switches, the input common-mode feedback amplifier and the bias stacked above the capacitor leaf](doc/saptca_channel.png)
 
 The OTA's PMOS loads are high-swing cascode current sources whose gate bias comes from a replica with its load gate tied to the cascode drain. They are sized for gm7/gm1 near 0.65 against an input pair of 300/0.5 um a side, which keeps the loads' share of noise and offset small. The reset phase (`ph1`) returns the inputs to their own reference `vicm`, shorts the outputs together and returns `exn` to `vcm`. The transfer phase (`ph2`) pulls `exn` down through a resistor whose time constant matches the excitation's, starting on the edge of `xfer` itself, so both charges arrive together, and the input common-mode feedback returns the inputs' common mode to where the reset left it. The design's plan, its budgets and the faults found in it are in `doc/design_review.rst` and `doc/notes/`.
 

@@ -26,3 +26,7 @@ A larger zero resistor lowers the zero and raises the crossover, so the margin f
 Each segment is now 11 um, 11.2 kOhm in all, which balances the two extremes. The schematic carries the same four segments (`xrza` to `xrzd`). The signed-off leaf reads 53.4, 47.8 and 47.7 degrees at tt, ss_cold and ff_hot.
 
 On the schematic in the channel's own bench, `signoff sim signoff/saptca.toml icmfb_ac --corner CORNER` now reads 55.0, 56.6 and 50.1 degrees at tt, ss_cold and ff_hot (row `auto_zero_phase_margin`, 51.3 degrees worst before). The transfer-phase loop crosses over near 2 MHz, a decade below the zero, so its margin moves by well under a degree.
+
+## Crossing with the passives low
+
+With every leaf of the channel extracted, `signoff run signoff/saptca_crossings.toml` read 44.87 degrees in `auto_zero_phase_margin` at ss, 1.62 V, -40 C with the resistors and capacitors low, against 45. That crossing takes the cold devices of ss_cold and the low zero resistor of ff_hot together, which the balance above does not cover. The Miller capacitor went from 17.2 to 18 um a side (0.6 to 0.66 pF at tt), which lowers the crossover. `signoff sim signoff/saptca_crossings.toml icmfb_ac --corner ss_cold_passives_low` then read 49.0 degrees, `signoff sim signoff/saptca.toml icmfb_ac --corner ff_hot` 51.7 degrees, and the leaf's own row 51.1 degrees at worst (`signoff run signoff/saptca_icmfb.toml`).
