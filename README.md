@@ -121,18 +121,24 @@ With the planted fault `tests/faults/vbnc_resistor_short.patch` the OTA's gain f
 
 ## Layout
 
-The core is drawn by three Magic Tcl scripts in `layout/` from the kit's device generators and measures 105.05 by 106.65 um. `saptca_ota.tcl` draws the OTA in rows from the ground rail up: the tail halves interdigitated as M0a M0b M0b M0a, the input pair as a common-centroid row M1 M2 M2 M1, then the NMOS cascodes, the PMOS cascodes and the loads, each interdigitated the same way, with a one-finger dummy of the row's own size at each end of every row, and ringed by its own taps. `saptca_cmfb.tcl` draws the CMFB's four capacitors as one column of equal plates, with the sense pair in the middle, and its switches as a mirror-symmetric array. `saptca_core.tcl` places the two and draws only the joins between them (outputs, `vcmfb`, `vbn` and the rails), so the core's inputs and outputs are the OTA's own pins. The figures below are from the layout of commit f912cf5: its extractions by `signoff extract`, the X node's from `doc/notes/noise-stretch.md`, and the core's gain and area from the CI run.
+Every leaf is drawn by a short Magic Tcl script in `layout/` from the kit's device generators, and the procedures that the scripts share (boxes, vias, taps, a generator device placed by its centre, pins) are in `layout/draw.tcl`, with the row-transistor procedures of the switch and amplifier scripts in `layout/fets.tcl`. `saptca_core.tcl` places the OTA and the CMFB and draws only their joins, and `saptca_channel.tcl` places the core and the four other leaves and draws only the joins between them. Each leaf is judged alone by a configuration of kind analog (DRC in Magic and KLayout, LVS in netgen, and one row on a bench that holds the leaf alone), and `signoff/saptca_channel.toml` judges the assembled channel.
 
-| Figure | Value | Source |
-|---|---|---|
-| core area | 11,204 um2 | `signoff run signoff/saptca_core.toml` |
-| wiring capacitance of the OTA, CMFB and core | 973.1, 103.9 and 1097.9 fF | `signoff extract` |
-| capacitance on X (each side) and on each output, in the OTA | 71.5 fF, 93.4 and 98.6 fF | `build/extracted/saptca_ota.spice` |
-| added by the core's joins | 5.6 fF on outp, 6.5 fF on outn, 0.7 fF on `vcmfb` and `vbn` | core extraction less the leaves' |
-| input to output coupling | 0.025 fF in all | `build/extracted/saptca_ota.spice` |
-| open-loop DC gain of the extracted core | 75.0 dB at tt, 74.4 dB at ss_cold, 73.6 dB at ff_hot | `signoff run signoff/saptca_core.toml`, `benches/core_ac.sp` |
+| Leaf | Size, um | Matching | Row on the leaf alone |
+|---|---|---|---|
+| `saptca_ota` | 75.2 x 106.65 | tail halves interdigitated M0a M0b M0b M0a, the input pair a common-centroid row M1 M2 M2 M1, cascodes and loads interdigitated the same way, a one-finger dummy of the row's size at each end of every row, each row in its own ring of taps | with the CMFB in `saptca_core.toml` |
+| `saptca_cmfb` | 25.85 x 36.0 | the four capacitors one column of equal plates with the sense pair in the middle, the switches a mirror-symmetric array | with the OTA in `saptca_core.toml` |
+| `saptca_caps` | 128.93 x 58.22 | two rows `Ccn1 Cfn1 Cfp1 Ccp1` over `Ccp2 Cfp2 Cfn2 Ccn2`, so that the Cf pair and the Ccan pair share one centroid, the drive and sense pairs one plate above and one below the input channel, a ring of dummy plates on vss round it all, the inputs on metal4 between vss shields over a vss metal3 plane, crossed once at the axis, bottom plates on the outputs, `exn` and `o` | `cf_pair_mismatch`, Cf pair from the currents at 1 MHz |
+| `saptca_bias` | 126.0 x 104.0 | the mirror units in one row with dummies, `xr1` the middle stripe of three with the outer two on vss, each replica in a group with the device it copies, in the same orientation | `bias_leaf_settle`, settling after a 10 us ramp with the channel's gate loads |
+| `saptca_switches` | 70.0 x 24.0 | the input reset gates mirrored about the cell's axis with the output short on it and the preset gates mirrored outside them, the `exn` driver on the west flank and the phase buffers on the east | `switch_leaf_resistance`, worst on-resistance from 0.5 to 1.2 V |
+| `saptca_icmfb` | 78.445 x 23.0 | the input pair interdigitated `xa1a xa2a xa2b xa1b` between dummies, the mirror and the bias units each in a row with end dummies, the auto-zero gate beside its dummy, the zero resistor folded under the Miller capacitor | `icmfb_leaf_phase_margin`, auto-zero loop at unity gain |
 
-`signoff/saptca_core.toml` (kind analog) judges the assembled core: zero DRC errors in Magic and KLayout, an LVS match in netgen, and the core's gain in a bench of its own. The planted layout fault, `tests/faults/ota_input_gate.patch`, puts one unit of M1 on the `inn` track and is caught by that LVS.
+Every MIM plate of the capacitor leaf keeps only a 1.5 um stub of the generator's narrowest top contact, because Magic counts metal4 over the bottom plate as wiring between the plate's own terminals (note "MIM top-plate contact in the extraction"). Cf and Ccan are each two plates, so that each pair can share a centroid.
+
+In the channel the capacitor leaf's input pins face the OTA's across a 12 um gap at the same heights, so the two input nets are straight metal2 lines of equal length with nothing beside them. Both inputs also turn north in a strip along the capacitor leaf's west edge to the switches' reset gates, and reach the channel's own input pins on the south edge in the gap. The outputs, the CMFB's phases and `vcm` cross over the OTA in one metal4 bundle at 59 to 68 um, above its cascode rows and clear of its input rows, with a vss line between the outputs and the phases. The bias lines come down the gap to the OTA's west pins on metal3, `vbn` goes down the core's own gap to its riser, and no clock, `exn` or excitation line runs beside an input. Two joins failed LVS in the first drawing (note "Joins of the drawn channel").
+
+The channel's own estimated loads for the joins stand in `benches/channel_joins.spice`: each net's capacitance in the flat extraction of the drawn channel less the leaves' own extractions, plus the 0.24 fF from `sense` to `icmo`, which the input common-mode feedback feeds straight back. The benches of `signoff/saptca.toml` add them to the leaves extracted one by one, and the flat channel's bench (`benches/transfer_flat.sp`) sets them to zero.
+
+LAYOUT_FIGURES
 
 ## Sequencer
 
@@ -178,11 +184,11 @@ Compare the model with the transistors, and record the model's error over temper
 
 `make model-check` runs the configuration's corner (tt, ss_cold or ff_hot) as it stands, unless `VDD` or `TEMP` is given on the command line, prints the two transfer errors and their difference, and exits non-zero when `model_agreement` is missed.
 
-Draw the core, check it and extract it:
+Draw the channel, check every drawn cell and extract the channel:
 
     make layout drc lvs pex
 
-`make layout` writes `build/gds/saptca_ota.gds`, `saptca_cmfb.gds` and `saptca_core.gds`. `make drc` and `make lvs` run those checks of `signoff/saptca_core.toml` and name the report folder, and `make pex` extracts the core and prints the transfer at tt and ff_hot with the flat core beside the two leaves. `make png` redraws `doc/saptca_core.png` with KLayout's Python module (`$PYTHON_EXE`).
+`make layout` writes `build/gds/` for the six leaves, the core and the channel. `make drc` and `make lvs` run those checks of every configuration of kind analog (the four new leaves, the core and the channel), and `make pex` extracts the whole channel flat and prints the transfer at tt and ff_hot with the flat channel beside the leaves extracted one by one (`tools/pex_compare.py`), failing when the two differ by more than 0.05 points. `make png` redraws `doc/saptca_core.png` and `doc/saptca_channel.png` with KLayout's Python module (`$PYTHON_EXE`).
 
 Run the sequencer's testbench and reset test, or take it through the flow and name its gate netlist:
 
@@ -205,11 +211,12 @@ Run the tests (unit tests of the measurements, plots and netlist conversion, the
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `saptca.toml` | models | the specification's rows and the project's, with the OTA and the CMFB extracted, and the sequencer's testbench, reset test and flow |
-| `saptca_core.toml` | analog | the assembled core's DRC, LVS and gain, and the layout fault |
-| `saptca_crossings.toml` | models | the blocks' benches and the transfer at seven crossings of the specification's ranges, extracted |
-| `saptca_flat.toml` | models | the transfer with the flat extracted core, joins included |
-| `saptca_schematic.toml` | models | figures that read device parameters by name (`ota_op`, the input pair's noise share), and the noise on the schematic |
+| `saptca.toml` | models | the specification's rows and the project's, with every leaf extracted, and the sequencer's testbench, reset test and flow |
+| `saptca_crossings.toml` | models | the blocks' benches and the transfer at seven crossings of the specification's ranges, every leaf extracted |
+| `saptca_schematic.toml` | models | figures that read device parameters by name (`ota_op`, the start-up branch's current, the input pair's noise share), and the noise on the schematic |
+| `saptca_channel.toml` | analog | the assembled channel's DRC and LVS, and its transfer extracted flat at tt, ss_cold and ff_hot |
+| `saptca_core.toml` | analog | the assembled core's DRC, LVS and gain, and the OTA's layout fault |
+| `saptca_caps.toml`, `saptca_bias.toml`, `saptca_switches.toml`, `saptca_icmfb.toml` | analog | each new leaf's DRC, LVS and one row on the leaf alone, and the capacitor leaf's layout fault |
 
 `.ci/run` installs pytest, runs the first command above (`make sim CORNER=ss VDD=1.62 TEMP=-40`) as a new user would on a fresh clone, and then `make check`. The whole run at commit f912cf5 took 867 s on 8 cores, with one single-thread job beside it, and ended in SIGNOFF PASS for every configuration. The slowest bench runs are the power-up bench's, 273 to 301 s each, then the model bench, 77 to 84 s at each corner, and the transfer's two 11 us transients, about 75 s. Every transient bench runs with gear integration at a relative tolerance of 1e-4, which resolves the switch and clock edges (note "Time step of the transient benches"). The sequencer's flow takes about 50 s on two threads, and runs twice, once for the power-up bench's netlist and once as the `flow` bench.
 
@@ -217,17 +224,17 @@ Run the tests (unit tests of the measurements, plots and netlist conversion, the
 
 | Path | Contents |
 |---|---|
-| `spice/` | One hand-written subcircuit a block: `saptca_ota` and `saptca_cmfb` (split into their drawn units), `saptca_core` (the two joined), `saptca_bias`, `saptca_switches`, `saptca_icmfb`, and the top level `saptca_channel` |
-| `layout/` | Magic Tcl scripts of the OTA, the CMFB and the core |
+| `spice/` | One hand-written subcircuit a block: `saptca_ota` and `saptca_cmfb` (split into their drawn units), `saptca_core` (the two joined), `saptca_bias`, `saptca_switches`, `saptca_icmfb`, `saptca_caps`, and the top level `saptca_channel`, which holds leaves only |
+| `layout/` | Magic Tcl scripts of every leaf, the core and the channel, and the procedures they share (`draw.tcl`, `fets.tcl`) |
 | `rtl/` | The sequencer `saptca_seq` |
 | `tb/` | The sequencer's Verilator testbench around the model and its Icarus reset test |
 | `flow/` | The sequencer's OpenROAD-flow-scripts configuration, constraints and step scripts |
 | `model/` | The real-number model `saptca_model.sv`, the testbench that reads its transfer error, and the parameters of a tt run |
-| `benches/` | ngspice decks: `transfer`, `offset`, `ota_ac`, `ota_op`, `loop`, `noise`, `noise_pair`, `startup`, `switches`, `icmfb_ac`, `core_ac`, `powerup`, and the shared circuits they include (`channel_bench.spice`, `ota_bench.spice`, `noise_bench.spice`, and `channel_open.spice`, the channel opened for loop breaking) |
-| `tools/` | `measure.py`, the figures of every bench from the tables that the decks write, `model_bench.py`, the model bench, `tempsweep.py`, the model over temperature, `layout_png.py`, the core's picture, `netlist_spice.py`, which types a gate netlist of kit cells out as SPICE, `plots.py`, the datasheet's plots, the sequencer's bench scripts `logic_bench.sh`, `reset_test.sh` and `flow.sh`, and `flow_figures.py`, the flow's figures from its reports |
-| `signoff/` | the five configurations, the locked limits `saptca.limits.toml`, and `pending` |
+| `benches/` | ngspice decks: `transfer`, `transfer_flat`, `offset`, `ota_ac`, `ota_op`, `loop`, `noise`, `noise_pair`, `startup`, `startup_current`, `switches`, `icmfb_ac`, `core_ac`, `powerup`, the leaves' own `caps_ratio`, `bias_settle`, `switches_leaf` and `icmfb_leaf`, and the shared circuits they include (`channel_bench.spice`, `channel_joins.spice`, `transfer_run.spice`, `startup_bench.spice`, `ota_bench.spice`, `noise_bench.spice`, and `channel_open.spice`, the channel opened for loop breaking) |
+| `tools/` | `measure.py`, the figures of every bench from the tables that the decks write, `model_bench.py`, the model bench, `tempsweep.py`, the model over temperature, `layout_png.py`, the core's and the channel's pictures, `pex_compare.py`, the flat channel against the leaves, `netlist_spice.py`, which types a gate netlist of kit cells out as SPICE, `plots.py`, the datasheet's plots, the sequencer's bench scripts `logic_bench.sh`, `reset_test.sh` and `flow.sh`, and `flow_figures.py`, the flow's figures from its reports |
+| `signoff/` | the nine configurations, the locked limits `saptca.limits.toml`, and `pending` |
 | `tests/` | Unit tests of the measurements, the make conditions, the plots and the sequencer's scripts, their written inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | The review table, the notes on design failures, the model's error over temperature (`tempsweep.csv`), the core's picture, and the datasheet's plots with their captions |
+| `doc/` | The review table, the notes on design failures, the model's error over temperature (`tempsweep.csv`), the core's and the channel's pictures, and the datasheet's plots with their captions |
 
 ## Channel ports
 
