@@ -5,11 +5,11 @@ Saptca converts the charge of a differential capacitive pressure or acceleration
 
     Vod = -dC * (Vex - dVi) / Cf * 1 / (1 + 1 / (A * beta))
 
-where dC is the imbalance of the sensor's arms, Vex the 0.9 V excitation, Cf the feedback capacitor, A the OTA's gain, beta the feedback factor of the transfer phase and dVi the inputs' common-mode shift. An auto-zeroed input common-mode feedback holds dVi under 1 mV, so the gain error that the cancellation capacitors' tolerance would leave is removed. The OTA's PMOS loads are high-swing cascode current sources sized for gm7/gm1 near 0.65, and its output common mode is held by a switched-capacitor CMFB.
+where dC is the imbalance of the sensor's arms, Vex the 0.9 V excitation, Cf the feedback capacitor, A the OTA's gain, beta the feedback factor of the transfer phase and dVi the inputs' common-mode shift. An auto-zeroed input common-mode feedback holds dVi to 0.5 mV at tt and to 3.7 to 4.5 mV at the capacitor corners, where it removes most of the gain error that the cancellation capacitors' tolerance would leave. The OTA's PMOS loads are high-swing cascode current sources sized for gm7/gm1 near 0.65, and its output common mode is held by a switched-capacitor CMFB.
 
 A sequencer holds the channel in reset for eight clock periods after ``rst_n`` rises, presets the CMFB over the first six, and then passes the phases through.
 
-Figures are marked by their source: *extracted* figures come from ``signoff run signoff/saptca.toml`` in the CI run at commit f912cf5, with the OTA and the CMFB simulated from their extracted layouts (capacitance only) and the bias, switches and input common-mode feedback from their schematics, *schematic* figures from ``signoff/saptca_schematic.toml`` or a named ``signoff sim ... --schematic`` run, and *model* figures from the real-number model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_hot (1.98 V, 125 C, low).
+Figures are marked by their source: *extracted* figures come from ``signoff run signoff/saptca.toml`` in the CI run at commit b2a3ad0, with every leaf (OTA, CMFB, bias, switches, input common-mode feedback amplifier and capacitor leaf) simulated from its extracted layout (capacitance only) and the channel's joins as estimated loads from the flat extraction, unless a section names an earlier run, *schematic* figures from ``signoff/saptca_schematic.toml`` or a named ``signoff sim ... --schematic`` run, and *model* figures from the real-number model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_hot (1.98 V, 125 C, low).
 
 Ports
 -----
@@ -83,23 +83,23 @@ Results
      - Source
    * - Transfer error, dC of +-0.5 pF, end-point slope against the kit's Cf
      - at most 1.0 %
-     - 0.21 %
-     - 0.46 %, ff_hot
+     - 0.16 %
+     - 0.87 %, ff_hot
      - extracted
    * - Transfer error, eight mismatch samples at tt
      - at most 1.0 %
-     - 0.09 to 0.25 %
-     - 0.25 %
+     - 0.10 to 0.24 %
+     - 0.24 %
      - extracted
    * - Input common-mode shift in transfer
      - at most 30 mV
-     - 0.26 mV
-     - 0.78 mV, ss_hot
+     - 0.52 mV
+     - 4.50 mV, ff_hot
      - extracted
    * - Input common-mode peak in transfer
      - at most 30 mV (project)
-     - 12.3 mV
-     - 21.3 mV, ff_hot
+     - 12.4 mV
+     - 21.7 mV, ff_hot
      - extracted
    * - Supply current
      - at most 0.40 mA
@@ -113,33 +113,33 @@ Results
      - extracted
    * - Differential-loop phase margin
      - at least 60 deg
-     - 88.0 deg
-     - 88.0 deg, tt
+     - 88.1 deg
+     - 88.1 deg, tt
      - extracted
    * - Common-mode loop phase margin
      - at least 60 deg
-     - 83.0 deg
+     - 83.1 deg
      - 75.3 deg, ss_cold
      - extracted
    * - Output noise, 100 Hz to 100 MHz at 125 C, estimate from ``.noise``
      - at most 400 uV rms, stretch 250 uV rms
-     - 294.2 uV
-     - 314.8 uV, ff_hot (stretch missed)
+     - 293.0 uV
+     - 314.4 uV, ff_hot (stretch missed)
      - extracted
    * - Output noise as above, on the schematic
      - at most 400 uV rms
-     - 297.2 uV
-     - 318.0 uV, ff_hot
+     - 296.5 uV
+     - 318.1 uV, ff_hot
      - schematic (``signoff/saptca_schematic.toml``)
    * - Bias settling after a 10 us supply ramp
      - at most 5 us
      - 0 us
-     - 0.49 us, ss_cold
+     - 0.40 us, ss_cold
      - extracted
    * - Output common mode after preset, settled
      - within 10 mV (project)
-     - 0.9 mV
-     - 1.8 mV, ss_hot
+     - 0.3 mV
+     - 1.7 mV, ss_hot
      - extracted
    * - Untrimmed output offset, sigma of 30 samples at tt
      - at most 8 mV (project)
@@ -148,13 +148,13 @@ Results
      - extracted
    * - First transfer after ``ready``, dC of +0.5 pF
      - at most 1 % (project)
-     - 0.20 %
-     - 0.44 %, ss_cold
+     - 0.11 %
+     - 0.71 %, ff_hot
      - extracted, sequencer as the flow's routed kit cells
    * - Model against transistors
      - at most 0.25 points
-     - 0.06
-     - 0.16, ff_hot
+     - 0.11
+     - 0.11, ss_cold
      - model and extracted
 
 Each row, its runs and the review case that it closes are in ``doc/design_review.rst``, and the full set of rows is in the README.
@@ -318,11 +318,38 @@ Loop and transfer
 Start-up
 --------
 
-The bias settles within 0.49 us of the end of a 10 us supply ramp at every corner (``startup``, extracted core as load). In the power-up bench (``powerup``, extracted, the sequencer as the flow's routed netlist of sky130_fd_sc_hd cells) ``rst_n`` rises at 10.25 us, ``preset`` falls at 17.0 us, ``ready`` rises at 19.0 us with no transfer before it, and the first transfer after it lies within 0.20 to 0.44 % of ideal at the four corners. Its output common mode reads 7.6 to 10.4 mV from ``vcm``, because the excitation keeps running through the held reset, and the third transfer after ``ready`` is back within 2 mV (``doc/notes/held-reset-common-mode.md``, with the earlier input pair). The routed netlist once read ``ready`` four periods early at ff_hot, which was the default time step stepping over its clock tree (``doc/notes/routed-sequencer-ff-hot.md``).
+The bias settles within 0.40 us of the end of a 10 us supply ramp at every corner (``startup``, extracted, loaded by the core, switches, amplifier and capacitor leaf). In the power-up bench (``powerup``, extracted, the sequencer as the flow's routed netlist of sky130_fd_sc_hd cells) ``rst_n`` rises at 10.25 us, ``preset`` falls at 17.0 us, ``ready`` rises at 19.0 us with no transfer before it, and the first transfer after it lies within 0.02 to 0.71 % of ideal at the four corners, the offset included. Its output common mode reads several mV from ``vcm`` (7.6 to 10.4 mV in the CI run at commit f912cf5), because the excitation keeps running through the held reset, and the third transfer after ``ready`` is back within 2 mV (``doc/notes/held-reset-common-mode.md``, with the earlier input pair). The routed netlist once read ``ready`` four periods early at ff_hot, which was the default time step stepping over its clock tree (``doc/notes/routed-sequencer-ff-hot.md``).
 
 Layout
 ------
 
+.. image:: saptca_channel.png
+
+``doc/saptca_channel.png``, the drawn channel, 256.23 by 233.80 um (59,907 um2): the capacitor leaf at the lower left and the core to its right, with the inputs joined straight across the gap between them, and the switches, the input common-mode feedback amplifier and the bias stacked above the capacitor leaf. ``signoff/saptca_channel.toml`` passes DRC in Magic and KLayout and LVS in netgen, and its transfer with the whole channel extracted flat agrees with the leaves extracted one by one within 0.004 points at tt, ss_cold and ff_hot (CI run at commit b2a3ad0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - Leaf
+     - Area
+     - Matching
+   * - core (OTA and CMFB)
+     - 11,204 um2
+     - OTA rows from the ground rail up (tail, common-centroid input pair, NMOS cascodes, PMOS cascodes, loads), each interdigitated with a dummy at both ends, the CMFB's capacitors one column of equal plates and its switches mirror-symmetric
+   * - ``saptca_caps``
+     - 7,506 um2
+     - Cf and Ccan pairs common-centroid in two rows about one input channel, a ring of dummy plates, inputs on metal4 between vss shields, bottom plates on the outputs, ``exn`` and ``o``
+   * - ``saptca_bias``
+     - 13,104 um2
+     - mirror units in one row with end dummies, the beta multiplier's resistor between two dummy stripes on vss, each replica beside the device it copies
+   * - ``saptca_switches``
+     - 1,680 um2
+     - input reset gates mirrored about the cell's axis with the output short on it, the ``exn`` driver and the phase buffers on the flanks
+   * - ``saptca_icmfb``
+     - 1,804 um2
+     - input pair interdigitated between dummies, the auto-zero gate beside its dummy, the zero resistor under the Miller capacitor
+
 .. image:: saptca_core.png
 
-``doc/saptca_core.png``, the drawn core (105.05 by 106.65 um, 11,204 um2): the OTA on the left with its rows from the ground rail up (tail, common-centroid input pair, NMOS cascodes, PMOS cascodes, loads, each with a dummy at both ends), and the CMFB on the right. ``signoff/saptca_core.toml`` passes DRC in Magic and KLayout and LVS in netgen, and the extracted core's open-loop gain is 75.0 dB at tt, 74.4 dB at ss_cold and 73.6 dB at ff_hot.
+``doc/saptca_core.png``, the drawn core (105.05 by 106.65 um): the OTA on the left and the CMFB on the right. ``signoff/saptca_core.toml`` passes DRC and LVS, and the extracted core's open-loop gain is 75.0 dB at tt, 74.4 dB at ss_cold and 73.6 dB at ff_hot.

@@ -88,3 +88,30 @@ proc source_rail {name side rail_y} {
 proc drop {x y1 y2} {
     rect metal4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
 }
+
+# an inverter column: NMOS with its gate contact up, PMOS with its gate contact down.
+# Returns its input's x, its output's x and the height of the link between columns
+proc inverter {name model_n wn model_p wp l x} {
+    global n_bottom p_bottom link_y rail height
+    set n ${name}n
+    set p ${name}p
+    fet $n $model_n $wn $l top $x [expr {$n_bottom + $wn / 2.0}]
+    fet $p $model_p $wp $l bottom $x [expr {$p_bottom + $wp / 2.0}]
+    rect metal1 [expr {$x - 0.145}] [expr {[pad_edge $n] - 0.23}] [expr {$x + 0.145}] [expr {[pad_edge $p] + 0.23}]
+    set in_x [expr {$x - $l / 2.0 - 0.5}]
+    rect metal1 [expr {$in_x - 0.16}] [expr {$link_y - 0.145}] [expr {$x + 0.145}] [expr {$link_y + 0.145}]
+    via1 $in_x $link_y
+    via2 $in_x $link_y
+    strip $n 1 [lindex [geometry $n] 2]
+    strip $p 1 [lindex [geometry $n] 2]
+    source_rail $n -1 $rail
+    source_rail $p -1 [expr {$height - $rail}]
+    return [list $in_x [sd $n 1] $link_y]
+}
+
+# inverter's output on to the next one's input
+proc link {from to} {
+    set y [lindex $to 2]
+    rect metal3 [expr {[lindex $from 1] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $to 0] + 0.2}] [expr {$y + 0.2}]
+    via2 [lindex $from 1] $y
+}

@@ -11,35 +11,7 @@ drc off
 cellname rename (UNNAMED) saptca_bias
 load saptca_bias
 
-# units
-# unit NAME TYPE W L NF PADS XL YB: one generator device with W a finger, its
-# diffusion's lower left corner at XL YB and its gate contacts on the PADS side
-proc unit {name type w l nf pads xl yb} {
-    global U
-    box 0 0 0 0
-    set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
-    dict set p w $w; dict set p l $l; dict set p nf $nf; dict set p guard 0
-    if {$pads eq "top"} {dict set p botc 0} else {dict set p topc 0}
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name {*}$p
-    select cell $name
-    set bounds [select bbox]
-    set height [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.005}]
-    # the nwell of a pfet reaches past its diffusion
-    if {$type eq "pfet"} {set ox 0.18; set bare 0.31} else {set ox 0.0; set bare 0.13}
-    if {$pads eq "top"} {set oy $bare} else {set oy [expr {$height - $w - $bare}]}
-    move to [um [expr {$xl - $ox}]] [um [expr {$yb - $oy}]]
-    select clear
-    set U($name,xl) $xl; set U($name,yb) $yb; set U($name,yt) [expr {$yb + $w}]
-    set U($name,l) $l; set U($name,nf) $nf; set U($name,pads) $pads; set U($name,type) $type
-    set U($name,xr) [expr {$xl + $nf * $l + ($nf + 1) * 0.29}]
-}
-proc uw {nf l} { return [expr {$nf * $l + ($nf + 1) * 0.29}] }
-
-# x of stripe I (0 .. nf) of a unit, and of its gate's centre
-proc sx {name i} {
-    global U
-    return [expr {$U($name,xl) + 0.145 + $i * ($U($name,l) + 0.29)}]
-}
+# x of a unit's gate's centre
 proc gx {name} {
     global U
     return [expr {($U($name,xl) + $U($name,xr)) / 2.0}]
@@ -458,11 +430,4 @@ foreach {name x} [list vbn $xVbn vbnc $xVbnc vbpc $xVbpc vbp $xVbp vicm $xVicm] 
     incr index
 }
 
-select clear
-drc on
-drc check
-drc catchup
-puts "drc count: [drc list count total]"
-file mkdir build/gds
-gds write build/gds/saptca_bias.gds
-quit -noprompt
+finish saptca_bias

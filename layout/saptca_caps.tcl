@@ -379,13 +379,6 @@ foreach {name x} [list outp $outp_own outn $outn_own exn $exn_w s $s_x o $o_x] {
     incr index
 }
 
-select clear
-drc on
-drc check
-drc catchup
-puts "drc count: [drc list count total]"
 puts [format "size: %.3f x %.3f" $width $top]
 puts [format "o at %.3f, s at %.3f" $o_x $s_x]
-file mkdir build/gds
-gds write build/gds/saptca_caps.gds
-quit -noprompt
+finish saptca_caps

@@ -238,12 +238,5 @@ rect metal1 $trunk 104.65 [expr {$trunk + 1.0}] $top
 rect metal1 [expr {$bias_x + 126.0}] [expr {$top - 2.0}] [expr {$trunk + 1.0}] $top
 pin vdd metal1 $bias_x [expr {$top - 2.0}] [expr {$trunk + 1.0}] $top 1
 
-select clear
-drc on
-drc check
-drc catchup
-puts "drc count: [drc list count total]"
 puts [format "size: %.2f x %.2f" $east $top]
-file mkdir build/gds
-gds write build/gds/saptca_channel.gds
-quit -noprompt
+finish saptca_channel

@@ -273,11 +273,4 @@ foreach bus {p1 p1b p2 p2b} {
 pin pre metal2 [expr {$east - 0.4}] [expr {$pre_y - 0.15}] $east [expr {$pre_y + 0.15}] 12
 pin preb metal2 [expr {$east - 0.4}] [expr {$preb_y - 0.15}] $east [expr {$preb_y + 0.15}] 13
 
-select clear
-drc on
-drc check
-drc catchup
-puts "drc count: [drc list count total]"
-file mkdir build/gds
-gds write build/gds/saptca_cmfb.gds
-quit -noprompt
+finish saptca_cmfb

@@ -88,11 +88,4 @@ pin preb metal2 [expr {$core_w - 0.4}] [expr {$cmfb_y + 14.39}] $core_w [expr {$
 rect metal2 [expr {$ota_w - 0.5}] [expr {$ota_vcmfb - 0.2}] $ota_w [expr {$ota_vcmfb + 0.2}]
 label vcmfb c metal2
 
-select clear
-drc on
-drc check
-drc catchup
-puts "drc count: [drc list count total]"
-file mkdir build/gds
-gds write build/gds/saptca_core.gds
-quit -noprompt
+finish saptca_core

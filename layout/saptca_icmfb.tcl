@@ -52,32 +52,7 @@ proc riser {x y1 y2} {
     rect metal3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
 }
 
-# an inverter column: NMOS with its gate contact up, PMOS with its gate contact down;
-# returns the input via's x, the output strip's x and the input's height
-proc inverter {name model_n wn model_p wp x link_y p_bottom} {
-    global n_bottom rail vdd_y
-    set n ${name}n
-    set p ${name}p
-    fet $n $model_n $wn 0.15 top $x [expr {$n_bottom + $wn / 2.0}]
-    fet $p $model_p $wp 0.15 bottom $x [expr {$p_bottom + $wp / 2.0}]
-    rect metal1 [expr {$x - 0.145}] [expr {[pad_edge $n] - 0.23}] [expr {$x + 0.145}] [expr {[pad_edge $p] + 0.23}]
-    set in_x [expr {$x - 0.575}]
-    rect metal1 [expr {$in_x - 0.16}] [expr {$link_y - 0.145}] [expr {$x + 0.145}] [expr {$link_y + 0.145}]
-    via1 $in_x $link_y
-    via2 $in_x $link_y
-    strip $n 1 [lindex [geometry $n] 2]
-    strip $p 1 [lindex [geometry $n] 2]
-    source_rail $n -1 $rail
-    source_rail $p -1 $vdd_y
-    return [list $in_x [sd $n 1] $link_y]
-}
 
-# inverter's output on to the next one's input
-proc link {from to} {
-    set y [lindex $to 2]
-    rect metal3 [expr {[lindex $from 1] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $to 0] + 0.2}] [expr {$y + 0.2}]
-    via2 [lindex $from 1] $y
-}
 
 # far-end capacitors, flipped so that their bottom-plate contacts face west
 set cap_x 5.5
@@ -119,9 +94,9 @@ via2 $ri_x $far_y
 set x [expr {$ri_x + 1.355 + 0.6 + 1.055}]
 set link_y 10.9
 set p_bottom 12.37
-set drive_b [inverter xib sky130_fd_pr__nfet_01v8 4 sky130_fd_pr__pfet_01v8 8 $x $link_y $p_bottom]
-set drive_t [inverter xit sky130_fd_pr__nfet_01v8 2 sky130_fd_pr__pfet_01v8 4 [expr {$x + 2.15}] $link_y $p_bottom]
-set drive_d [inverter xid sky130_fd_pr__nfet_01v8 0.42 sky130_fd_pr__pfet_01v8 0.84 [expr {$x + 4.3}] $link_y $p_bottom]
+set drive_b [inverter xib sky130_fd_pr__nfet_01v8 4 sky130_fd_pr__pfet_01v8 8 0.15 $x]
+set drive_t [inverter xit sky130_fd_pr__nfet_01v8 2 sky130_fd_pr__pfet_01v8 4 0.15 [expr {$x + 2.15}]]
+set drive_d [inverter xid sky130_fd_pr__nfet_01v8 0.42 sky130_fd_pr__pfet_01v8 0.84 0.15 [expr {$x + 4.3}]]
 link $drive_b $drive_t
 link $drive_t $drive_d
 rect nwell [expr {$x - 1.055}] [expr {[ring_edge xibp -1] - 0.18}] [expr {$x + 4.3 + 1.055}] [expr {[ring_edge xibp 1] + 0.18}]
@@ -325,11 +300,4 @@ pin vdd metal1 0 $vdd_y $width $height 1
 pin vss metal1 0 0 $width $rail 2
 puts "size $width x $height"
 
-select clear
-drc on
-drc check
-drc catchup
-puts "drc count: [drc list count total]"
-file mkdir build/gds
-gds write build/gds/saptca_icmfb.gds
-quit -noprompt
+finish saptca_icmfb

@@ -8,6 +8,7 @@
 drc off
 cellname rename (UNNAMED) saptca_ota
 load saptca_ota
+source layout/draw.tcl
 
 # small helpers
 proc r5 {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
@@ -41,36 +42,6 @@ proc tapbar {kind x1 y1 x2 y2} {
     }
 }
 
-# devices
-# unit NAME TYPE W L NF PADS XL YB: one generator device, W a finger, its
-# diffusion's lower left corner at XL YB, gate contacts on the PADS side.
-# Remembers the geometry in U(NAME,...).
-proc unit {name type w l nf pads xl yb} {
-    global U
-    box 0 0 0 0
-    set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
-    dict set p w $w; dict set p l $l; dict set p nf $nf; dict set p guard 0
-    if {$pads eq "top"} {dict set p botc 0} else {dict set p topc 0}
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name {*}$p
-    select cell $name
-    set bb [box values]
-    set h [expr {([lindex $bb 3] - [lindex $bb 1]) * 0.005}]
-    # where the diffusion sits inside the generator's bounding box
-    if {$type eq "pfet"} {set ox 0.18; set top 0.31} else {set ox 0.0; set top 0.13}
-    if {$pads eq "top"} {set oy 0.13} else {set oy [expr {$h - $w - $top}]}
-    move to [r5 [expr {$xl - $ox}]]um [r5 [expr {$yb - $oy}]]um
-    select clear
-    set U($name,xl) $xl; set U($name,yb) $yb; set U($name,yt) [expr {$yb + $w}]
-    set U($name,l) $l; set U($name,nf) $nf; set U($name,pads) $pads
-    set U($name,type) $type
-    set U($name,xr) [expr {$xl + $nf*$l + ($nf+1)*0.29}]
-}
-proc uw {nf l} { return [expr {$nf*$l + ($nf+1)*0.29}] }
-# x of stripe I (0 .. nf) of a unit
-proc sx {name i} {
-    global U
-    return [expr {$U($name,xl) + 0.145 + $i*($U($name,l) + 0.29)}]
-}
 # join the unit's stripes of one parity (0 even, 1 odd) to a metal2 strap at y
 proc tie {name parity y} {
     global U

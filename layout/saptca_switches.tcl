@@ -42,30 +42,7 @@ proc ring_rail {name side rail_y} {
     rect metal1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] $rail_y
 }
 
-# an inverter column: NMOS with its gate contact up, PMOS with its gate contact down
-proc inverter {name model_n wn model_p wp l x} {
-    global n_bottom p_bottom link_y rail height
-    set n ${name}n
-    set p ${name}p
-    fet $n $model_n $wn $l top $x [expr {$n_bottom + $wn / 2.0}]
-    fet $p $model_p $wp $l bottom $x [expr {$p_bottom + $wp / 2.0}]
-    rect metal1 [expr {$x - 0.145}] [expr {[pad_edge $n] - 0.23}] [expr {$x + 0.145}] [expr {[pad_edge $p] + 0.23}]
-    set in_x [expr {$x - $l / 2.0 - 0.5}]
-    rect metal1 [expr {$in_x - 0.16}] [expr {$link_y - 0.145}] [expr {$x + 0.145}] [expr {$link_y + 0.145}]
-    via1 $in_x $link_y
-    via2 $in_x $link_y
-    strip $n 1 [lindex [geometry $n] 2]
-    strip $p 1 [lindex [geometry $n] 2]
-    source_rail $n -1 $rail
-    source_rail $p -1 [expr {$height - $rail}]
-    return [list $in_x [sd $n 1]]
-}
 
-# inverter's output on to the next one's input
-proc link {from to} {
-    rect metal3 [expr {[lindex $from 1] - 0.2}] [expr {$::link_y - 0.2}] [expr {[lindex $to 0] + 0.2}] [expr {$::link_y + 0.2}]
-    via2 [lindex $from 1] $::link_y
-}
 
 # a metal4 drop to a metal3 pin on the south edge
 proc south_pin {name x y index} {
@@ -273,11 +250,4 @@ foreach {name net index} {xb1 ph1 3 xb3 ph2 4 xb7 rst 5 xb5 preset 7} {
 pin vdd metal1 0 $vdd_y $width $height 1
 pin vss metal1 0 0 $width $rail 2
 
-select clear
-drc on
-drc check
-drc catchup
-puts "drc count: [drc list count total]"
-file mkdir build/gds
-gds write build/gds/saptca_switches.gds
-quit -noprompt
+finish saptca_switches

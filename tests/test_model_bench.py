@@ -71,6 +71,12 @@ C2 inp exn 7f
         model_bench.coupling(OTA + leaf.replace("vss inp inn outp outn", "vss inn inp outp outn"))
 
 
+def test_extracted_cells_read_from_the_netlist():
+    text = "* saptca_ota, extracted by Magic\n" + OTA + "* saptca_bias\n.subckt saptca_bias vdd vss\n.ends\n"
+    assert model_bench.extracted_cells(text) == ["saptca_ota"]
+    assert model_bench.extracted_cells(OTA) == []
+
+
 def test_coupling_needs_the_ota():
     with pytest.raises(MeasureError):
         model_bench.coupling(OTA.replace("saptca_ota", "saptca_amp"))

@@ -233,6 +233,12 @@ def model_figures(output):
     return figures
 
 
+def extracted_cells(netlist):
+    """The listed cells whose subcircuits the netlist marks as Magic's extraction."""
+    marked = set(re.findall(r"^\*\s*(\S+), extracted by Magic", netlist, re.MULTILINE))
+    return [name for name in CELLS if name in marked]
+
+
 def agreement(model_error, transistor_error):
     return abs(model_error - transistor_error)
 
@@ -246,7 +252,9 @@ def main():
         return 2
     try:
         with open(netlist) as handle:
-            caps = coupling(handle.read())
+            text = handle.read()
+        caps = coupling(text)
+        extracted = extracted_cells(text)
 
         # block benches and the channel's transfer at this corner
         ota_log = run_ngspice(os.path.join(folder, "ota_ac"), bench_deck("ota_ac.sp", header, netlist))
@@ -270,7 +278,8 @@ def main():
 
     transistor_error = transfer["error_signed_pct"]
     print("note: model_* figures come from the real-number model (model/saptca_model.sv under Verilator), its parameters from the block benches below")
-    print("note: transistor_error_pct and the parameter figures come from ngspice on the channel, the OTA and CMFB extracted, the other blocks schematic")
+    schematic = [name for name in CELLS if name not in extracted]
+    print(f"note: transistor_error_pct and the parameter figures come from ngspice on the channel, extracted: {', '.join(extracted) or 'none'}; schematic: {', '.join(schematic) or 'none'}")
     print("note: agreement_pp is the model's signed transfer error less the transistors', in absolute value")
     for name, value in model.items():
         print(f"{name} = {value:.6g}")

@@ -33,44 +33,54 @@ The OTA's PMOS loads are high-swing cascode current sources whose gate bias come
 
 ## Results
 
-The extracted figures come from the CI run of `signoff run signoff/saptca.toml` at commit f912cf5, in which the OTA and the CMFB are simulated from their extracted layouts (capacitance only) and the bias, switches and input common-mode feedback from their schematics. The schematic figures come from one `signoff run` of a copy of that configuration without the two layout keys and the planted faults, at the same commit. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_hot (1.98 V, 125 C, low). The noise rows run at 125 C at every corner, and the mismatch rows at tt. Every transient bench resolves its switch and clock edges (gear integration at a relative tolerance of 1e-4), and halving its step moves no figure by more than a tenth of its margin at tt and ff_hot (`doc/notes/step-convergence.md`).
+The extracted figures come from the CI run of `signoff run signoff/saptca.toml` at commit b2a3ad0, in which every leaf (the OTA, the CMFB, the bias, the switches, the input common-mode feedback amplifier and the capacitor leaf) is simulated from its extracted layout (capacitance only), with the channel's joins as the loads in `benches/channel_joins.spice`. The schematic figures come from one `signoff run` of a copy of that configuration without the layout keys and the planted faults, at commit 8ed457b, whose circuits b2a3ad0 keeps. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_hot (1.98 V, 125 C, low). The noise rows run at 125 C at every corner, and the mismatch rows at tt. Every transient bench resolves its switch and clock edges (gear integration at a relative tolerance of 1e-4), and halving its step moves no figure by more than a tenth of its margin at tt and ff_hot (`doc/notes/step-convergence.md`, run with the OTA and the CMFB extracted).
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|---|
-| Transfer error, dC of +-0.5 pF | at most 1.0 % | 0.20 % | 0.45 % (ff_hot) | 0.21 % | 0.46 % (ff_hot) | met |
-| Transfer error, eight mismatch samples | at most 1.0 % | 0.13 to 0.26 % | 0.26 % | 0.09 to 0.25 % | 0.25 % | met |
-| Input common-mode shift in transfer | at most 30 mV | 0.27 mV | 0.78 mV (ss_hot) | 0.26 mV | 0.78 mV (ss_hot) | met |
-| Input common-mode peak in transfer (project row) | at most 30 mV | 12.3 mV | 21.1 mV (ff_hot) | 12.3 mV | 21.3 mV (ff_hot) | met |
+| Transfer error, dC of +-0.5 pF | at most 1.0 % | 0.19 % | 0.47 % (ff_hot) | 0.16 % | 0.87 % (ff_hot) | met |
+| Transfer error, eight mismatch samples | at most 1.0 % | 0.17 to 0.28 % | 0.28 % | 0.10 to 0.24 % | 0.24 % | met |
+| Input common-mode shift in transfer | at most 30 mV | 0.32 mV | 1.10 mV (ss_hot) | 0.52 mV | 4.50 mV (ff_hot) | met |
+| Input common-mode peak in transfer (project row) | at most 30 mV | 12.3 mV | 21.6 mV (ff_hot) | 12.4 mV | 21.7 mV (ff_hot) | met |
 | Supply current | at most 0.40 mA | 0.339 mA | | 0.339 mA | | met |
 | OTA DC gain | at least 64 dB | 75.1 dB | 73.7 dB (ff_hot) | 75.1 dB | 73.6 dB (ff_hot) | met, stretch 72 dB met |
-| Differential-loop phase margin | at least 60 deg | 88.1 deg | 88.1 deg (tt) | 88.0 deg | 88.0 deg (tt) | met |
-| Common-mode loop phase margin | at least 60 deg | 83.0 deg | 75.5 deg (ss_cold) | 83.0 deg | 75.3 deg (ss_cold) | met |
-| Output noise, 100 Hz to 100 MHz at 125 C (estimate from .noise) | at most 400 uV | 297.2 uV | 318.0 uV (ff_hot) | 294.2 uV | 314.8 uV (ff_hot) | met, stretch 250 uV missed |
-| Bias settling after a 10 us ramp | at most 5 us | 0 us | 0.49 us (ss_cold) | 0 us | 0.49 us (ss_cold) | met |
-| Output common mode after preset, settled within 0.2 mV a period (project row) | within 10 mV | -0.2 mV | 1.9 mV (ff_hot) | 0.9 mV | 1.8 mV (ss_hot) | met |
-| Input common-mode feedback output in transfer (project rows) | 0.25 to 1.55 V | 0.89 to 0.91 V | 0.52 to 1.21 V | 0.89 to 0.91 V | 0.51 to 1.21 V | met |
-| Input common-mode feedback phase margin, transfer (project row) | at least 60 deg | 89.4 deg | 89.1 deg (ff_hot) | 89.5 deg | 89.1 deg (ff_hot) | met |
-| Input common-mode feedback at unity gain in reset (project row) | at least 45 deg | 56.0 deg | 51.3 deg (ff_hot) | 56.0 deg | 51.3 deg (ff_hot) | met |
-| Untrimmed output offset, sigma of 30 samples (project row) | at most 8 mV | 6.82 mV | | 6.00 mV | | met |
+| Differential-loop phase margin | at least 60 deg | 88.1 deg | 88.1 deg (tt) | 88.1 deg | 88.1 deg (tt) | met |
+| Common-mode loop phase margin | at least 60 deg | 83.1 deg | 75.6 deg (ss_cold) | 83.1 deg | 75.3 deg (ss_cold) | met |
+| Output noise, 100 Hz to 100 MHz at 125 C (estimate from .noise) | at most 400 uV | 296.5 uV | 318.1 uV (ff_hot) | 293.0 uV | 314.4 uV (ff_hot) | met, stretch 250 uV missed |
+| Bias settling after a 10 us ramp | at most 5 us | 0 us | 0.42 us (ss_cold) | 0 us | 0.40 us (ss_cold) | met |
+| Output common mode after preset, settled within 0.2 mV a period (project row) | within 10 mV | -0.3 mV | 1.6 mV (ff_hot) | 0.3 mV | 1.7 mV (ss_hot) | met |
+| Input common-mode feedback output in transfer (project rows) | 0.25 to 1.55 V | 0.90 to 0.91 V | 0.51 to 1.21 V | 0.89 to 0.91 V | 0.57 to 1.17 V | met |
+| Input common-mode feedback phase margin, transfer (project row) | at least 60 deg | 89.2 deg | 88.9 deg (ff_hot) | 96.8 deg | 96.0 deg (ss_hot) | met |
+| Input common-mode feedback at unity gain in reset (project row) | at least 45 deg | 58.8 deg | 53.9 deg (ff_hot) | 56.4 deg | 51.7 deg (ff_hot) | met |
+| Untrimmed output offset, sigma of 30 samples (project row) | at most 8 mV | 6.96 mV | | 6.00 mV | | met |
 | Power-up, `ready` with `rst_n` at 10.25 us (project row) | 19 to 20 us | 19.00 us | 19.00 us | 19.00 us | 19.00 us | met |
 | Power-up, transfers before `ready` (project row) | none | 0 | 0 | 0 | 0 | met |
-| Power-up, first transfer after `ready`, dC of +0.5 pF, offset included (project row) | at most 1 % | 0.19 % | 0.43 % (ss_cold) | 0.20 % | 0.44 % (ss_cold) | met |
-| Model against transistors, transfer error difference | at most 0.25 pp | 0.058 pp | 0.149 pp (ff_hot) | 0.063 pp | 0.160 pp (ff_hot) | met |
+| Power-up, first transfer after `ready`, dC of +0.5 pF, offset included (project row) | at most 1 % | 0.20 % | 0.40 % (ss_cold) | 0.11 % | 0.71 % (ff_hot) | met |
+| Model against transistors, transfer error difference | at most 0.25 pp | 0.058 pp | 0.152 pp (ff_hot) | 0.106 pp | 0.113 pp (ss_cold) | met |
 | Sequencer testbench around the model, failed checks | 0 | | | 0 | | met (logic, no corner) |
 | Sequencer reset test, outputs unknown after reset | 0 | | | 0 | | met (logic, no corner) |
 | Sequencer flow: violations, worst setup and hold slack, slow and fast corners with a 5 % derate | 0, at least 0 ns, at least 0 ns | | | 0, 17.36 ns, 0.20 ns | | met (routed) |
 
-In the CI run at commit f912cf5 the transfer with the assembled core extracted flat, joins included (`signoff/saptca_flat.toml`), reads 0.2064 % at tt and 0.4614 % at ff_hot, against 0.2065 % and 0.4625 % with the two extracted leaves, so the joins carry no coupling that the leaves miss. `make pex` prints the two side by side.
+The drawn leaves' own rows, each on the leaf alone in its configuration of kind analog, in the same CI run:
 
-The transfer error comes mostly from the OTA's finite gain at the swing ends, about 0.22 % at ff_hot from the balanced gain of 73.6 dB and a feedback factor near 0.097 with the capacitors low, and more where the outputs approach their limits. The input common-mode residue adds under 0.1 %. The untrimmed offset's Pelgrom estimate is 4.8 mV at the output (`doc/notes/offset-samples.md`). The sampled reset noise, about 231 uV rms on each output at 125 C by hand from sqrt(kT Ctot)/Cf with Ctot of 9.73 pF, does not appear in `.noise` and is not in the noise figure.
+| Leaf | Row | Limit | tt | ss_cold | ff_hot | Area |
+|---|---|---|---|---|---|---|
+| `saptca_caps` | Cf pair mismatch, `cf_pair_mismatch` | at most 0.1 % | 0 % | 0 % | 0 % | 7,506 um2 |
+| `saptca_bias` | settling after a 10 us ramp, `bias_leaf_settle` | at most 5 us | 0.16 us | 0.35 us | 0.06 us | 13,104 um2 |
+| `saptca_switches` | worst on-resistance, `switch_leaf_resistance` | at most 5 kOhm | 0.90 kOhm | 3.61 kOhm | 0.56 kOhm | 1,680 um2 |
+| `saptca_icmfb` | auto-zero phase margin, `icmfb_leaf_phase_margin` | at least 45 deg | 57.2 deg | 51.1 deg | 51.3 deg | 1,804 um2 |
+| `saptca_core` | open-loop gain, `core_dc_gain` | at least 64 dB | 75.0 dB | 74.4 dB | 73.6 dB | 11,204 um2 |
 
-The blocks' own benches and the transfer also run at seven crossings of the specification's ranges in `signoff/saptca_crossings.toml`, with the OTA and the CMFB extracted, where every row is met in the CI run at commit f912cf5. The transfer error there is 0.11 % to 0.42 %, `icm_peak` 20.0 to 21.3 mV, and the tightest block figures are the DC gain, 72.5 dB at ff, 1.62 V, 125 C with passives low, M7's headroom, 57.8 mV at ss, 1.62 V, -40 C with passives low, and the input common-mode feedback's margin at unity gain, 48.1 deg there. On the schematic the output common mode at those crossings reads -0.5 to 3.9 mV (commit 19001da). It once read 11.2 mV at ff, 1.62 V, 125 C with passives low, which was the default time step stalling the CMFB's correction (`doc/notes/cmfb-schematic-extracted.md`).
+The assembled channel, 256.23 by 233.80 um (59,907 um2), passes DRC in Magic and KLayout and LVS in netgen in `signoff/saptca_channel.toml`, and its transfer with the whole channel extracted flat reads -0.1646 % at tt, +0.2110 % at ss_cold and -0.8731 % at ff_hot (signed), against -0.1621 %, +0.2116 % and -0.8698 % with the leaves extracted one by one, so the two agree within 0.004 points and the joins carry nothing that the leaves and their estimated loads miss. `make pex` prints the two side by side at tt and ff_hot.
 
-The power-up bench (`benches/powerup.sp`) ramps the supply from 0 over 10 us, with the clocks, `vcm` and the excitation scaled by the ramp, and raises `rst_n` at 10.25 us. The sequencer's routed netlist from the flow, typed out as kit cells (`make seq-spice`), drives the channel's `rst`, `xfer` and `preset` from its transistor netlists. At every corner `preset` falls at 17.0 us, `ready` rises at 19.0 us with no transfer before it, and the first transfer, read 470 ns after `xfer` rises, lies within 0.20 to 0.44 % of -dC Vex / Cf. The output common mode at that transfer reads 7.6 to 10.4 mV from `vcm`, which no row holds, against the few mV that `output_common_mode` reads once the transfer bench has settled. In a copy of the ss_cold run extended to 23.5 us, the output common mode during the held reset after preset sits 21 mV high in each `ph1` half and 3.6 mV high in each `ph2` half, and the next two transfers read 3.3 and 1.8 mV, so the residue is gone by the third transfer after `ready`. The excitation keeps running through the held reset and lifts `vicm` in each `ph2` half, where the CMFB refreshes (`doc/notes/held-reset-common-mode.md`). The figures come from the CI run at commit f912cf5, with the OTA and the CMFB extracted, where each power-up run took 273 to 301 s (note "Routed sequencer at ff_hot" has the runs that traced its miscount at ff_hot to the time step).
+With the drawn channel the transfer error at the capacitor corners grows by 0.1 to 0.4 points, because the input common-mode feedback leaves 3.7 to 4.5 mV of the input common-mode step uncorrected. The amplifier's auto-zero gate couples its sense node `s` to its far end by 2.7 fF, 1.5 fF of it the gate's own source to drain capacitance, and the far end follows the amplifier's output, which moves by about 0.3 V to correct the step when the capacitors are low or high. The capacitor leaf's share of that coupling was cut from 2.2 to 0.5 fF. The rest stays, and the transfer holds at 0.87 % at worst (note "Input common-mode feedback sense coupling"). The transfer error otherwise comes mostly from the OTA's finite gain at the swing ends, about 0.22 % at ff_hot from the balanced gain of 73.6 dB and a feedback factor near 0.097 with the capacitors low. The untrimmed offset's Pelgrom estimate is 4.8 mV at the output (`doc/notes/offset-samples.md`). The sampled reset noise, about 231 uV rms on each output at 125 C by hand from sqrt(kT Ctot)/Cf with Ctot of 9.73 pF, does not appear in `.noise` and is not in the noise figure.
+
+The blocks' own benches and the transfer also run at seven crossings of the specification's ranges in `signoff/saptca_crossings.toml`, every leaf extracted, where every row is met in the same CI run. The transfer error there is 0.16 % to 0.87 % (ff, 1.62 V, 125 C), the input common-mode shift 4.25 mV at worst, `icm_peak` up to 21.8 mV, and the tightest block figures are the DC gain, 72.6 dB at ff, 1.62 V, 125 C with passives low, M7's headroom, 57.9 mV at ss, 1.62 V, -40 C with passives low, and the input common-mode feedback's margin at unity gain, 49.0 deg there. That margin read 44.9 deg before the amplifier's Miller capacitor was widened (note "Zero resistor of the drawn amplifier").
+
+The power-up bench (`benches/powerup.sp`) ramps the supply from 0 over 10 us, with the clocks, `vcm` and the excitation scaled by the ramp, and raises `rst_n` at 10.25 us. The sequencer's routed netlist from the flow, typed out as kit cells (`make seq-spice`), drives the channel's `rst`, `xfer` and `preset` from its transistor netlists. At every corner `preset` falls at 17.0 us, `ready` rises at 19.0 us with no transfer before it, and the first transfer, read 470 ns after `xfer` rises, lies within 0.02 to 0.71 % of -dC Vex / Cf, the offset included. The figures come from the CI run at commit b2a3ad0, with every leaf extracted, where each power-up run took 312 to 335 s. The output common mode of the first transfer after `ready` sits a few mV high, because the excitation keeps running through the held reset and lifts `vicm` in each `ph2` half, where the CMFB refreshes, and the third transfer after `ready` is back within 2 mV (`doc/notes/held-reset-common-mode.md`, with the OTA and the CMFB extracted and the earlier input pair).
 
 The datasheet, with each of the OTA's measured entries beside its hand formula and the noise estimates side by side, is `doc/datasheet.rst`.
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the output noise's stretch row of 250 uV, which reads 276.8 to 314.8 uV extracted after three recorded attempts (`doc/notes/noise-stretch.md`), and the plan's parts not built yet, the drawn bias, switches, input common-mode feedback and capacitor leaves, the drawn channel, and the converter with its self-test. The four planted faults are a start-up held off, caught by the bias settling row, the resistor of the `vbnc` replica cut to a tenth, caught by the OTA's gain row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the output noise's stretch row of 250 uV, which reads 275.0 to 314.4 uV extracted after three recorded attempts (`doc/notes/noise-stretch.md`), and the converter with its self-test, which is not built yet. The five planted faults are a start-up injector left off the mirror in the bias's netlist and layout alike, caught by the bias settling row, a resistor of the `vbnc` replica drawn a tenth of its length, caught by the OTA's gain row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, a half plate of Cf left off `inp` in the capacitor leaf's layout, caught by its LVS, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
 
 ## Model
 
@@ -100,28 +110,28 @@ as a single pole at the differential loop's crossover fc, with the time constant
 | `output_range` | largest Vod, where a cascode's drain reaches its source, 2 min(Y - vcm, vcm - X) | `ota_ac`, `x_mv` and `y_mv` |
 | `crossover` | fc | `loop`, `loop_ugf_mhz` |
 | `icm_shift` | dVi, signed, the mean of the two runs, which is what the end-point slope sees | `transfer`, `icm_shift_mean_mv` |
-| `cf`, `ccan`, `cicm_sense`, `cicm_drive` | the kit's MIM capacitors at the corner, 1, 2, 0.15 and 0.6 pF nominal | `sw_cap_mim_ca` and `sw_cap_mim_dw`, as `cf_kit` in `transfer.sp` |
-| `c_inp_outn`, `c_inp_outp`, `c_inn_outp`, `c_inn_outn` | the OTA's input to output capacitance | the extracted `saptca_ota` in `$SIGNOFF_NETLIST` |
+| `cf`, `ccan`, `cicm_sense`, `cicm_drive` | the kit's MIM capacitors at the corner, 1, 2, 0.15 and 0.6 pF nominal, Cf and Ccan each as the capacitor leaf's two plates | `sw_cap_mim_ca` and `sw_cap_mim_dw`, as `cf_kit` in `channel_bench.spice` |
+| `c_inp_outn`, `c_inp_outp`, `c_inn_outp`, `c_inn_outn` | the wiring capacitance from the inputs to the outputs in the OTA and the capacitor leaf | the extracted `saptca_ota` and `saptca_caps` in `$SIGNOFF_NETLIST` |
 | `cs`, `cpad`, `cload`, `vex` | 2 pF, 3 pF, 2 pF and 0.9 V | the transfer bench's sensor, pads, load and excitation |
 
-The `model` bench of `signoff/saptca.toml` (`tools/model_bench.py`) runs `ota_ac`, `loop` and `transfer` at the run's corner with the OTA and the CMFB extracted, writes the parameters, builds the model with its testbench `model/saptca_model_tb.sv`, and compares the two transfer errors, each the end-point slope at dC of +-0.5 pF against -Vex/Cf of the kit. The testbench drives `rst`, `xfer` and `preset` with the transfer bench's phases and reads vod 10 ns before `xfer` falls in the first settled period. `agreement_pp` is the difference of the signed errors, and the row `model_agreement` holds it to 0.25 points. The bench exits non-zero when a simulation, the build or the model fails.
+The `model` bench of `signoff/saptca.toml` (`tools/model_bench.py`) runs `ota_ac`, `loop` and `transfer` at the run's corner with every leaf extracted (its note names them), writes the parameters, builds the model with its testbench `model/saptca_model_tb.sv`, and compares the two transfer errors, each the end-point slope at dC of +-0.5 pF against -Vex/Cf of the kit. The testbench drives `rst`, `xfer` and `preset` with the transfer bench's phases and reads vod 10 ns before `xfer` falls in the first settled period. `agreement_pp` is the difference of the signed errors, and the row `model_agreement` holds it to 0.25 points. The bench exits non-zero when a simulation, the build or the model fails.
 
 | Corner | Model error | Transistor error, extracted | agreement_pp | Bench time |
 |---|---|---|---|---|
-| tt | -0.143 % | -0.206 % | 0.063 pp | 79 s |
-| ss_cold | -0.101 % | -0.145 % | 0.044 pp | 84 s |
-| ss_hot | -0.097 % | -0.167 % | 0.070 pp | 77 s |
-| ff_hot | -0.302 % | -0.462 % | 0.160 pp | 81 s |
+| tt | -0.268 % | -0.162 % | 0.106 pp | 122 s |
+| ss_cold | +0.099 % | +0.212 % | 0.113 pp | 119 s |
+| ss_hot | +0.093 % | +0.176 % | 0.084 pp | 116 s |
+| ff_hot | -0.891 % | -0.870 % | 0.021 pp | 113 s |
 
-These come from the CI run at commit f912cf5, each bench on one thread of a machine running eight. The model reads the error smaller than the transistors by 0.04 to 0.16 points, most at ff_hot. It takes the OTA's gain at the balanced operating point, while the transistors lose gain as the outputs swing 0.20 to 0.25 V each way, which is the likely remainder and is not modelled. dVi/Vex is worth up to 0.09 points (ff_hot). The extracted input to output coupling nets 12 aF on Cf, about 0.001 points.
+These come from the CI run at commit b2a3ad0, each bench on one thread of a machine running eight. The model reads the error 0.02 to 0.11 points more negative than the transistors. It takes dVi, 0.5 to 4.5 mV, from the transfer bench, which carries the input common-mode feedback's residue at the capacitor corners into both. It takes the OTA's gain at the balanced operating point, while the transistors lose gain as the outputs swing 0.20 to 0.25 V each way, which is not modelled. The extracted coupling from the inputs to the outputs nets 1.54 fF on Cf, mostly the capacitor leaf's top-plate stubs over their own bottom plates, about 0.15 points, and the model and the transistors carry it alike. With the OTA and the CMFB alone extracted (CI run at commit f912cf5) the model read 0.04 to 0.16 points smaller than the transistors.
 
 `make tempsweep` runs the model bench at tt and 1.8 V at fifteen temperatures from -40 to 125 C and writes the model's error at each to `doc/tempsweep.csv`, with the failure in place of `ok` where a run fails. At commit f912cf5 it reads -0.143 to -0.168 %, lowest near 40 C, and neighbouring temperatures differ by 0.010 points at most. The steps of up to 0.08 points that it once showed came from the default time step, which resolved the auto-zero's gate chain out of order in alternate periods (`doc/notes/icmfb-alternation.md`).
 
-With the planted fault `tests/faults/vbnc_resistor_short.patch` the OTA's gain falls to 16.3 to 17.0 dB at every corner in the CI run, which `dc_gain` catches. At commit 2daa661, with the narrower input pair, the model bench read -89 % from the model and -54 % from the transistors at tt under it, so `model_agreement` fails as well, because a single pole at the 81 kHz crossover that `loop` then measures is far from settled when vod is read.
+With the planted fault `tests/faults/vbnc_resistor_short.patch`, which draws the resistor under the `vbnc` replica a tenth of its length, the OTA's gain falls to 16.5 to 17.2 dB at every corner in the CI run at commit b2a3ad0, which `dc_gain` catches. With `tests/faults/no_startup.patch` the bias settles only after 6.0 to 30 us. At commit 2daa661, with the narrower input pair, the model bench read -89 % from the model and -54 % from the transistors at tt under it, so `model_agreement` fails as well, because a single pole at the 81 kHz crossover that `loop` then measures is far from settled when vod is read.
 
 ## Layout
 
-Every leaf is drawn by a short Magic Tcl script in `layout/` from the kit's device generators, and the procedures that the scripts share (boxes, vias, taps, a generator device placed by its centre, pins) are in `layout/draw.tcl`, with the row-transistor procedures of the switch and amplifier scripts in `layout/fets.tcl`. `saptca_core.tcl` places the OTA and the CMFB and draws only their joins, and `saptca_channel.tcl` places the core and the four other leaves and draws only the joins between them. Each leaf is judged alone by a configuration of kind analog (DRC in Magic and KLayout, LVS in netgen, and one row on a bench that holds the leaf alone), and `signoff/saptca_channel.toml` judges the assembled channel.
+Every leaf is drawn by a short Magic Tcl script in `layout/` from the kit's device generators, and the procedures that the scripts share (boxes, vias, taps, a generator device placed by its centre, multi-finger units, pins, and Magic's DRC count with the gds write that ends each script) are in `layout/draw.tcl`, with the single-finger transistors and inverter columns of the switch and amplifier scripts in `layout/fets.tcl`. `saptca_core.tcl` places the OTA and the CMFB and draws only their joins, and `saptca_channel.tcl` places the core and the four other leaves and draws only the joins between them. Each leaf is judged alone by a configuration of kind analog (DRC in Magic and KLayout, LVS in netgen, and one row on a bench that holds the leaf alone), and `signoff/saptca_channel.toml` judges the assembled channel.
 
 | Leaf | Size, um | Matching | Row on the leaf alone |
 |---|---|---|---|
@@ -138,7 +148,19 @@ In the channel the capacitor leaf's input pins face the OTA's across a 12 um gap
 
 The channel's own estimated loads for the joins stand in `benches/channel_joins.spice`: each net's capacitance in the flat extraction of the drawn channel less the leaves' own extractions, plus the 0.24 fF from `sense` to `icmo`, which the input common-mode feedback feeds straight back. The benches of `signoff/saptca.toml` add them to the leaves extracted one by one, and the flat channel's bench (`benches/transfer_flat.sp`) sets them to zero.
 
-LAYOUT_FIGURES
+The figures below come from the CI run at commit b2a3ad0 and from `signoff extract` of each configuration at that commit.
+
+| Figure | Value | Source |
+|---|---|---|
+| channel area | 256.23 by 233.80 um, 59,907 um2 | `signoff/saptca_channel.toml` |
+| leaf areas | core 11,204, capacitor leaf 7,506, bias 13,104, switches 1,680, amplifier 1,804 um2 | each leaf's configuration |
+| wiring capacitance | channel 3049 fF, core 1098 fF, capacitor leaf 318 fF, bias 931 fF, switches 217 fF, amplifier 187 fF | `wiring_fF` of each configuration |
+| added by the channel's joins | 47.7 fF on outp, 36.6 fF on outn, 6.5 and 6.7 fF on the inputs, 26.4 fF on `vbn`, 33 fF on each CMFB phase | flat channel less the leaves, `benches/channel_joins.spice` |
+| Cf pair, extracted, at tt | 999.7 fF each against 998.2 fF on the schematic | `caps_ratio` |
+| inputs to the wrong output, capacitor leaf | 0.007 fF each | `caps_ratio` |
+| `s` to `o`, and `s` to the auto-zero gate's far end | 0.77 fF and 2.68 fF | `build/extracted/saptca_channel.spice` |
+
+`signoff/saptca_core.toml` judges the assembled core and holds the planted layout fault `tests/faults/ota_input_gate.patch`, which puts one unit of M1 on the `inn` track and is caught by LVS. `signoff/saptca_caps.toml` holds `tests/faults/caps_half_open.patch`, which leaves one half plate of Cfp off `inp` and is caught by the capacitor leaf's LVS.
 
 ## Sequencer
 
@@ -213,12 +235,12 @@ Run the tests (unit tests of the measurements, plots and netlist conversion, the
 |---|---|---|
 | `saptca.toml` | models | the specification's rows and the project's, with every leaf extracted, and the sequencer's testbench, reset test and flow |
 | `saptca_crossings.toml` | models | the blocks' benches and the transfer at seven crossings of the specification's ranges, every leaf extracted |
-| `saptca_schematic.toml` | models | figures that read device parameters by name (`ota_op`, the start-up branch's current, the input pair's noise share), and the noise on the schematic |
+| `saptca_schematic.toml` | models | figures that read device parameters by name (`ota_op`, the input pair's noise share, and `startup_current`, the start-up branch's current, which no row reads and which runs only by `signoff sim`), and the noise on the schematic |
 | `saptca_channel.toml` | analog | the assembled channel's DRC and LVS, and its transfer extracted flat at tt, ss_cold and ff_hot |
 | `saptca_core.toml` | analog | the assembled core's DRC, LVS and gain, and the OTA's layout fault |
 | `saptca_caps.toml`, `saptca_bias.toml`, `saptca_switches.toml`, `saptca_icmfb.toml` | analog | each new leaf's DRC, LVS and one row on the leaf alone, and the capacitor leaf's layout fault |
 
-`.ci/run` installs pytest, runs the first command above (`make sim CORNER=ss VDD=1.62 TEMP=-40`) as a new user would on a fresh clone, and then `make check`. The whole run at commit f912cf5 took 867 s on 8 cores, with one single-thread job beside it, and ended in SIGNOFF PASS for every configuration. The slowest bench runs are the power-up bench's, 273 to 301 s each, then the model bench, 77 to 84 s at each corner, and the transfer's two 11 us transients, about 75 s. Every transient bench runs with gear integration at a relative tolerance of 1e-4, which resolves the switch and clock edges (note "Time step of the transient benches"). The sequencer's flow takes about 50 s on two threads, and runs twice, once for the power-up bench's netlist and once as the `flow` bench.
+`.ci/run` installs pytest, runs the first command above (`make sim CORNER=ss VDD=1.62 TEMP=-40`) as a new user would on a fresh clone, and then `make check`. The whole run at commit b2a3ad0 took 1198 s on 8 cores, in a clean clone with an empty home, and ended in SIGNOFF PASS for every configuration, of which `signoff run signoff/saptca.toml` took 713 s for its rows and 27 s for its faults. The slowest bench runs are the power-up bench's, 312 to 335 s each, then the model bench, 113 to 122 s at each corner, and the transfer's two 11 us transients, about 99 s with every leaf extracted, the flat channel's as long. Every transient bench runs with gear integration at a relative tolerance of 1e-4, which resolves the switch and clock edges (note "Time step of the transient benches"). The sequencer's flow takes about 50 s on two threads, and runs twice, once for the power-up bench's netlist and once as the `flow` bench.
 
 ## Files
 
