@@ -20,9 +20,11 @@ xstb vdd 0 0 0 0 0 hi inpb innb outpb outnb level level exnb p1b p1bb p2b p2bb p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * 1 A at 1 kHz into each switch's far node while a source holds the near one, so the
-* far node's voltage is the on-resistance
+* far node's voltage is the on-resistance. tools/measure.py takes the worst level
 let levels = vector(15)*0.05 + 0.5
 let ron_in = vector(15)
 let ron_short = vector(15)
@@ -39,11 +41,7 @@ while k < 15
   destroy
   let k = k + 1
 end
-let ron_in_max_kohm = vecmax(ron_in)/1e3
-let ron_short_max_kohm = vecmax(ron_short)/1e3
-let ron_exn_max_kohm = vecmax(ron_exn)/1e3
-let ron_pre_max_kohm = vecmax(ron_pre)/1e3
-let ron_max_kohm = max(max(ron_in_max_kohm, ron_short_max_kohm), max(ron_exn_max_kohm, ron_pre_max_kohm))
-print ron_in_max_kohm ron_short_max_kohm ron_exn_max_kohm ron_pre_max_kohm ron_max_kohm
+setscale levels
+wrdata switches.dat ron_in ron_short ron_exn ron_pre
 .endc
 .end

@@ -380,5 +380,4 @@ foreach {name x} [list outp $outp_own outn $outn_own exn $exn_w s $s_x o $o_x] {
 }
 
 puts [format "size: %.3f x %.3f" $width $top]
-puts [format "o at %.3f, s at %.3f" $o_x $s_x]
 finish saptca_caps

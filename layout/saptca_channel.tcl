@@ -27,8 +27,9 @@ set caps_x 4.0
 set core_x 144.23
 set switch_x 4.3
 set switch_y 69.0
+set caps_w 128.93
 set amp_w 78.445
-set amp_x [expr {4.0 + 128.93 - $amp_w}]
+set amp_x [expr {$caps_x + $caps_w - $amp_w}]
 set amp_y 100.4
 set bias_x 4.0
 set bias_y 129.8
@@ -41,7 +42,7 @@ place saptca_bias $bias_x $bias_y
 
 # leaf pins in channel coordinates
 set caps_top 58.22
-set caps_east [expr {$caps_x + 128.93}]
+set caps_east [expr {$caps_x + $caps_w}]
 foreach {name x} {exn 9.42 outp 45.24 outn 48.06 o 91.76 s 111.0 inp 1.1 inn 1.9} {
     set caps($name) [expr {$caps_x + $x}]
 }

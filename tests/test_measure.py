@@ -528,6 +528,24 @@ def test_switches_worst_can_be_the_auto_zero_gate(folder):
     assert measure.switches(folder)["ron_max_kohm"] == pytest.approx(5.2)
 
 
+@pytest.mark.parametrize("worst", [0, 14])
+def test_switch_leaf_takes_each_worst_level(folder, worst):
+    rows = [[0.5 + 0.05 * k, 1000, 900 + 10 * k, 3100 if k == worst else 800, 700] for k in range(15)]
+    write(os.path.join(folder, "switches.dat"), SWITCH_COLUMNS[:-1], rows)
+    figures = measure.switch_leaf(folder)
+    assert figures["ron_exn_max_kohm"] == pytest.approx(3.1)
+    assert figures["ron_short_max_kohm"] == pytest.approx(1.04)
+    assert figures["ron_max_kohm"] == pytest.approx(3.1)
+    assert "ron_az_max_kohm" not in figures
+
+
+def test_switch_leaf_missing_column_fails(folder):
+    rows = [[0.5 + 0.05 * k, 1000, 1000, 1000] for k in range(15)]
+    write(os.path.join(folder, "switches.dat"), SWITCH_COLUMNS[:4], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.switch_leaf(folder)
+
+
 def test_switches_negative_resistance_fails(folder):
     write(os.path.join(folder, "switches.dat"), SWITCH_COLUMNS,
           [[0.5, 1000, 1000, 1000, 1000, 1000], [0.55, -5, 1000, 1000, 1000, 1000]])

@@ -445,18 +445,29 @@ def startup_current(folder):
 # switches
 
 SWITCHES = ["in", "short", "exn", "pre", "az"]
+LEAF_SWITCHES = ["in", "short", "exn", "pre"]
 
 
-def switches(folder):
+def on_resistance(folder, names):
+    """Worst on-resistance of each named switch over the passed levels, and of them all."""
     path = os.path.join(folder, "switches.dat")
-    table = read_table(path, ["levels"] + [f"ron_{name}" for name in SWITCHES])
+    table = read_table(path, ["levels"] + [f"ron_{name}" for name in names])
     figures = {}
-    for name in SWITCHES:
+    for name in names:
         if any(value <= 0 for value in table[f"ron_{name}"]):
             raise MeasureError(f"{path}: a resistance of the {name} switch is not positive")
         figures[f"ron_{name}_max_kohm"] = max(table[f"ron_{name}"]) / 1e3
     figures["ron_max_kohm"] = max(figures.values())
     return figures
+
+
+def switches(folder):
+    return on_resistance(folder, SWITCHES)
+
+
+def switch_leaf(folder):
+    """The switch leaf alone, which holds no auto-zero gate."""
+    return on_resistance(folder, LEAF_SWITCHES)
 
 
 # power-up under the sequencer
@@ -521,7 +532,7 @@ def powerup(folder):
     }
 
 
-BENCHES = {"transfer": transfer, "offset": offset, "ota_ac": ota_ac, "ota_range": ota_range, "ota_slew": ota_slew, "loop": loop, "noise": noise, "noise_pair": noise_pair, "startup": startup, "startup_current": startup_current, "switches": switches, "icmfb_ac": icmfb_ac, "powerup": powerup}
+BENCHES = {"transfer": transfer, "offset": offset, "ota_ac": ota_ac, "ota_range": ota_range, "ota_slew": ota_slew, "loop": loop, "noise": noise, "noise_pair": noise_pair, "startup": startup, "startup_current": startup_current, "switches": switches, "switch_leaf": switch_leaf, "icmfb_ac": icmfb_ac, "powerup": powerup}
 
 
 def show(figures):

@@ -235,3 +235,40 @@ The checks above halved the step of the transfer only and tightened reltol on th
 | ff_hot | core ocm_mv | 1.507 | 1.527 | +0.020 | 1.85 | yes |
 
 `ready_us` is printed to 0.1 ns, and both runs print the same value. The power-up's `first_ocm_mv`, which no row holds, moves by 0.003 mV at tt and 0.019 mV at ff_hot. `ota_slew` has no row and was not run with the halved step. With these, halving the step moves no row figure of any transient bench by more than a tenth of its margin at tt and ff_hot.
+
+## The drawn channel, step halved, commit 1c2710e
+
+With every leaf extracted the transient figures changed, so the step was halved once more on copies of the decks of the CI run at commit 1c2710e (each `tran` step and its limit halved, every copy in a folder of its own with signoff's `.spiceinit`, one ngspice thread each, the figures read by `tools/measure.py` from both). `transfer_flat` is the channel extracted flat in `signoff/saptca_channel.toml`, and `bias_settle` the bias leaf alone in `signoff/saptca_bias.toml`. No figure moved by more than a tenth of its margin.
+
+| Bench | Corner | Figure | Converged | Halved step | Difference | Tenth of margin |
+|---|---|---|---|---|---|---|
+| transfer | tt | error_pct | 0.162051 | 0.162047 | -0.000004 | 0.0838 |
+| transfer | tt | icm_shift_mv | 0.5197 | 0.5192 | -0.0006 | 2.95 |
+| transfer | tt | icm_peak_mv | 12.416 | 12.417 | +0.001 | 1.76 |
+| transfer | tt | idd_ma | 0.339398 | 0.339398 | 0 | 0.00606 |
+| transfer | tt | ocm_mv | 0.2717 | 0.2692 | -0.0025 | 0.973 |
+| transfer | ss_cold | error_pct | 0.211635 | 0.211582 | -0.000053 | 0.0788 |
+| transfer | ss_cold | icm_shift_mv | 3.6802 | 3.6805 | +0.0003 | 2.63 |
+| transfer | ss_cold | icm_peak_mv | 21.312 | 21.298 | -0.014 | 0.869 |
+| transfer | ss_cold | icmfb_out_max_v | 1.17456 | 1.17458 | +0.00002 | 0.0375 |
+| transfer | ff_hot | error_pct | 0.869832 | 0.869521 | -0.000311 | 0.0130 |
+| transfer | ff_hot | icm_shift_mv | 4.4965 | 4.4930 | -0.0035 | 2.55 |
+| transfer | ff_hot | icm_peak_mv | 21.674 | 21.655 | -0.019 | 0.833 |
+| transfer | ff_hot | ocm_mv | 0.2948 | 0.2999 | +0.0051 | 0.971 |
+| transfer | ff_hot | icmfb_out_min_v | 0.56970 | 0.56966 | -0.00004 | 0.0320 |
+| transfer_flat | tt | error_pct | 0.164594 | 0.164280 | -0.000314 | 0.0835 |
+| transfer_flat | ff_hot | error_pct | 0.873146 | 0.874345 | +0.001199 | 0.0127 |
+| transfer_flat | ff_hot | icm_shift_mv | 4.5224 | 4.5387 | +0.0163 | 2.55 |
+| offset | tt, sample 1 | out_offset_mv | 3.41217 | 3.41219 | +0.00002 | 0.200 |
+| offset | tt, sample 2 | out_offset_mv | -10.2472 | -10.2472 | 0 | 0.200 |
+| startup | ss_cold | settle_us | 0.39829 | 0.39842 | +0.00013 | 0.460 |
+| bias_settle | tt | settle_us | 0.16250 | 0.16375 | +0.00125 | 0.484 |
+| bias_settle | ss_cold | settle_us | 0.34750 | 0.34875 | +0.00125 | 0.465 |
+| powerup | tt | ready_us | 19.0012 | 19.0012 | 0 | 0.00012 |
+| powerup | tt | early_transfers | 0 | 0 | 0 | 0 |
+| powerup | tt | first_error_pct | 0.112811 | 0.112768 | -0.000043 | 0.0887 |
+| powerup | ff_hot | ready_us | 19.0010 | 19.0010 | 0 | 0.00010 |
+| powerup | ff_hot | early_transfers | 0 | 0 | 0 | 0 |
+| powerup | ff_hot | first_error_pct | 0.711078 | 0.711051 | -0.000027 | 0.0289 |
+
+The `exn_err_mv` and the other figures of the transfer benches moved by less than a hundredth of their margins. `bias_settle` reads the settling time on its own output grid of 5 ns, which is what its difference is.
