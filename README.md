@@ -33,7 +33,7 @@ The OTA's PMOS loads are high-swing cascode current sources whose gate bias come
 
 ## Results
 
-The extracted figures come from the CI run of `signoff run signoff/saptca.toml` at commit b2a3ad0, in which every leaf (the OTA, the CMFB, the bias, the switches, the input common-mode feedback amplifier and the capacitor leaf) is simulated from its extracted layout (capacitance only), with the channel's joins as the loads in `benches/channel_joins.spice`. The schematic figures come from one `signoff run` of a copy of that configuration without the layout keys and the planted faults, at commit 8ed457b, whose circuits b2a3ad0 keeps. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_hot (1.98 V, 125 C, low). The noise rows run at 125 C at every corner, and the mismatch rows at tt. Every transient bench resolves its switch and clock edges (gear integration at a relative tolerance of 1e-4), and halving its step moves no figure by more than a tenth of its margin at tt and ff_hot (`doc/notes/step-convergence.md`, run with the OTA and the CMFB extracted).
+The extracted figures come from the CI run of `signoff run signoff/saptca.toml` at commit b2a3ad0, in which every leaf (the OTA, the CMFB, the bias, the switches, the input common-mode feedback amplifier and the capacitor leaf) is simulated from its extracted layout (capacitance only), with the channel's joins as the loads in `benches/channel_joins.spice`. The schematic figures come from one `signoff run` of a copy of that configuration without the layout keys and the planted faults, at commit 8ed457b, whose circuits b2a3ad0 keeps. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_hot (1.98 V, 125 C, low). The noise rows run at 125 C at every corner, and the mismatch rows at tt. Every transient bench resolves its switch and clock edges (gear integration at a relative tolerance of 1e-4), and halving its step moves no figure by more than a tenth of its margin (`doc/notes/step-convergence.md`, last run on copies of the decks of the CI run at commit 1c2710e, every leaf extracted).
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|---|
