@@ -3,6 +3,7 @@ VDD ?= 1.8
 TEMP ?= 27
 CONFIG := signoff/saptca.toml
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 
 # process corner to the configuration's corner with the same resistors and capacitors
 corner_tt := tt
@@ -159,7 +160,7 @@ model-check: condition layout
 	exit $$status
 
 tempsweep: layout
-	$(PYTHON) tools/tempsweep.py doc/tempsweep.csv
+	$(PYTHON) tools/tempsweep.py doc/tempsweep.csv $(JOBS)
 
 clean:
 	rm -rf build

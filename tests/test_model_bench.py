@@ -132,6 +132,26 @@ def test_tempsweep_status():
     assert tempsweep.row(-40, -0.1234, "ok") == "-40,-0.1234,ok"
 
 
+def test_tempsweep_split():
+    output = ("model tt temp=-40.0: model_error_pct=-0.15, agreement_pp=0.02\n"
+              "model tt temp=125.0: model_error_pct=-0.17, agreement_pp=0.03\n"
+              "row model_agreement, met: 0.03 pp (at most 0.25) at tt temp=125.0\n")
+    lines = tempsweep.split_sweep(output, [-40, 27, 125])
+    assert tempsweep.status(0, lines[-40]) == (-0.15, "ok")
+    assert tempsweep.status(0, lines[125]) == (-0.17, "ok")
+    # a temperature that the sweep never printed has no figures, whatever the exit code
+    assert tempsweep.status(0, lines[27])[0] is None
+    assert tempsweep.status(0, lines[27])[1].startswith("no model figures")
+
+
+def test_tempsweep_command():
+    command = tempsweep.sweep_command(8)
+    assert command[command.index("-j") + 1] == "8"
+    temperatures = command[command.index("--at") + 1].removeprefix("temp=").split(",")
+    assert [float(t) for t in temperatures] == tempsweep.TEMPERATURES
+    assert temperatures[0] == "-40" and temperatures[-1] == "125"
+
+
 # the model under verilator
 
 # beta of these capacitors is 1 / 9.25
