@@ -38,10 +38,12 @@ clp outp 0 2p
 cln outn 0 2p
 vcf cfkit 0 {cf_kit}
 
-* rst and xfer follow the phases, as the sequencer passes them once ready
-xdut vdd 0 inp inn outp outn vcm ph1 ph2 ph1 ph2 preset saptca_channel
+* rst, xfer and ready through the sequencer's own cells, as once ready
+.include sequencer_path.spice
+xpath vdd 0 ph1 ph2 rst xfer ready saptca_sequencer_path
+xdut vdd 0 inp inn outp outn vcm ph1 ph2 rst xfer preset ready saptca_channel
 .include channel_joins.spice
-xjoins inp inn outp outn xdut.exn xdut.vicm xdut.sense xdut.icmo xdut.vbn xdut.vbnc xdut.vbpc xdut.vbp vcm xdut.p1 xdut.p1b xdut.p2 xdut.p2b xdut.pre xdut.preb ph1
+xjoins inp inn outp outn xdut.exn xdut.vicm xdut.sense xdut.icmo xdut.vbn xdut.vbnc xdut.vbpc xdut.vbp vcm xdut.p1 xdut.p1b xdut.p2 xdut.p2b xdut.pre xdut.preb rst
 + saptca_channel_joins
 
 * dc paths for nodes that only capacitors reach; the cmfb needs none, because preset

@@ -9,13 +9,13 @@
 .include ../spice/saptca_caps.spice
 .include channel_joins.spice
 
-.subckt saptca_channel_open vdd vss inp inn gp gn oap oan olp oln ia il vcm ph1 ph2 preset
+.subckt saptca_channel_open vdd vss inp inn gp gn oap oan olp oln ia il vcm ph1 ph2 rst xfer preset ready
 xota vdd vss gp gn oap oan vbn vcmfb vbnc vbpc vbp saptca_ota
 xcmfb vdd vss olp oln vcm vbn vcmfb p1 p1b p2 p2b pre preb saptca_cmfb
 xbias vdd vss vbn vbnc vbpc vbp vicm saptca_bias
-xsw vdd vss ph1 ph2 ph1 ph2 preset inp inn olp oln vicm vcm exn p1 p1b p2 p2b pre preb saptca_switches
-xicm vdd vss sense ia ia vbn vcm ph1 saptca_icmfb
+xsw vdd vss ph1 ph2 rst xfer preset ready inp inn olp oln vicm vcm exn p1 p1b p2 p2b pre preb saptca_switches
+xicm vdd vss sense ia ia vbn vcm rst saptca_icmfb
 xcaps vss inp inn olp oln exn sense il saptca_caps
-xjoins inp inn olp oln exn vicm sense il vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb ph1
+xjoins inp inn olp oln exn vicm sense il vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb rst
 + saptca_channel_joins
 .ends

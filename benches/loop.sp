@@ -13,6 +13,10 @@ vph2 ph2 0 {vdd}
 vpre preset 0 0
 vex plate 0 0
 
+* rst, xfer and ready through the sequencer's own cells
+.include sequencer_path.spice
+xpath vdd 0 ph1 ph2 rst xfer ready saptca_sequencer_path
+
 csa plate inp {cs}
 csb plate inn {cs}
 cpp inp 0 3p
@@ -20,7 +24,7 @@ cpn inn 0 3p
 clp olp 0 2p
 cln oln 0 2p
 
-xdut vdd 0 inp inn inp inn oap oan olp oln ia il vcm ph1 ph2 preset saptca_channel_open
+xdut vdd 0 inp inn inp inn oap oan olp oln ia il vcm ph1 ph2 rst xfer preset ready saptca_channel_open
 
 * injection: series sources from each driver (a) to its load (b), and currents into a
 vinjp olp oap dc 0 ac 0

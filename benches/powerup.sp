@@ -45,7 +45,7 @@ cln outn 0 2p
 vcf cfkit 0 {cf_kit}
 
 xseq vdd 0 ph1 ph2 rst_n rst xfer preset ready saptca_seq
-xdut vdd 0 inp inn outp outn vcm ph1 ph2 rst xfer preset saptca_channel
+xdut vdd 0 inp inn outp outn vcm ph1 ph2 rst xfer preset ready saptca_channel
 .include channel_joins.spice
 xjoins inp inn outp outn xdut.exn xdut.vicm xdut.sense xdut.icmo xdut.vbn xdut.vbnc xdut.vbpc xdut.vbp vcm xdut.p1 xdut.p1b xdut.p2 xdut.p2b xdut.pre xdut.preb rst
 + saptca_channel_joins
@@ -67,10 +67,10 @@ rde xdut.exn vcm 1e12 noisy=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(outp) v(outn) v(ready) v(rst) v(xfer) v(preset) v(cfkit)
+save v(vdd) v(outp) v(outn) v(ready) v(rst) v(xfer) v(preset) v(cfkit) v(inp) v(inn)
 
 * tools/measure.py reads the run from one table
 tran 0.5n 20.5u
-wrdata powerup.dat v(vdd) v(outp) v(outn) v(ready) v(rst) v(xfer) v(preset) v(cfkit)
+wrdata powerup.dat v(vdd) v(outp) v(outn) v(ready) v(rst) v(xfer) v(preset) v(cfkit) v(inp) v(inn)
 .endc
 .end

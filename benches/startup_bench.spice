@@ -14,7 +14,7 @@ rph1 ph1 vdd 1k
 rph2 ph2 0 1k
 rpre preset vdd 1k
 xcore vdd 0 inp inn outp outn vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb saptca_core
-xsw vdd 0 ph1 ph2 ph1 ph2 preset inp inn outp outn vicm vcm exn p1 p1b p2 p2b pre preb saptca_switches
+xsw vdd 0 ph1 ph2 ph1 ph2 preset 0 inp inn outp outn vicm vcm exn p1 p1b p2 p2b pre preb saptca_switches
 xicm vdd 0 sense icmo icmo vbn vcm ph1 saptca_icmfb
 xcaps 0 inp inn outp outn exn sense icmo saptca_caps
 

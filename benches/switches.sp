@@ -8,14 +8,14 @@ iina 0 inpa dc 0 ac 1
 iouta 0 outpa dc 0 ac 1
 iexa 0 exna dc 0 ac 1
 rinna inna level 1e12 noisy=0
-xsta vdd 0 hi 0 hi 0 0 inpa inna outpa level level level exna p1a p1ba p2a p2ba prea preba saptca_switches
+xsta vdd 0 hi 0 hi 0 0 hi inpa inna outpa level level level exna p1a p1ba p2a p2ba prea preba saptca_switches
 
 * preset closed
 ioutb 0 outpb dc 0 ac 1
 rinpb inpb level 1e12 noisy=0
 rinnb innb level 1e12 noisy=0
 rexnb exnb level 1e12 noisy=0
-xstb vdd 0 0 0 0 0 hi inpb innb outpb level level level exnb p1b p1bb p2b p2bb preb prebb saptca_switches
+xstb vdd 0 0 0 0 0 hi 0 inpb innb outpb level level level exnb p1b p1bb p2b p2bb preb prebb saptca_switches
 
 * auto-zero gate of the input common-mode feedback closed and its amplifier unbiased.
 * The gate alone is read, from s to its far end

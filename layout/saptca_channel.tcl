@@ -48,7 +48,7 @@ foreach {name x} {exn 9.42 outp 45.24 outn 48.06 o 91.76 s 111.0 inp 1.1 inn 1.9
 }
 foreach {name x} {inp 0.8 inn 1.6 vicm 2.4 exn 23.72 outp 33.55 outn 36.45 vcm 40.9
                   p1b 58.27 p1 60.42 p2b 62.57 p2 64.72 preb 66.87 pre 69.02
-                  xfer 4.915 rst 43.875 ph1 57.475 ph2 61.775 preset 66.075} {
+                  xfer 4.915 rst 43.875 ph1 57.475 ph2 61.775 preset 66.075 ready 16.62} {
     set switch($name) [expr {$switch_x + $x}]
 }
 set switch_top [expr {$switch_y + 24.0}]
@@ -152,9 +152,9 @@ h metal2 60.2 [expr {$strip_vicm - 0.14}] [expr {$switch(vicm) + 0.14}] 0.3
 via2 $switch(vicm) 60.2
 v metal3 $switch(vicm) 60.0 [expr {$switch_y + 0.8}] 0.3
 
-# phases from the switches' north edge to the west edge; rst also up the west strip to
-# the amplifier
-foreach {name y index} {xfer 93.8 11 rst 94.6 10 ph1 95.4 8 ph2 96.2 9 preset 97.0 12} {
+# phases and ready from the switches' north edge to the west edge; rst also up the west
+# strip to the amplifier
+foreach {name y index} {xfer 93.8 11 rst 94.6 10 ph1 95.4 8 ph2 96.2 9 preset 97.0 12 ready 97.8 13} {
     v metal3 $switch($name) [expr {$switch_top - 0.3}] [expr {$y + 0.2}] 0.3
     via2 $switch($name) $y
     h metal2 $y 0 [expr {$switch($name) + 0.14}] 0.4

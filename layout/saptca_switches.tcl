@@ -116,7 +116,7 @@ stack $sd_x(xsin,1) $y
 set inp_x 0.8
 set inn_x 1.6
 set vicm_x 2.4
-foreach {name x top index} [list inp $sd_x(xsip,-1) $y 8 inn $sd_x(xsin,1) $y 9 vicm $axis [dict get $net_y vicm] 12] {
+foreach {name x top index} [list inp $sd_x(xsip,-1) $y 9 inn $sd_x(xsin,1) $y 10 vicm $axis [dict get $net_y vicm] 13] {
     set run_y [dict get $run $name]
     set pin_x [set ${name}_x]
     drop $x $top $run_y
@@ -128,26 +128,31 @@ foreach {name x top index} [list inp $sd_x(xsip,-1) $y 8 inn $sd_x(xsin,1) $y 9 
 set y [dict get $net_y out]
 via3 [expr {$col2 + 0.9}] $y
 via3 [expr {$col4 - 0.9}] $y
-south_pin outp [expr {$col2 + 0.9}] $y 10
-south_pin outn [expr {$col4 - 0.9}] $y 11
+south_pin outp [expr {$col2 + 0.9}] $y 11
+south_pin outn [expr {$col4 - 0.9}] $y 12
 set y [dict get $net_y vcm]
 via3 $vcm_x $y
-south_pin vcm $vcm_x $y 13
+south_pin vcm $vcm_x $y 14
 
-# exn driver, west flank: resistor, lead finger, four pull-down fingers, xfer buffers
+# exn driver, west flank: resistor, lead finger, its enable, three pull-down fingers,
+# xfer buffers
 set rex_x [expr {$col_exn - 1.155 - 0.6 - 2.075}]
 set rex_y 12.5
 device sky130_fd_pr__res_high_po_2p85 xrex $rex_x $rex_y {w 2.85 l 7.34}
-set fingers {xdex0 8 xdex4 10 xdex3 10 xdex2 10 xdex1 10}
+set fingers {xdex0 8 xdexr 10 xdex3 10 xdex2 10 xdex1 10}
 set x [expr {$rex_x - 2.075 - 0.4 - 0.875}]
 foreach {name w} $fingers {
     fet $name sky130_fd_pr__nfet_01v8 $w 0.15 top $x [expr {$n_bottom + $w / 2.0}]
-    source_rail $name -1 $rail
+    set finger_x($name) $x
+    set x [expr {$x - 2.15}]
+    if {$name eq "xdexr"} {
+        source_rail $name -1 $rail
+        continue
+    }
+    if {$name ne "xdex0"} { source_rail $name -1 $rail }
     foreach strap_y {7.0 12.0} {
         if {$strap_y < [diff_edge $name 1] - 0.2} { sdvia [sd $name 1] $strap_y }
     }
-    set finger_x($name) $x
-    set x [expr {$x - 2.15}]
 }
 set rex_bottom [expr {$rex_y - 4.6}]
 set rex_top [expr {$rex_y + 4.7}]
@@ -157,6 +162,13 @@ via1 $rex_x 7.0
 mcon $rex_x [expr {$rex_y - 6.4 + 0.085}]
 rect metal1 [expr {$rex_x - 0.145}] $rail [expr {$rex_x + 0.145}] [expr {$rex_y - 6.4 + 0.085}]
 
+# the lead finger's source to its enable's drain, on metal2 between the exd straps
+foreach y {9.0 10.2} {
+    sdvia [sd xdex0 -1] $y
+    sdvia [sd xdexr 1] $y
+    rect metal2 [expr {[sd xdexr 1] - 0.13}] [expr {$y - 0.15}] [expr {[sd xdex0 -1] + 0.13}] [expr {$y + 0.15}]
+}
+
 # exn from the resistor's top to the reset gate and down to its pin
 set y [dict get $net_y exn]
 via1 $rex_x $y
@@ -165,7 +177,7 @@ rect metal3 [expr {$rex_x - 0.2}] [expr {$y - 0.2}] [expr {$sd_x(xsex,-1) + 0.2}
 via2 $sd_x(xsex,-1) $y
 set exn_x [expr {$rex_x + 1.6}]
 via3 $exn_x $y
-south_pin exn $exn_x $y 14
+south_pin exn $exn_x $y 15
 
 # xfer buffers, then the pull-down gates on metal2 above
 set x [expr {$finger_x(xdex1) - 0.875 - 0.6 - 1.055}]
@@ -174,19 +186,23 @@ set xfer_a [inverter xb11 sky130_fd_pr__nfet_01v8_lvt 1 sky130_fd_pr__pfet_01v8 
 link $xfer_a $xfer_b
 rect nwell [expr {$x - 2.15 - 1.055}] 8.27 [expr {$x + 1.055}] [expr {[ring_edge xb12p 1] + 0.18}]
 set xfert_y [dict get $bus xfert]
-set xfer_y [dict get $bus xfer]
 set out_x [lindex $xfer_b 1]
 stack $out_x $::tap_y
 drop $out_x $::tap_y $xfert_y
 stack $out_x $xfert_y
-rect metal2 [expr {$out_x - 0.14}] [expr {$xfert_y - 0.15}] $finger_x(xdex4) [expr {$xfert_y + 0.15}]
-foreach name {xdex1 xdex2 xdex3 xdex4} { gate_bus $name $xfert_y }
+rect metal2 [expr {$out_x - 0.14}] [expr {$xfert_y - 0.15}] $finger_x(xdex3) [expr {$xfert_y + 0.15}]
+foreach name {xdex1 xdex2 xdex3} { gate_bus $name $xfert_y }
 set in_x [lindex $xfer_a 0]
 rect metal3 [expr {$in_x - 0.2}] $link_y [expr {$in_x + 0.2}] $height
-via2 $in_x $xfer_y
-rect metal2 [expr {$in_x - 0.14}] [expr {$xfer_y - 0.15}] $finger_x(xdex0) [expr {$xfer_y + 0.15}]
-gate_bus xdex0 $xfer_y
 pin xfer metal3 [expr {$in_x - 0.2}] [expr {$height - 0.6}] [expr {$in_x + 0.2}] $height 6
+
+# the enable's gate up to the ready pin on the north edge
+set ready_y 19.8
+set ready_x $finger_x(xdexr)
+gate_bus xdexr $ready_y
+via2 $ready_x $ready_y
+rect metal3 [expr {$ready_x - 0.2}] [expr {$ready_y - 0.2}] [expr {$ready_x + 0.2}] $height
+pin ready metal3 [expr {$ready_x - 0.2}] [expr {$height - 0.6}] [expr {$ready_x + 0.2}] $height 8
 
 # phase buffers, east flank: the reset chain, ph1, ph2, preset
 set x [expr {$col5 + $pitch + 2.0}]
@@ -231,7 +247,7 @@ foreach {name net} {xb7 rstb xb8 rstt xb9 rstb2 xb10 rstt2 xb5 preb xb6 pre} {
 }
 
 # buffered phases to the south edge
-set index 15
+set index 16
 foreach {name net} {xb2 p1 xb1 p1b xb4 p2 xb3 p2b xb6 pre xb5 preb} {
     set out_x [lindex $ends($name) 1]
     if {[lsearch {pre preb} $net] < 0} { stack $out_x $tap_y }
@@ -245,6 +261,13 @@ foreach {name net index} {xb1 ph1 3 xb3 ph2 4 xb7 rst 5 xb5 preset 7} {
     rect metal3 [expr {$in_x - 0.2}] $link_y [expr {$in_x + 0.2}] $height
     pin $net metal3 [expr {$in_x - 0.2}] [expr {$height - 0.6}] [expr {$in_x + 0.2}] $height $index
 }
+
+# ph2 across the cell on metal2 to the lead finger's gate, under the top gate buses
+set ph2_y 20.6
+set ph2_x [lindex $ends(xb3) 0]
+via2 $ph2_x $ph2_y
+rect metal2 [expr {$finger_x(xdex0) - 0.13}] [expr {$ph2_y - 0.15}] [expr {$ph2_x + 0.14}] [expr {$ph2_y + 0.15}]
+gate_bus xdex0 $ph2_y
 
 # supplies
 pin vdd metal1 0 $vdd_y $width $height 1

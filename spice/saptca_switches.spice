@@ -1,4 +1,4 @@
-.subckt saptca_switches vdd vss ph1 ph2 rst xfer preset inp inn outp outn vicm vcm exn p1 p1b p2 p2b pre preb
+.subckt saptca_switches vdd vss ph1 ph2 rst xfer preset ready inp inn outp outn vicm vcm exn p1 p1b p2 p2b pre preb
 
 * cmfb phases
 xb1n p1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 0.5 ns edges into 100 fF
@@ -39,7 +39,7 @@ xb10p rstt2 rstb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377
 xb11n xferb xfer vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt against a minimum p: trips at 0.7 v of xfer
 xb11p xferb xfer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only restores xferb after the transfer
 xb12n xfert xferb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ near minimum, xfert falls in 0.6 ns after the transfer
-xb12p xfert xferb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fanout 5 into the 40 um pull-down, 0.15 ns rise
+xb12p xfert xferb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fanout 4 into the 30 um pull-down, 0.15 ns rise
 
 * input reset to vicm
 xsipn inp rstt vicm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ with p, under 4 kohm from 0.5 to 1.0 v at ss_cold
@@ -62,14 +62,15 @@ xsexn exn rstt2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 p
 xsexp exn rstb2 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 4 pF within 0.2 mV in about 100 ns at ss_cold
 
 * exn to vss in transfer, resistor on the exn side keeps the drain junctions off exn.
-* The excitation starts with the edge of xfer, so a finger on xfer itself starts exn's fall
-* while the chain above turns on the other four, which set the resistance 0.2 ns later.
-* Behind a chain alone exn lagged by 0.8 ns and the inputs' common mode rose 39 mV.
+* The excitation follows ph2, while xfer comes from the sequencer's gates up to a
+* nanosecond later, so the lead finger takes its edge from ph2 itself, through an enable
+* on ready, which changes only while ph1 is high. The chain behind xfer then turns on
+* the other three, which set the resistance.
 xrex exn exd vss sky130_fd_pr__res_high_po w=2.85 l=7.34 $ sets tau to the excitation's 1 kohm x 4 pF at tt
-xdex0 exd xfer vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lead finger: 100 to 150 ohm, 14 fF on xfer
-xdex1 exd xfert vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four of these: 20 to 30 ohm over corners
+xdex0 exd ph2 exr vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lead finger: 100 to 150 ohm, 14 fF on ph2
+xdexr exr ready vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ enable, in the slot of a fourth finger
+xdex1 exd xfert vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ three of these: 25 to 40 ohm over corners
 xdex2 exd xfert vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second finger
 xdex3 exd xfert vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ third finger
-xdex4 exd xfert vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fourth finger
 
 .ends saptca_switches

@@ -98,6 +98,23 @@ def test_cells_dropped_from_deck(tmp_path):
         model_bench.expand(str(tmp_path / "missing.sp"))
 
 
+def test_kit_cells_included_only_where_a_bench_uses_them(tmp_path, monkeypatch):
+    kit = tmp_path / "pdk" / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
+    kit.mkdir(parents=True)
+    (kit / "sky130_fd_sc_hd.spice").write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "gates.sp").write_text("title\nx1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1\n")
+    (tmp_path / "benches" / "plain.sp").write_text("title\n* no sky130_fd_sc_hd__inv_1 here\nr1 a 0 1\n")
+    monkeypatch.setattr(model_bench, "ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    deck = model_bench.bench_deck("gates.sp", "h.spice", "n.spice").splitlines()
+    assert deck[:4] == ["title", ".include h.spice", ".include n.spice", f".include {kit / 'sky130_fd_sc_hd.spice'}"]
+    assert "sky130_fd_sc_hd.spice" not in model_bench.bench_deck("plain.sp", "h.spice", "n.spice")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(MeasureError):
+        model_bench.bench_deck("gates.sp", "h.spice", "n.spice")
+
+
 # parameters from the bench figures
 
 def test_parameters():

@@ -12,8 +12,9 @@ from tables import write  # noqa: E402
 VDD = 1.8
 
 
-def powerup_table(path, ready_at=19e-6, vod=-0.45, early=(), end=20.5e-6, cf=1e-12):
-    """ph1 rises on every whole microsecond and ph2 from 500 ns on; the sequencer passes them once ready."""
+def powerup_table(path, ready_at=19e-6, vod=-0.45, early=(), end=20.5e-6, cf=1e-12, bump=0.0, bump_at=520e-9):
+    """ph1 rises on every whole microsecond and ph2 from 500 ns on; the sequencer passes them once ready.
+    The inputs' common mode sits at 0.87 V and rises by bump for 20 ns from bump_at into each period."""
     rows = []
     step = 5e-9
     for n in range(int(round(end / step)) + 1):
@@ -27,8 +28,9 @@ def powerup_table(path, ready_at=19e-6, vod=-0.45, early=(), end=20.5e-6, cf=1e-
         rst = ph1 or not ready
         transfer = ready and ph2 and time > ready_at + 400e-9
         difference = vod if transfer else 0.0
+        icm = 0.87 + (bump if bump_at <= phase < bump_at + 20e-9 else 0.0)
         rows.append([time, supply, 0.9 + difference / 2, 0.9 - difference / 2, supply * ready, supply * rst,
-                     supply * xfer, supply * (time < 17e-6), cf])
+                     supply * xfer, supply * (time < 17e-6), cf, icm + 0.01, icm - 0.01])
     write(path, measure.POWERUP_COLUMNS, rows)
 
 
@@ -51,6 +53,21 @@ def test_powerup_known_run(folder):
 def test_powerup_against_the_corner_cf(folder):
     powerup_table(os.path.join(folder, "powerup.dat"), vod=-0.45 / 1.1, cf=1.1e-12)
     assert measure.powerup(folder)["first_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_powerup_input_common_mode_peak(folder):
+    powerup_table(os.path.join(folder, "powerup.dat"), bump=0.025)
+    figures = measure.powerup(folder)
+    assert figures["icm_peak_mv"] == pytest.approx(25.0, abs=1e-6)
+    assert figures["transfers_read"] == 1
+    powerup_table(os.path.join(folder, "powerup.dat"), bump=-0.04)
+    assert measure.powerup(folder)["icm_peak_mv"] == pytest.approx(40.0, abs=1e-6)
+
+
+def test_powerup_input_common_mode_peak_outside_the_transfer_is_not_read(folder):
+    # a bump in reset, before ph2 rises, is not part of the transfer
+    powerup_table(os.path.join(folder, "powerup.dat"), bump=0.05, bump_at=100e-9)
+    assert measure.powerup(folder)["icm_peak_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_powerup_counts_transfers_before_ready(folder):

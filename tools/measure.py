@@ -473,7 +473,8 @@ def switch_leaf(folder):
 # power-up under the sequencer
 
 POWERUP_DC = 0.5e-12
-POWERUP_COLUMNS = ["time", "v(vdd)", "v(outp)", "v(outn)", "v(ready)", "v(rst)", "v(xfer)", "v(preset)", "v(cfkit)"]
+POWERUP_COLUMNS = ["time", "v(vdd)", "v(outp)", "v(outn)", "v(ready)", "v(rst)", "v(xfer)", "v(preset)", "v(cfkit)",
+                   "v(inp)", "v(inn)"]
 
 
 def edges(time, values, supply, start, sign=1):
@@ -520,6 +521,19 @@ def powerup(folder):
     preset = edges(time, table["v(preset)"], supply, RAMP_END, -1)
     if not preset:
         raise MeasureError(f"{path}: preset never falls after the ramp")
+
+    # the inputs' common mode in each whole transfer period after ready, from its reset
+    # level 30 ns before ph2 rises, over the phase that the excitation follows
+    icm = [(p + n) / 2 for p, n in zip(table["v(inp)"], table["v(inn)"])]
+    peaks = []
+    for edge in later:
+        start = round((edge - TRANSFER_START) / PERIOD) * PERIOD
+        if start + TRANSFER_END > time[-1]:
+            break
+        level = at(time, icm, start + RESET_READ)
+        peaks.append(max(abs(value - level) for value in window(time, icm, start + TRANSFER_START, start + TRANSFER_END)))
+    if not peaks:
+        raise MeasureError(f"{path}: the run ends before a whole transfer after ready")
     return {
         "ready_us": 1e6 * ready_time,
         "preset_end_us": 1e6 * preset[-1],
@@ -529,6 +543,8 @@ def powerup(folder):
         "first_ocm_mv": 1e3 * (ocm - VCM),
         "first_error_pct": abs(error),
         "first_error_signed_pct": error,
+        "icm_peak_mv": 1e3 * max(peaks),
+        "transfers_read": len(peaks),
     }
 
 

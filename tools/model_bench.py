@@ -81,10 +81,20 @@ def drop_cells(lines, cells):
     return kept
 
 
+def kit_cells():
+    """The kit's standard cells, which the benches' sequencer path instantiates by name."""
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+
+
 def bench_deck(bench, header, netlist):
     lines = expand(os.path.join(ROOT, "benches", bench))
     title, body = lines[0], drop_cells(lines[1:], CELLS)
-    return "\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n"
+    includes = [f".include {header}", f".include {netlist}"]
+    if any("sky130_fd_sc_hd__" in line for line in body if not line.lstrip().startswith("*")):
+        if not os.path.isfile(kit_cells()):
+            raise MeasureError(f"{kit_cells()}: no such file, and {bench} instantiates the kit's standard cells")
+        includes.append(f".include {kit_cells()}")
+    return "\n".join([title] + includes + body) + "\n"
 
 
 def kit_deck(header):
