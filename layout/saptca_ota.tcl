@@ -150,13 +150,16 @@ tapbar n [expr {$c+$pr}] 64.4 [expr {$c+$pr}] 105.15
 pnt mcon [expr {$c-$pr+0.4}] 105.065 [expr {$c+$pr-0.4}] 105.235
 
 # tail row
-# M0a M0b M0b M0a; sources to the vss rail, drains (tail) on a strap
+# M0a M0b M0b M0a, 4, 12, 12 and 4 fingers, as wide as four units of 8; sources to the
+# vss rail, drains (tail) on a strap
 set u [uw 8 1]
+set ua [uw 4 1]
+set ub [uw 12 1]
 set x0 [expr {$c - 2*$u - 1.5*$g}]
-unit xm0a1 nfet 5 1 8 top $x0 $yTail
-unit xm0b1 nfet 5 1 8 top [expr {$x0 + ($u+$g)}] $yTail
-unit xm0b2 nfet 5 1 8 top [expr {$x0 + 2*($u+$g)}] $yTail
-unit xm0a2 nfet 5 1 8 top [expr {$x0 + 3*($u+$g)}] $yTail
+unit xm0a1 nfet 5 1 4 top $x0 $yTail
+unit xm0b1 nfet 5 1 12 top [expr {$x0 + $ua + $g}] $yTail
+unit xm0b2 nfet 5 1 12 top [expr {$x0 + $ua + $ub + 2*$g}] $yTail
+unit xm0a2 nfet 5 1 4 top [expr {$x0 + $ua + 2*$ub + 3*$g}] $yTail
 set xe [expr {$x0 + 4*$u + 3*$g}]
 ends xd0 nfet 5 1 top $x0 $xe $yTail 1.0
 set sTail [expr {$yTail + $wTail - 1.0}]
@@ -165,8 +168,8 @@ foreach n {xm0a1 xm0b1 xm0b2 xm0a2} { stretch $n 0 1.0; tie $n 1 $sTail }
 set tVbn 24.4; set tVcm 25.4
 gate xm0a1 $tVbn; gate xm0a2 $tVbn
 gate xm0b1 $tVcm; gate xm0b2 $tVcm
-track $tVbn [expr {$x0 + $u/2 - 0.3}] $W
-track $tVcm [expr {$x0 + 1.5*$u + $g - 0.3}] $W
+track $tVbn [expr {$x0 + $ua/2 - 0.3}] $W
+track $tVcm [expr {$x0 + $ua + $g + $ub/2 - 0.3}] $W
 pin vbn m2 [expr {$W-0.5}] [expr {$tVbn-0.2}] $W [expr {$tVbn+0.2}] 7
 pin vcmfb m2 [expr {$W-0.5}] [expr {$tVcm-0.2}] $W [expr {$tVcm+0.2}] 8
 

@@ -3,14 +3,15 @@
 * each device is split into the units of its drawn row, so that lvs and the
 * mismatch samples see the drawn devices; wiring loads come from the extraction
 
-* tail, split so the cmfb controls half of it; drawn M0a M0b M0b M0a
-* m0a and m0b each 80/1: 120 uA with vdsat near 0.11 V, fits 0.2 V of tail headroom,
-* in 5 um fingers as the bias unit so that they copy its current; m0b equal to m0a,
-* so vcmfb settles near vbn
-xm0a1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=6.525 as=7.25 pd=51.6 ps=60.4 $ half of m0a, 40/1 nf=8
-xm0a2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=6.525 as=7.25 pd=51.6 ps=60.4 $ half of m0a, 40/1 nf=8
-xm0b1 tail vcmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=6.525 as=7.25 pd=51.6 ps=60.4 $ half of m0b, 40/1 nf=8
-xm0b2 tail vcmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=6.525 as=7.25 pd=51.6 ps=60.4 $ half of m0b, 40/1 nf=8
+* tail, split so the cmfb controls three quarters of it; drawn M0a M0b M0b M0a
+* 160/1 in all: 240 uA with vdsat near 0.11 V, fits 0.2 V of tail headroom, in 5 um
+* fingers as the bias unit so that it copies its current. The output common mode sits
+* off vcm by the current mismatch over gm0b, so m0b carries three quarters, which holds
+* it to 10 mV over the mismatch samples at ff_hot
+xm0a1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=3.2625 as=3.9875 pd=25.8 ps=34.6 $ half of m0a, 20/1 nf=4
+xm0a2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=3.2625 as=3.9875 pd=25.8 ps=34.6 $ half of m0a, 20/1 nf=4
+xm0b1 tail vcmfb vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=12 ad=9.7875 as=10.5125 pd=77.4 ps=86.2 $ half of m0b, 60/1 nf=12
+xm0b2 tail vcmfb vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=12 ad=9.7875 as=10.5125 pd=77.4 ps=86.2 $ half of m0b, 60/1 nf=12
 
 * input pair, common centroid: dummy M1 M2 M2 M1 dummy (the dummies are on vss, not listed)
 * m1 and m2 each 300/0.5 nf=20: 150 um2 a side halves the flicker power that sets the
