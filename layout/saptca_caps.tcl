@@ -184,7 +184,7 @@ foreach {name y} [list xcsp $row1_y xcsn [expr {$row2_top - $cs - 2 * $margin}]]
     mim $name $column_x(cs) $y $cs $cs e +1
 }
 foreach name {xccn1 xcfn1 xcip} { trim $name ends }
-trim xcsp middle
+trim xcsp ends
 
 # dummy ring: a strip under and over every column, and the three dummy columns
 set dummies {}
@@ -361,13 +361,23 @@ foreach {y xa xb} [list $join_exn $exn_w $exn_e $join_outn $outn_low $outn_own $
     via1 $xb [expr {$y + 0.2}]
 }
 
-# s: both top plates west to a riser between the drive and sense columns
-riser $s_x [lindex $capm(xcsn) 1] $top
-foreach name {xcsp xcsn} {
-    set y [centre_y $name]
-    stack $s_x $y
-    rect metal4 [expr {$s_x - 0.2}] [expr {$y - 0.2}] [expr {[lindex $capm($name) 0] + 0.5}] [expr {$y + 0.2}]
+# s: each top plate's contact leaves from its outer end to a landing beyond the plate, and
+# both landings join a riser in the gap between the drive and sense columns. The riser
+# runs under a vss metal3 line, with a vss metal2 line on its west, because any coupling
+# from o to s feeds the amplifier's output straight back to its input
+set s_contact [expr {[lindex $capm(xcsp) 0] + 0.36}]
+set s_high [expr {[lindex $capm(xcsp) 3] + 1.7}]
+set s_low [expr {[lindex $capm(xcsn) 1] - 1.7}]
+foreach {name y end} [list xcsp $s_high 3 xcsn $s_low 1] {
+    rect metal4 [expr {$s_contact - 0.2}] [expr {[lindex $capm($name) $end] + ($end == 3 ? -1.5 : 1.5)}] [expr {$s_contact + 0.2}] $y
+    stack $s_contact $y
+    rect metal2 [expr {$s_x - 0.2}] [expr {$y - 0.2}] $s_contact [expr {$y + 0.2}]
 }
+riser $s_x [expr {$s_low - 0.2}] $top
+rect metal3 [expr {[lindex $capm(xcin) 2] + 1.34}] [expr {$s_low - 1.0}] [expr {[lindex $capm(xcsn) 0] - 1.34}] $top
+set s_shield [expr {$s_x - 0.57}]
+rect metal2 [expr {$s_shield - 0.175}] 0.3 [expr {$s_shield + 0.175}] $top
+via1 $s_shield 0.5
 
 # ports
 pin vss metal1 0 0 $width 1.0 1

@@ -168,21 +168,37 @@ h metal2 124.2 [expr {$strip_rst - 0.14}] [expr {$amp(rst) + 0.14}] 0.3
 via2 $amp(rst) 124.2
 v metal3 $amp(rst) [expr {$amp_top - 0.3}] 124.4 0.3
 
-# sense and output of the input common-mode feedback, o also to az, with a vss shield
-# between them, since any coupling from o to s leaves part of the input common-mode step
+# sense and output of the input common-mode feedback, o also to az. o runs on metal4 and s
+# on metal2 well below the amplifier, and where they cross a vss metal3 plate lies between
+# them, since any coupling from o to s leaves part of the input common-mode step
 # uncorrected
-v metal2 $caps(o) [expr {$caps_top - 0.2}] 98.8 0.4
-h metal2 98.6 [expr {$amp(az) - 0.2}] [expr {$amp(o) + 0.2}] 0.3
-foreach x [list $amp(az) $amp(o)] {
-    via2 $x 98.6
-    v metal3 $x 98.4 [expr {$amp_y + 0.6}] 0.3
+set o_y 98.6
+set s_y 94.0
+set plate_x1 [expr {$amp(s) - 1.5}]
+set plate_x2 [expr {$caps(s) + 1.5}]
+set plate_y1 91.6
+set plate_y2 99.2
+h metal4 $o_y [expr {$amp(az) - 0.2}] [expr {$amp(o) + 0.2}] 0.4
+via3 $amp(az) $o_y
+v metal3 $amp(az) [expr {$o_y - 0.2}] [expr {$amp_y + 0.6}] 0.3
+v metal4 $amp(o) $o_y 100.0 0.4
+via3 $amp(o) 99.8
+v metal3 $amp(o) 99.6 [expr {$amp_y + 0.6}] 0.3
+v metal2 $caps(o) [expr {$caps_top - 0.2}] [expr {$plate_y1 - 0.75}] 0.4
+stack $caps(o) [expr {$plate_y1 - 0.75}]
+v metal4 $caps(o) [expr {$plate_y1 - 0.75}] $o_y 0.4
+v metal2 $caps(s) [expr {$caps_top - 0.2}] [expr {$s_y + 0.2}] 0.4
+h metal2 $s_y [expr {$amp(s) - 0.2}] [expr {$caps(s) + 0.2}] 0.4
+v metal2 $amp(s) $s_y 99.985 0.4
+via2 $amp(s) 99.8
+v metal3 $amp(s) 99.6 [expr {$amp_y + 0.6}] 0.3
+rect metal3 $plate_x1 $plate_y1 $plate_x2 $plate_y2
+h metal2 98.4 0.4 [expr {$amp(s) - 0.8}] 0.3
+h metal2 98.4 [expr {$amp(s) + 0.8}] $plate_x2 0.3
+foreach x [list [expr {$plate_x1 + 0.3}] [expr {$amp(s) + 1.2}] [expr {$plate_x2 - 0.3}]] {
+    via2 $x 98.4
 }
-v metal2 $caps(s) [expr {$caps_top - 0.2}] 99.8 0.4
-h metal2 99.6 [expr {$amp(s) - 0.14}] [expr {$caps(s) + 0.2}] 0.3
-via2 $amp(s) 99.6
-v metal3 $amp(s) 99.4 [expr {$amp_y + 0.6}] 0.3
-h metal2 99.1 0.4 113.5 0.3
-via1 0.55 99.1
+via1 0.55 98.4
 
 # vbn from the bias to the amplifier and down the core's gap to its riser
 via2 $bias(vbn) 126.6
