@@ -38,9 +38,9 @@ check: test signoff
 # layout: every leaf, the core that joins the OTA and the CMFB, and the channel that places
 # the core and the other leaves
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES := saptca_ota saptca_cmfb saptca_bias saptca_switches saptca_icmfb saptca_caps
+LEAVES := saptca_ota saptca_cmfb saptca_bias saptca_switches saptca_icmfb saptca_caps saptca_loads
 GDS := $(LEAVES:%=build/gds/%.gds) build/gds/saptca_core.gds build/gds/saptca_channel.gds
-ANALOG := saptca_bias saptca_switches saptca_icmfb saptca_caps saptca_core saptca_channel
+ANALOG := saptca_bias saptca_switches saptca_icmfb saptca_caps saptca_loads saptca_core saptca_channel
 
 layout: $(GDS)
 
