@@ -7,6 +7,7 @@
 .include ../spice/saptca_switches.spice
 .include ../spice/saptca_icmfb.spice
 .include ../spice/saptca_caps.spice
+.include ../spice/saptca_loads.spice
 .include channel_joins.spice
 
 .subckt saptca_channel_open vdd vss inp inn gp gn oap oan olp oln ia il vcm ph1 ph2 preset
@@ -16,6 +17,7 @@ xbias vdd vss vbn vbnc vbpc vbp vicm saptca_bias
 xsw vdd vss ph1 ph2 ph1 ph2 preset inp inn olp oln vicm vcm exn p1 p1b p2 p2b pre preb saptca_switches
 xicm vdd vss sense ia ia vbn vcm ph1 saptca_icmfb
 xcaps vss inp inn olp oln exn sense il saptca_caps
+xloads vss olp oln saptca_loads
 xjoins inp inn olp oln exn vicm sense il vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb ph1
 + saptca_channel_joins
 .ends

@@ -1,4 +1,4 @@
-saptca loop gain in the transfer phase, double injection at the ota outputs
+* saptca loop gain in the transfer phase, double injection at the ota outputs
 .include channel_open.spice
 .param cs=2e-12
 
@@ -17,8 +17,9 @@ csa plate inp {cs}
 csb plate inn {cs}
 cpp inp 0 3p
 cpn inn 0 3p
-clp olp 0 2p
-cln oln 0 2p
+.param cload=2p
+clp olp 0 {cload}
+cln oln 0 {cload}
 
 xdut vdd 0 inp inn inp inn oap oan olp oln ia il vcm ph1 ph2 preset saptca_channel_open
 

@@ -2,6 +2,7 @@
 * feedback and capacitors in the power-up state; shared by startup.sp and startup_current.sp
 .include ../spice/saptca_core.spice
 .include ../spice/saptca_caps.spice
+.include ../spice/saptca_loads.spice
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 xbias vdd 0 vbn vbnc vbpc vbp vicm saptca_bias
@@ -17,6 +18,7 @@ xcore vdd 0 inp inn outp outn vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb saptc
 xsw vdd 0 ph1 ph2 ph1 ph2 preset inp inn outp outn vicm vcm exn p1 p1b p2 p2b pre preb saptca_switches
 xicm vdd 0 sense icmo icmo vbn vcm ph1 saptca_icmfb
 xcaps 0 inp inn outp outn exn sense icmo saptca_caps
+xloads 0 outp outn saptca_loads
 
 * the sensor arm and pad on each input, and the output loads
 cinp inp 0 5p

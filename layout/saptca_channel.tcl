@@ -3,11 +3,12 @@
 # common-mode feedback amplifier and the bias stand above the capacitor leaf in that
 # order, each facing its channel with its pins. The outputs and the phases cross over the
 # OTA on metal4 in one bundle, clear of its input rows, and the bias lines come down the
-# gap to the OTA's west pins. Only the joins between the leaves are drawn here.
+# gap to the OTA's west pins. The output loads stand above the core, and their joins come
+# down its east side to the outputs. Only the joins between the leaves are drawn here.
 
 drc off
 gds readonly true
-foreach leaf {saptca_core saptca_caps saptca_switches saptca_icmfb saptca_bias} {
+foreach leaf {saptca_core saptca_caps saptca_switches saptca_icmfb saptca_bias saptca_loads} {
     gds read build/gds/$leaf.gds
 }
 cellname rename (UNNAMED) saptca_channel
@@ -34,11 +35,14 @@ set amp_y 100.4
 set bias_x 4.0
 set bias_y 129.8
 set east [expr {$core_x + 112.0}]
+set loads_x $core_x
+set loads_y $bias_y
 place saptca_caps $caps_x 0
 place saptca_core $core_x 0
 place saptca_switches $switch_x $switch_y
 place saptca_icmfb $amp_x $amp_y
 place saptca_bias $bias_x $bias_y
+place saptca_loads $loads_x $loads_y
 
 # leaf pins in channel coordinates
 set caps_top 58.22
@@ -63,6 +67,10 @@ foreach {name x} {outn 75.8 outp 76.6 vbn 78.6 p1 90.2 p2 90.8 p1b 91.4 p2b 92.0
     set core($name) [expr {$core_x + $x}]
 }
 set core_east [expr {$core_x + 105.05}]
+set loads_east [expr {$loads_x + 104.46}]
+foreach {name y} {outp 35.3 outn 36.3} {
+    set loads($name) [expr {$loads_y + $y}]
+}
 
 # inputs: straight across the gap, and down to their pins on the south edge
 h metal2 28.8 $caps_east [expr {$core_x + 0.5}] 0.4
@@ -105,6 +113,14 @@ foreach {name y bottom index} {outn 70.0 67.5 6 outp 70.8 68.7 5} {
     via3 $core($name) $y
     h metal4 $y [expr {$core($name) - 0.2}] $east 0.4
     pin $name metal4 [expr {$east - 0.5}] [expr {$y - 0.2}] $east [expr {$y + 0.2}] $index
+}
+
+# outputs from the loads above the core down its east side, clear of the inputs
+foreach {name x y} [list outp [expr {$core_east + 1.75}] 70.8 outn [expr {$core_east + 2.75}] 70.0] {
+    h metal4 $loads($name) [expr {$loads_east - 0.4}] [expr {$x + 0.2}] 0.4
+    via3 $x $loads($name)
+    v metal3 $x [expr {$y - 0.2}] [expr {$loads($name) + 0.2}] 0.4
+    via3 $x $y
 }
 
 # a vss shield between the outputs and the phases, tied to the switches' vss rail
@@ -234,12 +250,14 @@ h metal2 125.0 [expr {$amp(vcm) - 0.14}] [expr {$gap_vcm + 0.14}] 0.3
 via2 $amp(vcm) 125.0
 v metal3 $amp(vcm) [expr {$amp_top - 0.3}] 125.2 0.3
 
-# vss: a trunk up the west edge to every leaf's rail, and one rail along the south edge
+# vss: a trunk up the west edge to every leaf's rail, and one rail along the south edge,
+# and the loads' rail continues the bias's
 rect metal1 0.2 0 0.9 [expr {$bias_y + 2.0}]
 rect metal1 0.2 0 $core_east 1.0
 rect metal1 0.2 $switch_y $switch_x [expr {$switch_y + 1.0}]
 rect metal1 0.2 $amp_y $amp_x [expr {$amp_y + 1.0}]
 rect metal1 0.2 $bias_y $bias_x [expr {$bias_y + 2.0}]
+rect metal1 [expr {$bias_x + 125.5}] $loads_y [expr {$loads_x + 0.5}] [expr {$loads_y + 1.0}]
 pin vss metal1 0.2 0 $core_east 1.0 2
 
 # vdd: the switches and the amplifier join the core's rail up the gap, and the core and

@@ -103,7 +103,7 @@ def test_cells_dropped_from_deck(tmp_path):
 def test_parameters():
     ota = {"dc_gain_db": 60.0, "cin_ff": 500.0}
     ota_log = "x_mv = 350\ny_mv = 1600\nitail_ua = 228\n"
-    kit_log = "v(cf) = 1e-12\nv(ccan) = 2e-12\nv(cicm_sense) = 1.5e-13\nv(cicm_drive) = 6e-13\n"
+    kit_log = "v(cf) = 1e-12\nv(ccan) = 2e-12\nv(cicm_sense) = 1.5e-13\nv(cicm_drive) = 6e-13\nv(cl) = 5e-12\n"
     caps = model_bench.coupling(OTA)
     parameters = model_bench.model_parameters(ota, ota_log, {"loop_ugf_mhz": 11.0}, {"icm_shift_mean_mv": -0.5}, kit_log, caps)
     assert parameters["gain"] == pytest.approx(1000)
@@ -113,6 +113,7 @@ def test_parameters():
     assert parameters["icm_shift"] == pytest.approx(-0.5e-3)
     assert parameters["output_range"] == pytest.approx(1.1)
     assert parameters["cf"] == pytest.approx(1e-12)
+    assert parameters["cload"] == pytest.approx(7e-12)
     with pytest.raises(MeasureError):
         model_bench.model_parameters(ota, ota_log.replace("itail_ua = 228", "itail_ua = 0"), {"loop_ugf_mhz": 11.0}, {"icm_shift_mean_mv": 0}, kit_log, caps)
 

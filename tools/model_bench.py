@@ -17,11 +17,12 @@ CPAD = 3e-12
 CLOAD = 2e-12
 
 # cell names as in the configuration; their subcircuits come from SIGNOFF_NETLIST
-CELLS = ["saptca_ota", "saptca_cmfb", "saptca_bias", "saptca_switches", "saptca_icmfb", "saptca_caps"]
+CELLS = ["saptca_ota", "saptca_cmfb", "saptca_bias", "saptca_switches", "saptca_icmfb", "saptca_caps", "saptca_loads"]
 
-# the kit's mim capacitors of the channel, by width (square plates)
-# plates of each capacitor in saptca_caps: width, length and count
-MIM_PLATES = {"cf": (11.01, 22.21, 2), "ccan": (22.21, 22.21, 2), "cicm_sense": (8.51, 8.51, 1), "cicm_drive": (17.2, 17.2, 1)}
+# the kit's mim capacitors of the channel: width, length and count of each capacitor's
+# plates in saptca_caps, and of each output's on-chip load in saptca_loads
+MIM_PLATES = {"cf": (11.01, 22.21, 2), "ccan": (22.21, 22.21, 2), "cicm_sense": (8.51, 8.51, 1), "cicm_drive": (17.2, 17.2, 1),
+              "cl": (21.2, 29.1, 4)}
 
 # input to output pairs of the ota, and the sign each takes in the effective cf
 COUPLINGS = {
@@ -176,7 +177,6 @@ def model_parameters(ota, ota_log, loop, transfer, kit_log, caps):
         "cin": ota["cin_ff"] * 1e-15,
         "crossover": loop["loop_ugf_mhz"] * 1e6,
         "tail_current": printed(ota_log, "itail_ua") * 1e-6,
-        "cload": CLOAD,
         # the mean of the two runs' signed shifts, which is what the end-point slope sees
         "icm_shift": transfer["icm_shift_mean_mv"] / 1e3,
         # a cascode's drain at its source: outn down to x, outp up to y
@@ -184,6 +184,7 @@ def model_parameters(ota, ota_log, loop, transfer, kit_log, caps):
     }
     for name in MIM_PLATES:
         parameters[name] = printed(kit_log, f"v({name})")
+    parameters["cload"] = CLOAD + parameters["cl"]
     parameters.update(caps)
     for name in ("gain", "cin", "crossover", "tail_current", "output_range", "cf"):
         if parameters[name] <= 0:
