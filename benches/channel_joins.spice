@@ -8,19 +8,19 @@
 .subckt saptca_channel_joins inp inn outp outn exn vicm sense icmo vbn vbnc vbpc vbp vcm
 + p1 p1b p2 p2b pre preb rst
 cjoin_inp inp 0 {joins*6.5f}
-cjoin_inn inn 0 {joins*6.7f}
-cjoin_outp outp 0 {joins*47.7f}
-cjoin_outn outn 0 {joins*36.6f}
+cjoin_inn inn 0 {joins*6.6f}
+cjoin_outp outp 0 {joins*60.0f}
+cjoin_outn outn 0 {joins*49.4f}
 cjoin_exn exn 0 {joins*2.4f}
 cjoin_vicm vicm 0 {joins*14.5f}
-cjoin_sense sense 0 {joins*8.4f}
-cjoin_icmo icmo 0 {joins*10.3f}
-cjoin_sense_icmo sense icmo {joins*0.24f}
-cjoin_vbn vbn 0 {joins*26.4f}
+cjoin_sense sense 0 {joins*10.7f}
+cjoin_icmo icmo 0 {joins*10.9f}
+cjoin_sense_icmo sense icmo {joins*0.03f}
+cjoin_vbn vbn 0 {joins*26.8f}
 cjoin_vbnc vbnc 0 {joins*21.4f}
-cjoin_vbpc vbpc 0 {joins*18.5f}
+cjoin_vbpc vbpc 0 {joins*18.6f}
 cjoin_vbp vbp 0 {joins*15.6f}
-cjoin_vcm vcm 0 {joins*47.7f}
+cjoin_vcm vcm 0 {joins*47.9f}
 cjoin_p1 p1 0 {joins*32.8f}
 cjoin_p1b p1b 0 {joins*34.4f}
 cjoin_p2 p2 0 {joins*33.3f}
