@@ -16,7 +16,8 @@ Saptca is a fully differential switched-capacitor charge amplifier for a differe
      |  telescopic OTA, switched-cap CMFB      |               inn to outp
      +------+---------------------------+------+
             |                           |
-          outp                        outn            2 pF load each
+          outp                        outn            5 pF on-chip load each,
+                                                      and 2 pF off-chip
 
      saptca_bias       beta multiplier and replicas: vbn, vbnc, vbpc, vbp, vicm
      saptca_switches   phase buffers, input reset to vicm, output short and
@@ -25,9 +26,10 @@ Saptca is a fully differential switched-capacitor charge amplifier for a differe
                        drives them through 0.6 pF each, auto-zeroed in reset
      saptca_caps       Cf and Ccan pairs, and the sense and drive pairs of
                        saptca_icmfb
+     saptca_loads      5 pF MIM load on each output
 ```
 
-![The drawn channel, 256.2 by 233.8 um: the capacitor leaf at the lower left with the core to its right, the switches, the input common-mode feedback amplifier and the bias stacked above the capacitor leaf](doc/saptca_channel.png)
+![The drawn channel, 256.2 by 233.8 um: the capacitor leaf at the lower left with the core to its right, the switches, the input common-mode feedback amplifier and the bias stacked above the capacitor leaf, and the output loads above the core](doc/saptca_channel.png)
 
 The OTA's PMOS loads are high-swing cascode current sources whose gate bias comes from a replica with its load gate tied to the cascode drain. They are sized for gm7/gm1 near 0.65 against an input pair of 300/0.5 um a side, which keeps the loads' share of noise and offset small. The reset phase (`ph1`) returns the inputs to their own reference `vicm`, shorts the outputs together and returns `exn` to `vcm`. The transfer phase (`ph2`) pulls `exn` down through a resistor whose time constant matches the excitation's, starting on the edge of `xfer` itself, so both charges arrive together, and the input common-mode feedback returns the inputs' common mode to where the reset left it. The design's plan, its budgets and the faults found in it are in `doc/design_review.rst` and `doc/notes/`.
 
@@ -80,7 +82,7 @@ The power-up bench (`benches/powerup.sp`) ramps the supply from 0 over 10 us, wi
 
 The datasheet, with each of the OTA's measured entries beside its hand formula and the noise estimates side by side, is `doc/datasheet.rst`.
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the output noise's stretch row of 250 uV, which reads 275.0 to 314.4 uV extracted after three recorded attempts (`doc/notes/noise-stretch.md`), and the converter with its self-test, which is not built yet. The five planted faults are a start-up injector left off the mirror in the bias's netlist and layout alike, caught by the bias settling row, a resistor of the `vbnc` replica drawn a tenth of its length, caught by the OTA's gain row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, a half plate of Cf left off `inp` in the capacitor leaf's layout, caught by its LVS, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints: the converter with its self-test, which is not built yet. The output noise's stretch row of 250 uV, which read 275.0 to 314.4 uV extracted after three recorded attempts (`doc/notes/noise-stretch.md`), reads 198.7 to 236.7 uV with the on-chip loads of 5 pF on each output (`doc/notes/output-load.md`). The five planted faults are a start-up injector left off the mirror in the bias's netlist and layout alike, caught by the bias settling row, a resistor of the `vbnc` replica drawn a tenth of its length, caught by the OTA's gain row, an input gate of the OTA's layout dropped onto the wrong input, caught by LVS of the core, a half plate of Cf left off `inp` in the capacitor leaf's layout, caught by its LVS, and a preset held for seven periods in place of six, caught by the sequencer's testbench.
 
 ## Model
 
@@ -112,7 +114,8 @@ as a single pole at the differential loop's crossover fc, with the time constant
 | `icm_shift` | dVi, signed, the mean of the two runs, which is what the end-point slope sees | `transfer`, `icm_shift_mean_mv` |
 | `cf`, `ccan`, `cicm_sense`, `cicm_drive` | the kit's MIM capacitors at the corner, 1, 2, 0.15 and 0.6 pF nominal, Cf and Ccan each as the capacitor leaf's two plates | `sw_cap_mim_ca` and `sw_cap_mim_dw`, as `cf_kit` in `channel_bench.spice` |
 | `c_inp_outn`, `c_inp_outp`, `c_inn_outp`, `c_inn_outn` | the wiring capacitance from the inputs to the outputs in the OTA and the capacitor leaf | the extracted `saptca_ota` and `saptca_caps` in `$SIGNOFF_NETLIST` |
-| `cs`, `cpad`, `cload`, `vex` | 2 pF, 3 pF, 2 pF and 0.9 V | the transfer bench's sensor, pads, load and excitation |
+| `cs`, `cpad`, `vex` | 2 pF, 3 pF and 0.9 V | the transfer bench's sensor, pads and excitation |
+| `cload` | the transfer bench's 2 pF and the on-chip load, 5 pF nominal | the bench, and `cl`, the kit's MIM at the corner as the loads leaf's four plates |
 
 The `model` bench of `signoff/saptca.toml` (`tools/model_bench.py`) runs `ota_ac`, `loop` and `transfer` at the run's corner with every leaf extracted (its note names them), writes the parameters, builds the model with its testbench `model/saptca_model_tb.sv`, and compares the two transfer errors, each the end-point slope at dC of +-0.5 pF against -Vex/Cf of the kit. The testbench drives `rst`, `xfer` and `preset` with the transfer bench's phases and reads vod 10 ns before `xfer` falls in the first settled period. `agreement_pp` is the difference of the signed errors, and the row `model_agreement` holds it to 0.25 points. The bench exits non-zero when a simulation, the build or the model fails.
 
@@ -131,7 +134,7 @@ With the planted fault `tests/faults/vbnc_resistor_short.patch`, which draws the
 
 ## Layout
 
-Every leaf is drawn by a short Magic Tcl script in `layout/` from the kit's device generators, and the procedures that the scripts share (boxes, vias, taps, a generator device placed by its centre, multi-finger units, pins, and Magic's DRC count with the gds write that ends each script) are in `layout/draw.tcl`, with the single-finger transistors and inverter columns of the switch and amplifier scripts in `layout/fets.tcl`. `saptca_core.tcl` places the OTA and the CMFB and draws only their joins, and `saptca_channel.tcl` places the core and the four other leaves and draws only the joins between them. Each leaf is judged alone by a configuration of kind analog (DRC in Magic and KLayout, LVS in netgen, and one row on a bench that holds the leaf alone), and `signoff/saptca_channel.toml` judges the assembled channel.
+Every leaf is drawn by a short Magic Tcl script in `layout/` from the kit's device generators, and the procedures that the scripts share (boxes, vias, taps, a generator device placed by its centre, multi-finger units, pins, and Magic's DRC count with the gds write that ends each script) are in `layout/draw.tcl`, with the single-finger transistors and inverter columns of the switch and amplifier scripts in `layout/fets.tcl`. `saptca_core.tcl` places the OTA and the CMFB and draws only their joins, and `saptca_channel.tcl` places the core and the five other leaves and draws only the joins between them. Each leaf is judged alone by a configuration of kind analog (DRC in Magic and KLayout, LVS in netgen, and one row on a bench that holds the leaf alone), and `signoff/saptca_channel.toml` judges the assembled channel.
 
 | Leaf | Size, um | Matching | Row on the leaf alone |
 |---|---|---|---|
@@ -141,24 +144,25 @@ Every leaf is drawn by a short Magic Tcl script in `layout/` from the kit's devi
 | `saptca_bias` | 126.0 x 104.0 | the mirror units in one row with dummies, `xr1` the middle stripe of three with the outer two on vss, each replica in a group with the device it copies, in the same orientation | `bias_leaf_settle`, settling after a 10 us ramp with the channel's gate loads |
 | `saptca_switches` | 70.0 x 24.0 | the input reset gates mirrored about the cell's axis with the output short on it and the preset gates mirrored outside them, the `exn` driver on the west flank and the phase buffers on the east | `switch_leaf_resistance`, worst on-resistance from 0.5 to 1.2 V |
 | `saptca_icmfb` | 78.445 x 23.0 | the input pair interdigitated `xa1a xa2a xa2b xa1b` between dummies, the mirror and the bias units each in a row with end dummies, the auto-zero gate beside its dummy, the zero resistor folded under the Miller capacitor | `icmfb_leaf_phase_margin`, auto-zero loop at unity gain |
+| `saptca_loads` | 104.46 x 71.2 | the two loads in a cross-quad of eight 21.2 by 29.1 um plates, `outp` upper west and lower east, in a ring of dummy plates on vss, the tracks crossed once at the axis | `load_pair_mismatch`, the two loads from the currents at 1 MHz |
 
 Every MIM plate of the capacitor leaf keeps only a 1.5 um stub of the generator's narrowest top contact, because Magic counts metal4 over the bottom plate as wiring between the plate's own terminals (note "MIM top-plate contact in the extraction"). Cf and Ccan are each two plates, so that each pair can share a centroid.
 
-In the channel the capacitor leaf's input pins face the OTA's across a 12 um gap at the same heights, so the two input nets are straight metal2 lines of equal length with nothing beside them. Both inputs also turn north in a strip along the capacitor leaf's west edge to the switches' reset gates, and reach the channel's own input pins on the south edge in the gap. The outputs, the CMFB's phases and `vcm` cross over the OTA in one metal4 bundle at 59 to 68 um, above its cascode rows and clear of its input rows, with a vss line between the outputs and the phases. The bias lines come down the gap to the OTA's west pins on metal3, `vbn` goes down the core's own gap to its riser, and no clock, `exn` or excitation line runs beside an input. Two joins failed LVS in the first drawing (note "Joins of the drawn channel").
+In the channel the capacitor leaf's input pins face the OTA's across a 12 um gap at the same heights, so the two input nets are straight metal2 lines of equal length with nothing beside them. Both inputs also turn north in a strip along the capacitor leaf's west edge to the switches' reset gates, and reach the channel's own input pins on the south edge in the gap. The outputs, the CMFB's phases and `vcm` cross over the OTA in one metal4 bundle at 59 to 68 um, above its cascode rows and clear of its input rows, with a vss line between the outputs and the phases. The bias lines come down the gap to the OTA's west pins on metal3, `vbn` goes down the core's own gap to its riser, and no clock, `exn` or excitation line runs beside an input. The output loads stand above the core, and their joins come down the core's east side on metal3 to the output lines. The input common-mode feedback's `o` crosses its `s` once, on metal4 over a `vss` metal3 plate that covers the whole `s` line (note "On-chip output loads"). Two joins failed LVS in the first drawing (note "Joins of the drawn channel").
 
-The channel's own estimated loads for the joins stand in `benches/channel_joins.spice`: each net's capacitance in the flat extraction of the drawn channel less the leaves' own extractions, plus the 0.24 fF from `sense` to `icmo`, which the input common-mode feedback feeds straight back. The benches of `signoff/saptca.toml` add them to the leaves extracted one by one, and the flat channel's bench (`benches/transfer_flat.sp`) sets them to zero.
+The channel's own estimated loads for the joins stand in `benches/channel_joins.spice`: each net's capacitance in the flat extraction of the drawn channel less the leaves' own extractions, plus the 0.03 fF from `sense` to `icmo`, which the input common-mode feedback feeds straight back. The benches of `signoff/saptca.toml` add them to the leaves extracted one by one, and the flat channel's bench (`benches/transfer_flat.sp`) sets them to zero.
 
-The figures below come from the CI run at commit b2a3ad0 and from `signoff extract` of each configuration at that commit.
+The figures below come from the CI run at commit b2a3ad0 and from `signoff extract` of each configuration at that commit, except the loads leaf's, the joins' loads and the coupling from `s` to `o`, which come from `signoff extract` with the output loads in place (note "On-chip output loads").
 
 | Figure | Value | Source |
 |---|---|---|
 | channel area | 256.23 by 233.80 um, 59,907 um2 | `signoff/saptca_channel.toml` |
-| leaf areas | core 11,204, capacitor leaf 7,506, bias 13,104, switches 1,680, amplifier 1,804 um2 | each leaf's configuration |
+| leaf areas | core 11,204, capacitor leaf 7,506, bias 13,104, switches 1,680, amplifier 1,804, loads 7,406 um2 | each leaf's configuration |
 | wiring capacitance | channel 3049 fF, core 1098 fF, capacitor leaf 318 fF, bias 931 fF, switches 217 fF, amplifier 187 fF | `wiring_fF` of each configuration |
-| added by the channel's joins | 47.7 fF on outp, 36.6 fF on outn, 6.5 and 6.7 fF on the inputs, 26.4 fF on `vbn`, 33 fF on each CMFB phase | flat channel less the leaves, `benches/channel_joins.spice` |
+| added by the channel's joins | 60.0 fF on outp, 49.4 fF on outn, 6.5 and 6.6 fF on the inputs, 26.8 fF on `vbn`, 33 fF on each CMFB phase | flat channel less the leaves, `benches/channel_joins.spice` |
 | Cf pair, extracted, at tt | 999.7 fF each against 998.2 fF on the schematic | `caps_ratio` |
 | inputs to the wrong output, capacitor leaf | 0.007 fF each | `caps_ratio` |
-| `s` to `o`, and `s` to the auto-zero gate's far end | 0.77 fF and 2.68 fF | `build/extracted/saptca_channel.spice` |
+| `s` to `o`, and `s` to the auto-zero gate's far end | 0.11 fF and 2.68 fF | `build/extracted/saptca_channel.spice` |
 
 `signoff/saptca_core.toml` judges the assembled core and holds the planted layout fault `tests/faults/ota_input_gate.patch`, which puts one unit of M1 on the `inn` track and is caught by LVS. `signoff/saptca_caps.toml` holds `tests/faults/caps_half_open.patch`, which leaves one half plate of Cfp off `inp` and is caught by the capacitor leaf's LVS.
 
@@ -191,7 +195,7 @@ The table's figures come from the runs that landed the sequencer. Its RTL and fl
 
 ## Tools
 
-The project needs ngspice, Magic, netgen, KLayout, Yosys (with its built-in `read_slang`), Verilator 5.046, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with pytest and matplotlib, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Every configuration now ends in SIGNOFF PASS, and `signoff/pending` holds the missed stretch row and the parts not built yet, which CI prints.
+The project needs ngspice, Magic, netgen, KLayout, Yosys (with its built-in `read_slang`), Verilator 5.046, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with pytest and matplotlib, GNU make, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Every configuration now ends in SIGNOFF PASS, and `signoff/pending` holds the parts not built yet, which CI prints.
 
 Run the whole channel on transistors at one condition, and print its transfer figures:
 
@@ -210,7 +214,7 @@ Draw the channel, check every drawn cell and extract the channel:
 
     make layout drc lvs pex
 
-`make layout` writes `build/gds/` for the six leaves, the core and the channel. `make drc` and `make lvs` run those checks of every configuration of kind analog (the four new leaves, the core and the channel), and `make pex` extracts the whole channel flat and prints the transfer at tt and ff_hot with the flat channel beside the leaves extracted one by one (`tools/pex_compare.py`), failing when the two differ by more than 0.05 points. `make png` redraws `doc/saptca_core.png` and `doc/saptca_channel.png` with KLayout's Python module (`$PYTHON_EXE`).
+`make layout` writes `build/gds/` for the seven leaves, the core and the channel. `make drc` and `make lvs` run those checks of every configuration of kind analog (the five new leaves, the core and the channel), and `make pex` extracts the whole channel flat and prints the transfer at tt and ff_hot with the flat channel beside the leaves extracted one by one (`tools/pex_compare.py`), failing when the two differ by more than 0.05 points. `make png` redraws `doc/saptca_core.png` and `doc/saptca_channel.png` with KLayout's Python module (`$PYTHON_EXE`).
 
 Run the sequencer's testbench and reset test, or take it through the flow and name its gate netlist:
 
@@ -238,7 +242,7 @@ Run the tests (unit tests of the measurements, plots and netlist conversion, the
 | `saptca_schematic.toml` | models | figures that read device parameters by name (`ota_op`, the input pair's noise share, and `startup_current`, the start-up branch's current, which no row reads and which runs only by `signoff sim`), and the noise on the schematic |
 | `saptca_channel.toml` | analog | the assembled channel's DRC and LVS, and its transfer extracted flat at tt, ss_cold and ff_hot |
 | `saptca_core.toml` | analog | the assembled core's DRC, LVS and gain, and the OTA's layout fault |
-| `saptca_caps.toml`, `saptca_bias.toml`, `saptca_switches.toml`, `saptca_icmfb.toml` | analog | each new leaf's DRC, LVS and one row on the leaf alone, and the capacitor leaf's layout fault |
+| `saptca_caps.toml`, `saptca_bias.toml`, `saptca_switches.toml`, `saptca_icmfb.toml`, `saptca_loads.toml` | analog | each new leaf's DRC, LVS and one row on the leaf alone, and the capacitor leaf's layout fault |
 
 `.ci/run` installs pytest, runs the first command above (`make sim CORNER=ss VDD=1.62 TEMP=-40`) as a new user would on a fresh clone, and then `make check`. The whole run at commit b2a3ad0 took 1198 s on 8 cores, in a clean clone with an empty home, and ended in SIGNOFF PASS for every configuration, of which `signoff run signoff/saptca.toml` took 713 s for its rows and 27 s for its faults. The slowest bench runs are the power-up bench's, 312 to 335 s each, then the model bench, 113 to 122 s at each corner, and the transfer's two 11 us transients, about 99 s with every leaf extracted, the flat channel's as long. Every transient bench runs with gear integration at a relative tolerance of 1e-4, which resolves the switch and clock edges (note "Time step of the transient benches"). The sequencer's flow takes about 50 s on two threads, and runs twice, once for the power-up bench's netlist and once as the `flow` bench.
 
@@ -246,15 +250,15 @@ Run the tests (unit tests of the measurements, plots and netlist conversion, the
 
 | Path | Contents |
 |---|---|
-| `spice/` | One hand-written subcircuit a block: `saptca_ota` and `saptca_cmfb` (split into their drawn units), `saptca_core` (the two joined), `saptca_bias`, `saptca_switches`, `saptca_icmfb`, `saptca_caps`, and the top level `saptca_channel`, which holds leaves only |
+| `spice/` | One hand-written subcircuit a block: `saptca_ota` and `saptca_cmfb` (split into their drawn units), `saptca_core` (the two joined), `saptca_bias`, `saptca_switches`, `saptca_icmfb`, `saptca_caps`, `saptca_loads`, and the top level `saptca_channel`, which holds leaves only |
 | `layout/` | Magic Tcl scripts of every leaf, the core and the channel, and the procedures they share (`draw.tcl`, `fets.tcl`) |
 | `rtl/` | The sequencer `saptca_seq` |
 | `tb/` | The sequencer's Verilator testbench around the model and its Icarus reset test |
 | `flow/` | The sequencer's OpenROAD-flow-scripts configuration, constraints and step scripts |
 | `model/` | The real-number model `saptca_model.sv`, the testbench that reads its transfer error, and the parameters of a tt run |
-| `benches/` | ngspice decks: `transfer`, `transfer_flat`, `offset`, `ota_ac`, `ota_op`, `loop`, `noise`, `noise_pair`, `startup`, `startup_current`, `switches`, `icmfb_ac`, `core_ac`, `powerup`, the leaves' own `caps_ratio`, `bias_settle`, `switches_leaf` and `icmfb_leaf`, and the shared circuits they include (`channel_bench.spice`, `channel_joins.spice`, `transfer_run.spice`, `startup_bench.spice`, `ota_bench.spice`, `noise_bench.spice`, and `channel_open.spice`, the channel opened for loop breaking) |
+| `benches/` | ngspice decks: `transfer`, `transfer_flat`, `offset`, `ota_ac`, `ota_op`, `loop`, `loop_array` (the loop with the later converter's array on the outputs), `noise`, `noise_pair`, `startup`, `startup_current`, `switches`, `icmfb_ac`, `core_ac`, `powerup`, the leaves' own `caps_ratio`, `bias_settle`, `switches_leaf`, `icmfb_leaf` and `loads_ratio`, and the shared circuits they include (`channel_bench.spice`, `channel_joins.spice`, `transfer_run.spice`, `startup_bench.spice`, `ota_bench.spice`, `noise_bench.spice`, and `channel_open.spice`, the channel opened for loop breaking) |
 | `tools/` | `measure.py`, the figures of every bench from the tables that the decks write, `model_bench.py`, the model bench, `tempsweep.py`, the model over temperature, `layout_png.py`, the core's and the channel's pictures, `pex_compare.py`, the flat channel against the leaves, `netlist_spice.py`, which types a gate netlist of kit cells out as SPICE, `plots.py`, the datasheet's plots, the sequencer's bench scripts `logic_bench.sh`, `reset_test.sh` and `flow.sh`, and `flow_figures.py`, the flow's figures from its reports |
-| `signoff/` | the nine configurations, the locked limits `saptca.limits.toml`, and `pending` |
+| `signoff/` | the ten configurations, the locked limits `saptca.limits.toml`, and `pending` |
 | `tests/` | Unit tests of the measurements, the make conditions, the plots and the sequencer's scripts, their written inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | The review table, the notes on design failures, the model's error over temperature (`tempsweep.csv`), the core's and the channel's pictures, and the datasheet's plots with their captions |
 
@@ -264,7 +268,7 @@ Run the tests (unit tests of the measurements, plots and netlist conversion, the
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 | `inp`, `inn` | analog | OTA inputs, where the sensor's stators connect |
-| `outp`, `outn` | analog | outputs, 0.9 V common mode, 2 pF load each |
+| `outp`, `outn` | analog | outputs, 0.9 V common mode, 5 pF on-chip load each, 2 pF off-chip in the benches |
 | `vcm` | analog in | 0.9 V output common-mode reference |
 | `ph1`, `ph2` | in | non-overlapping 1 MHz phases, reset and transfer, each high for 480 ns, which run the CMFB |
 | `rst`, `xfer` | in | reset and transfer of the input, output and `exn` switches and the input common-mode feedback's auto-zero, from the sequencer: `ph1` and `ph2` once `ready`, and held in reset before |

@@ -8,9 +8,9 @@
 
 Each feedback and each cancellation pair is common-centroid about the centre of the array, and the array is mirror-symmetric, with inp and inn exchanged, about its vertical axis and the channel's axis. The drive and sense pairs stand in two columns east of the array, one plate above the channel and its partner below it. A ring of dummy plates on `vss` (2 um strips under and over every column, and three dummy columns) surrounds all of it, so every active plate has a plate on each side.
 
-Every input plate taps on metal4 straight into the channel, and the sense plates reach it through their bottom-plate strips. The two tracks run between `vss` shields over a `vss` metal3 plane and cross once at the axis (inp on metal4, inn under it on metal3). At the east end they step down to metal2 pins at the heights of the OTA's input pins. At the west end both turn north in a 3.6 um strip along the west edge and reach the north edge on metal4 (inp at 1.1 um, inn at 1.9 um), where the switch leaf's reset gates sit in the channel. The bottom plates (`outp`, `outn`, `exn`, `o`) and `s` leave on metal2 under the plates, cross under the plane and join on metal1 under the north ring, so no output, `exn` or `s` wire lies beside or under an input track. The drive plates keep their `o` strips on their west side, away from the `s` riser (note "Input common-mode feedback sense coupling").
+Every input plate taps on metal4 straight into the channel, and the sense plates reach it through their bottom-plate strips. The two tracks run between `vss` shields over a `vss` metal3 plane and cross once at the axis (inp on metal4, inn under it on metal3). At the east end they step down to metal2 pins at the heights of the OTA's input pins. At the west end both turn north in a 3.6 um strip along the west edge and reach the north edge on metal4 (inp at 1.1 um, inn at 1.9 um), where the switch leaf's reset gates sit in the channel. The bottom plates (`outp`, `outn`, `exn`, `o`) and `s` leave on metal2 under the plates, cross under the plane and join on metal1 under the north ring, so no output, `exn` or `s` wire lies beside or under an input track. The drive plates keep their `o` strips on their west side, away from the `s` riser (note "Input common-mode feedback sense coupling"). Each sense plate's top contact leaves from its outer end to a landing beyond the plate, and the riser that joins them runs under a `vss` metal3 line with a `vss` metal2 line on its west, so that `s` couples 0.054 fF to `o` (note "On-chip output loads").
 
-The kit's MIM has 0.2 um of metal3 beyond its capm on three sides and 1.66 um on the side of its bottom-plate strip. Magic requires 1.34 um from a capm to any other metal3 (capm.11), so plates meet at 0.5 um where strip sides face each other and at 1.2 um elsewhere, and the `s` riser stands 1.54 um from the drive plates' capm with 2.7 um between the drive and sense columns. Every active plate keeps a 1.5 um stub of the generator's narrowest top contact (note "MIM top-plate contact in the extraction").
+The kit's MIM has 0.2 um of metal3 beyond its capm on three sides and 1.66 um on the side of its bottom-plate strip. Magic requires 1.34 um from a capm to any other metal3 (capm.11), so plates meet at 0.5 um where strip sides face each other and at 1.2 um elsewhere, and the `vss` metal3 line over the `s` riser, 0.42 um wide, stands 1.34 um from the capm of both the drive and the sense column, whose capm are 3.1 um apart. Every active plate keeps a 1.5 um stub of the generator's narrowest top contact (note "MIM top-plate contact in the extraction").
 
 ## Ports
 
