@@ -1,8 +1,8 @@
 saptca output loads, plate values from the currents into a grounded vss at 1 MHz
 .include ../spice/saptca_loads.spice
 
-* one copy of the leaf for each driven output; the other output is held at 0 V, and vss
-* reads its current through a source
+* one copy of the leaf for each driven output, with the other output held at 0 V and vss
+* read through a source
 * ports: vss outp outn
 vdp dp 0 dc 0 ac 1
 vsp sp 0 0

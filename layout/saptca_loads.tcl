@@ -36,7 +36,7 @@ set columns [subst {
 set gap_strips 0.5
 set gap_capm 1.2
 
-# rows, from the south edge; the channel keeps its metal3 crossing 1.34 um from the capm
+# rows from the south edge, with the channel's metal3 crossing 1.34 um from the capm
 set ring_y 0.3
 set ring_l 2.0
 set row2_y [expr {$ring_y + $ring_l + 2 * $margin + $gap_capm}]
@@ -50,9 +50,9 @@ set top [expr {$north_y + $ring_l + 2 * $margin + 0.3}]
 set track_l [expr {$row2_top + 1.7}]
 set track_u [expr {$track_l + 1.0}]
 
-# a MIM by the lower left corner of its metal3; records its capm box in capm(NAME). The
+# a MIM by the lower left corner of its metal3, with its capm box kept in capm(NAME). The
 # loads keep the generator's narrowest contact stripe, since Magic counts metal4 over the
-# bottom plate as wiring between the plates; the dummies keep the full contact
+# bottom plate as wiring between the plates, and the dummies keep the full contact
 proc plate {name x1 y1 w l side {coverage 1}} {
     global capm margin strip_margin
     set size_x [expr {$w + $margin + $strip_margin}]
@@ -144,7 +144,7 @@ foreach {name side} $dummies {
     rect metal4 $a [expr {$y - 0.4}] $b [expr {$y + 0.4}]
 }
 
-# the dummy columns tie both rings; the east one leaves the channel to the tracks
+# the dummy columns tie both rings, and the east one leaves the channel to the tracks
 set x [centre_x d1_west]
 rect metal4 [expr {$x - 0.4}] [centre_y ds_west] [expr {$x + 0.4}] [centre_y dn_west]
 set x [centre_x d1_east]
@@ -172,8 +172,8 @@ foreach {name column y} $loads {
     }
 }
 
-# tracks: west of the axis outp is on the upper track and outn on the lower, east of it the
-# other way round; outn crosses on metal4 and outp under it on metal3
+# tracks: outp on the upper track west of the axis and on the lower east of it, outn the
+# other way round. outn crosses on metal4 and outp under it on metal3
 set west_end [expr {[centre_x xlp1] - 0.5}]
 rect metal4 $west_end $track_u [expr {$axis - 0.5}] [expr {$track_u + 0.4}]
 rect metal4 $west_end $track_l [expr {$axis + 0.2}] [expr {$track_l + 0.4}]

@@ -58,7 +58,7 @@ The amplifier's own 2.68 fF from `s` to its auto-zero gate's far end is untouche
 
 ## Figures
 
-Every leaf extracted, from `signoff sim signoff/saptca.toml BENCH --corner C` (the transfer and model with `--samples 0`), and the flat channel from `signoff sim signoff/saptca_channel.toml transfer --corner tt`. The noise runs at 125 C at every corner.
+Every leaf extracted, from `signoff sim signoff/saptca.toml BENCH --corner C` (the transfer, the model and the power-up bench with `--samples 0`), and the flat channel from `signoff sim signoff/saptca_channel.toml transfer --corner tt`. The noise runs at 125 C at every corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -68,13 +68,14 @@ Every leaf extracted, from `signoff sim signoff/saptca.toml BENCH --corner C` (t
 | `icm_phase_margin` | 60 deg | 97.3 deg | 96.6 deg | | 99.1 deg |
 | loop crossover, `loop_ugf_mhz` | | 4.47 MHz | 3.71 MHz | | 5.22 MHz |
 | `loop_crossover_array`, 3.4 pF on each output | 3 MHz | | 3.23 MHz, 89.5 deg | | |
-| `transfer_error` | 1 % | 0.155 % | | | 0.777 % |
-| `icm_shift`, `icm_peak` | 30 mV | 0.59, 11.9 mV | | | 3.65, 21.6 mV |
+| `transfer_error` | 1 % | 0.155 % | 0.178 % | 0.145 % | 0.777 % |
+| `icm_shift`, `icm_peak` | 30 mV | 0.59, 11.9 mV | 3.25, 21.6 mV | 3.31, 21.8 mV | 3.65, 21.6 mV |
 | `supply_current` | 0.40 mA | 0.339 mA | | | |
 | `transfer_error_flat_channel` | 1 % | 0.157 % | | | |
-| `model_agreement` | 0.25 pp | 0.105 pp | | | |
+| `model_agreement` | 0.25 pp | 0.105 pp | | | 0.021 pp |
+| `first_transfer_error`, `ready_time` (`powerup`) | 1 %, 19 to 20 us | | | | 0.617 %, 19.00 us |
 
-Before the loads the noise read 293.0, 275.0, 275.0 and 314.4 uV and the loop crossed over at 11.3, 9.84 and 12.6 MHz at tt, ss_cold and ff_hot. The transfer error at ff_hot fell from 0.870 to 0.777 % with the shield, because the input common-mode shift fell from 4.50 to 3.65 mV. At the crossover of 3.71 MHz the transfer phase holds 11 loop time constants at ss_cold with the bench's load, and 9.7 with the converter's array. `model/saptca_tt.params` now holds the model bench's parameters of the tt run above, whose `cload` is the bench's 2 pF and the kit's load of 5.0 pF.
+Before the loads the noise read 293.0, 275.0, 275.0 and 314.4 uV and the loop crossed over at 11.3, 9.84 and 12.6 MHz at tt, ss_cold and ff_hot. The transfer error at ff_hot fell from 0.870 to 0.777 %, and the input common-mode shift from 4.50 to 3.65 mV. A copy of the ff_hot transfer deck with its step halved reads 0.7774 % against 0.7767 %, so the figure does not depend on the step. At the crossover of 3.71 MHz the transfer phase holds 11 loop time constants at ss_cold with the bench's load, and 9.7 with the converter's array. `model/saptca_tt.params` now holds the model bench's parameters of the tt run above, whose `cload` is the bench's 2 pF and the kit's load of 5.0 pF.
 
 ## Failures on the way
 
