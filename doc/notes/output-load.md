@@ -14,7 +14,7 @@ so it falls only as the load grows, and the loop's crossover falls with it (note
        channel: outp | outn on the upper track, outn | outp on the lower
     d  N3 N4 | P3 P4  d      row 2
 
-A ring of dummy plates on `vss` (2 um strips under and over every column, and a dummy column at each end) surrounds the array. Each plate taps its top plate from the channel's side into the nearer metal4 track, and the tracks cross once at the axis (outn on metal4, outp under it on metal3). Both end in metal4 pins on the east edge. The bottom-plate strips of row 1 join the north ring and those of row 2 the south ring on metal4, and the south ring reaches the metal1 `vss` rail through its own strips. The loads keep the generator's narrowest top contact stripe (`ccov 1`), since Magic counts metal4 over the bottom plate as wiring between the two plates (note "MIM top-plate contact in the extraction"). That adds about 0.4 % to each extracted load, the same on both.
+A ring of dummy plates on `vss` (2 um strips under and over every column, and a dummy column at each end) surrounds the array. Each plate taps its top plate from the channel's side into the nearer metal4 track, and the tracks cross once at the axis (outn on metal4, outp under it on metal3). Both end in metal4 pins on the east edge. The bottom-plate strips of row 1 join the north ring and those of row 2 the south ring on metal4, and the south ring reaches the metal1 `vss` rail through its own strips. The loads keep the generator's narrowest top contact stripe (`ccov 1`), since Magic counts metal4 over the bottom plate as wiring between the two plates (note "MIM top-plate contact in the extraction"). That adds about 0.3 % to each extracted load (5016.8 fF at tt against 5001.6 fF on the schematic), the same on both.
 
 | Port | Layer | Box, um from the lower left corner | Edge |
 |---|---|---|---|
