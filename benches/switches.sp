@@ -17,8 +17,9 @@ rinnb innb level 1e12 noisy=0
 rexnb exnb level 1e12 noisy=0
 xstb vdd 0 0 0 0 0 hi inpb innb outpb level level level exnb p1b p1bb p2b p2bb preb prebb saptca_switches
 
-* auto-zero gate of the input common-mode feedback closed and its amplifier unbiased.
-* The gate alone is read, from s to its far end
+* auto-zero gates of the input common-mode feedback closed and its amplifier unbiased.
+* Each gate is read alone: the gate at s from s to far, and the gate at az from mid to az,
+* which the level holds
 isc 0 sc dc 0 ac 1
 xicm vdd 0 sc level level 0 level hi saptca_icmfb
 
@@ -35,6 +36,7 @@ let ron_short = vector(15)
 let ron_exn = vector(15)
 let ron_pre = vector(15)
 let ron_az = vector(15)
+let ron_az_o = vector(15)
 let k = 0
 while k < 15
   alter vlevel dc = levels[k]
@@ -44,10 +46,11 @@ while k < 15
   let ron_exn[k] = abs(ac1.v(exna))
   let ron_pre[k] = abs(ac1.v(outpb))
   let ron_az[k] = abs(ac1.v(sc) - ac1.v(xicm.far))
+  let ron_az_o[k] = abs(ac1.v(xicm.mid))
   destroy
   let k = k + 1
 end
 setscale levels
-wrdata switches.dat ron_in ron_short ron_exn ron_pre ron_az
+wrdata switches.dat ron_in ron_short ron_exn ron_pre ron_az ron_az_o
 .endc
 .end

@@ -28,7 +28,7 @@ set core_x 144.23
 set switch_x 4.3
 set switch_y 69.0
 set caps_w 128.93
-set amp_w 78.445
+set amp_w 105.55
 set amp_x [expr {$caps_x + $caps_w - $amp_w}]
 set amp_y 100.4
 set bias_x 4.0
@@ -52,7 +52,7 @@ foreach {name x} {inp 0.8 inn 1.6 vicm 2.4 exn 23.72 outp 33.55 outn 36.45 vcm 4
     set switch($name) [expr {$switch_x + $x}]
 }
 set switch_top [expr {$switch_y + 24.0}]
-foreach {name x} {az 12.4 s 31.075 o 54.025 rst 14.835 vbn 33.275 vcm 48.475} {
+foreach {name x} {az 18.25 s 58.18 o 81.13 rst 0.8 vbn 60.38 vcm 75.58} {
     set amp($name) [expr {$amp_x + $x}]
 }
 set amp_top [expr {$amp_y + 23.0}]

@@ -1,7 +1,9 @@
-# West to east: the far-end capacitors with xri beside them, the gate drivers, the
-# auto-zero gate beside its dummy, then the amplifier's rows (bias units, input pair,
-# mirror, each with end dummies), xa5, and the Miller capacitor over the folded zero
-# resistor. Row straps are on metal2, risers on metal3, and capacitor plates on metal4.
+# West to east: the drive of the gate at az and of the shunt, the gate at az, xri under the
+# far-end capacitor, the shunt, the drive of the gate at s, the gate at s beside its dummy,
+# then the amplifier's rows (bias units, input pair, mirror, each with end dummies), xa5,
+# and the Miller capacitor over the folded zero resistor. Gate buses run on metal2 below
+# the nmos row and above the pmos row, links between gate columns on metal3, and rst on
+# metal3 along the north edge.
 
 source layout/draw.tcl
 source layout/fets.tcl
@@ -15,9 +17,13 @@ set height 23.0
 set rail 1.0
 set vdd_y [expr {$height - $rail}]
 set n_bottom 5.8
-set bus {rstt 4.4 rstd 5.0 rstb 21.0 rstt_p 21.6}
+set p_bottom 12.37
+set link_y 10.9
+set bus {hold 3.8 join 4.4 rstt 4.4 rstd 5.0 joinb 21.0 rstb 21.0 holdb 21.6 rstt_p 21.6}
+set rst_y 22.45
 set far_y 6.6
 set s_y 13.0
+set vcm_run 14.0
 
 # ring tied to a rail by its own metal1 line
 proc ring_rail {name rail_y} {
@@ -51,66 +57,253 @@ proc riser {x y1 y2} {
     via2 $x $y2
     rect metal3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
 }
+proc line3 {y x1 x2} { rect metal3 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}] }
 
-
-
-# far-end capacitors, flipped so that their bottom-plate contacts face west
-set cap_x 5.5
-set cap_low 7.0
-set cap_high [expr {$cap_low + 8.91 + 1.2}]
-foreach {name y} [list xcf2 $cap_low xcf1 $cap_high] {
-    device sky130_fd_pr__cap_mim_m3_1 $name $cap_x $y {w 8.51 l 8.51}
-    select cell $name
-    sideways
-    select clear
+# a gate column without its source and drain wiring: nmos below with its gate contact up,
+# pmos above with its gate contact down, the input at link_y; returns the input's x
+proc column {n p wn wp l x} {
+    global n_bottom p_bottom link_y
+    fet $n sky130_fd_pr__nfet_01v8 $wn $l top $x [expr {$n_bottom + $wn / 2.0}]
+    fet $p sky130_fd_pr__pfet_01v8 $wp $l bottom $x [expr {$p_bottom + $wp / 2.0}]
+    rect metal1 [expr {$x - 0.145}] [expr {[pad_edge $n] - 0.23}] [expr {$x + 0.145}] [expr {[pad_edge $p] + 0.23}]
+    set in_x [expr {$x - $l / 2.0 - 0.5}]
+    rect metal1 [expr {$in_x - 0.16}] [expr {$link_y - 0.145}] [expr {$x + 0.145}] [expr {$link_y + 0.145}]
+    via1 $in_x $link_y
+    via2 $in_x $link_y
+    return $in_x
 }
-set plate_x [expr {$cap_x - 4.925}]
-# the landing stays 1.2 um from the lower plate
-rect metal4 [expr {$plate_x - 0.24}] 0.6 [expr {$plate_x + 0.24}] [expr {$cap_high + 4.395}]
+proc centre {name} { return [lindex [geometry $name] 2] }
+
+# two-input gates from two columns, the output on the east column's east strip; returns
+# what inverter does (the west input's x, the output's x, link_y) and the east input's x
+proc nand {west east wn wp x} {
+    global rail vdd_y link_y
+    set west_in [column ${west}n ${west}p $wn $wp 0.15 $x]
+    set east_in [column ${east}n ${east}p $wn $wp 0.15 [expr {$x + 2.15}]]
+    source_rail ${west}n -1 $rail
+    source_rail ${west}p -1 $vdd_y
+    source_rail ${east}p -1 $vdd_y
+    ring_rail ${east}n $rail
+    strip ${west}n 1 [centre ${west}n]
+    strip ${east}n -1 [centre ${east}n]
+    strap [centre ${west}n] [sd ${west}n 1] [sd ${east}n -1]
+    strip ${west}p 1 [centre ${west}p]
+    strip ${east}n 1 [centre ${east}n]
+    strip ${east}p 1 [centre ${east}n]
+    strap [centre ${west}p] [sd ${west}p 1] [sd ${east}p 1]
+    return [list $west_in [sd ${east}n 1] $link_y $east_in]
+}
+proc nor {west east wn wp x} {
+    global rail vdd_y link_y
+    set west_in [column ${west}n ${west}p $wn $wp 0.15 $x]
+    set east_in [column ${east}n ${east}p $wn $wp 0.15 [expr {$x + 2.15}]]
+    source_rail ${west}p -1 $vdd_y
+    source_rail ${west}n -1 $rail
+    source_rail ${east}n -1 $rail
+    ring_rail ${east}p $vdd_y
+    strip ${west}p 1 [centre ${west}p]
+    strip ${east}p -1 [centre ${east}p]
+    strap [centre ${west}p] [sd ${west}p 1] [sd ${east}p -1]
+    strip ${west}n 1 [centre ${west}n]
+    strip ${east}n 1 [centre ${east}n]
+    strip ${east}p 1 [centre ${east}n]
+    strap [centre ${west}n] [sd ${west}n 1] [sd ${east}n 1]
+    return [list $west_in [sd ${east}n 1] $link_y $east_in]
+}
+
+# a driver's output up or down to its gate buses, each run to x
+proc tap {ends tap_y targets} {
+    set x [lindex $ends 1]
+    stack $x $tap_y
+    foreach {y to} $targets {
+        drop $x $tap_y $y
+        stack $x $y
+        rect metal2 [expr {min($x, $to) - 0.14}] [expr {$y - 0.15}] [expr {max($x, $to) + 0.14}] [expr {$y + 0.15}]
+    }
+}
+
+# an input taken from a metal2 bus by a metal4 drop
+proc take {in_x bus_y} {
+    global link_y
+    stack $in_x $bus_y
+    drop $in_x $bus_y $link_y
+    stack $in_x $link_y
+}
+
+# an input on rst, up to its metal3 run along the north edge
+proc rst_input {in_x} {
+    global link_y rst_y
+    rect metal3 [expr {$in_x - 0.2}] $link_y [expr {$in_x + 0.2}] [expr {$rst_y + 0.2}]
+}
+
+# drive of the gate at az and of the shunt: delay1, delay2, joinb, join, hold, holdb
+set x 1.55
+set drive_1 [inverter xj1 sky130_fd_pr__nfet_01v8 0.42 sky130_fd_pr__pfet_01v8 0.84 0.5 $x]
+set x [expr {$x + 1.05 + 0.4 + 0.875}]
+set drive_2 [inverter xj2 sky130_fd_pr__nfet_01v8 0.42 sky130_fd_pr__pfet_01v8 0.84 0.15 $x]
+set x [expr {$x + 2.15}]
+set drive_joinb [nand xjbnb xjbna 4 4 $x]
+set x [expr {$x + 2 * 2.15}]
+set drive_join [inverter xjt sky130_fd_pr__nfet_01v8 2 sky130_fd_pr__pfet_01v8 4 0.15 $x]
+set x [expr {$x + 2.15}]
+set drive_hold [nor xhpa xhpb 1 2 $x]
+set x [expr {$x + 2 * 2.15}]
+set drive_holdb [inverter xhb sky130_fd_pr__nfet_01v8 1 sky130_fd_pr__pfet_01v8 2 0.15 $x]
+set drive_east [expr {$x + 0.875}]
+rect nwell 0.5 [expr {[ring_edge xj1p -1] - 0.18}] [expr {$drive_east + 0.18}] [expr {[ring_edge xjbnap 1] + 0.18}]
+link $drive_1 $drive_2
+link $drive_2 $drive_joinb
+link $drive_joinb $drive_join
+link $drive_join $drive_hold
+link $drive_hold $drive_holdb
+set in_x [lindex $drive_1 0]
+rst_input $in_x
+rst_input [lindex $drive_hold 3]
+pin rst metal3 [expr {$in_x - 0.2}] [expr {$height - 0.6}] [expr {$in_x + 0.2}] $height 8
+
+# gate at az: ten fingers a side, mid and az joined on metal3 across each row
+proc fingers {name model w l nf pitch y params} {
+    global F
+    set kind [expr {[string match *nfet* $model] ? "n" : "p"}]
+    set shift [expr {$kind eq "p" ? 0.18 : 0.0}]
+    set box [device $model $name $::g2_x [expr {$y + $shift}] [concat [list w $w l $l nf $nf] $params]]
+    set F($name) [list $kind $::g2_x $y $w $l top]
+    set first [expr {$::g2_x - $nf * $pitch / 2.0}]
+    set stripes {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend stripes [expr {$first + $k * $pitch}] }
+    return $stripes
+}
+proc finger_strip {x y w} {
+    set bottom [expr {$y - $w / 2.0 + 0.2}]
+    set top [expr {$y + $w / 2.0 - 0.2}]
+    set count [expr {max(1, int(($top - $bottom) / 1.6) + 1)}]
+    set step [expr {($top - $bottom) / ($count - 1)}]
+    for {set k 0} {$k < $count} {incr k} { sdvia $x [expr {$bottom + $k * $step}] }
+    rect metal2 [expr {$x - 0.13}] [expr {$bottom - 0.16}] [expr {$x + 0.13}] [expr {$top + 0.16}]
+}
+set g2_x [expr {$drive_east + 0.4 + 0.6 + 4.035}]
+set g2n_y 7.0
+set g2p_y 15.2
+set on_stripes [fingers xon sky130_fd_pr__nfet_01v8_lvt 3 0.15 10 0.48 $g2n_y {topc 0 botc 1}]
+set op_stripes [fingers xop sky130_fd_pr__pfet_01v8_lvt 9 0.35 10 0.64 $g2p_y {topc 1 botc 0}]
+set az_x [expr {$g2_x - 4.035 - 0.4}]
+set mid_x [expr {$g2_x + 4.035 + 0.4}]
+foreach {stripes y w az_y mid_y} [list $on_stripes $g2n_y 3 6.3 7.7 $op_stripes $g2p_y 9 18.8 11.6] {
+    set k 0
+    foreach sx $stripes {
+        finger_strip $sx $y $w
+        via2 $sx [expr {$k % 2 ? $mid_y : $az_y}]
+        incr k
+    }
+    line3 $az_y $az_x [lindex $stripes end]
+    line3 $mid_y [lindex $stripes 0] $mid_x
+}
+rect metal3 [expr {$az_x - 0.2}] 0 [expr {$az_x + 0.2}] 19.0
+pin az metal3 [expr {$az_x - 0.2}] 0 [expr {$az_x + 0.2}] 0.8 5
+rect metal3 [expr {$mid_x - 0.2}] 7.5 [expr {$mid_x + 0.2}] 11.8
+
+# the gate contacts alternate between the nmos fingers' ends, so both rows are strapped
+# and joined east of the ring
+set pad_low [expr {$g2n_y - 1.775}]
+set pad_high [expr {$g2n_y + 1.775}]
+set strap_east [expr {$g2_x + 3.4}]
+foreach y [list $pad_low $pad_high] {
+    rect metal1 [expr {$g2_x - 2.305}] [expr {$y - 0.115}] [expr {$strap_east + 0.115}] [expr {$y + 0.115}]
+}
+rect metal1 [expr {$strap_east - 0.115}] $pad_low [expr {$strap_east + 0.115}] $pad_high
+rect metal1 [expr {$g2_x - 0.145}] [dict get $bus join] [expr {$g2_x + 0.145}] $pad_low
+via1 $g2_x [dict get $bus join]
+set pad_p [expr {$g2p_y + 0.18 + 4.64}]
+rect metal1 [expr {$g2_x - 3.035}] [expr {$pad_p - 0.115}] [expr {$g2_x + 3.035}] [expr {$pad_p + 0.115}]
+rect metal1 [expr {$g2_x - 0.145}] $pad_p [expr {$g2_x + 0.145}] [dict get $bus joinb]
+via1 $g2_x [dict get $bus joinb]
+
+# rings to their rails
+set ring_n [expr {$g2n_y - 2.285}]
+set ring_p [expr {$g2p_y + 0.18 + 5.155}]
+mcon [expr {$g2_x - 2.97}] $ring_n
+rect metal1 [expr {$g2_x - 3.115}] $rail [expr {$g2_x - 2.825}] $ring_n
+mcon [expr {$g2_x - 3.77}] $ring_p
+rect metal1 [expr {$g2_x - 3.915}] $ring_p [expr {$g2_x - 3.625}] $vdd_y
+rect nwell [expr {$drive_east + 0.18}] [expr {[ring_edge xj1p -1] - 0.18}] $g2_x [expr {[ring_edge xjbnap 1] + 0.18}]
+
+# gate buses from their drivers
+tap $drive_joinb 15.8 [list [dict get $bus joinb] $g2_x]
+tap $drive_join 8.6 [list [dict get $bus join] $g2_x]
+tap $drive_hold 8.6 [list [dict get $bus hold] $g2_x]
+tap $drive_holdb 13.8 [list [dict get $bus holdb] [lindex $drive_joinb 3]]
+take [lindex $drive_joinb 3] [dict get $bus holdb]
+
+# xri under the far-end capacitor: mid at its top head, far at its bottom head
+set ri_x [expr {$mid_x + 0.4 + 4.43}]
+set ri_y 6.4
+device sky130_fd_pr__res_high_po_2p85 xri $ri_x $ri_y {w 2.85 l 4.4}
+set head_mid [expr {$ri_y + 3.2}]
+set head_far [expr {$ri_y - 3.7}]
+via1 $ri_x $head_mid
+via2 $ri_x $head_mid
+line3 $head_mid $mid_x $ri_x
+via1 $ri_x $head_far
+via2 $ri_x $head_far
+rect metal3 [expr {$ri_x - 0.2}] $head_far [expr {$ri_x + 0.2}] $far_y
+mcon [expr {$ri_x - 1.2}] [expr {$ri_y - 4.845}]
+rect metal1 [expr {$ri_x - 1.345}] $rail [expr {$ri_x - 1.055}] [expr {$ri_y - 4.845}]
+
+# far-end capacitor, flipped so that its bottom-plate contact faces west
+set cap_y 16.0
+device sky130_fd_pr__cap_mim_m3_1 xcf $ri_x $cap_y {w 7 l 7}
+select cell xcf
+sideways
+select clear
+set plate_x [expr {$ri_x - 4.17}]
+rect metal4 [expr {$plate_x - 0.24}] 0.6 [expr {$plate_x + 0.24}] [expr {$cap_y + 3.64}]
 via3 $plate_x 0.8
 via2 $plate_x 0.8
 rect metal3 [expr {$plate_x - 0.2}] 0.475 [expr {$plate_x + 0.2}] 1.125
 via1 $plate_x 0.8
-set top_x [expr {$cap_x + 1.0}]
-rect metal4 [expr {$top_x - 0.5}] $cap_low [expr {$top_x + 0.5}] $cap_high
+set top_x [expr {$ri_x + 2.0}]
+rect metal4 [expr {$top_x - 0.5}] [expr {$far_y - 0.2}] [expr {$top_x + 0.5}] [expr {$cap_y - 2.0}]
+via3 $top_x $far_y
 
-# xri beside them: az at the bottom, far at the top
-set ri_x 12.4
-set ri_y 6.0
-device sky130_fd_pr__res_high_po_1p41 xri $ri_x $ri_y {w 1.41 l 4.2}
-mcon [expr {$ri_x - 1.27}] [expr {$ri_y - 4.745}]
-rect metal1 [expr {$ri_x - 1.415}] $rail [expr {$ri_x - 1.125}] [expr {$ri_y - 4.745}]
-via1 $ri_x 2.9
-via2 $ri_x 2.9
-pin az metal3 [expr {$ri_x - 0.2}] 0 [expr {$ri_x + 0.2}] 2.9 5
-set y [expr {$ri_y + 3.0}]
-via1 $ri_x $y
-stack $ri_x $y
-rect metal4 [expr {$top_x - 0.5}] [expr {$y - 0.2}] [expr {$ri_x + 0.2}] [expr {$y + 0.2}]
-rect metal2 [expr {$ri_x - 0.14}] $far_y [expr {$ri_x + 0.14}] $y
-via2 $ri_x $far_y
+# shunt, far to vcm
+set h_x [expr {$ri_x + 4.43 + 0.4 + 1.155}]
+fet xhn sky130_fd_pr__nfet_01v8_lvt 3 0.15 bottom $h_x [expr {$n_bottom + 1.5}]
+fet xhp sky130_fd_pr__pfet_01v8_lvt 9 0.35 top $h_x 15.2
+foreach side {-1 1} {
+    strip xhn $side [centre xhn]
+    strip xhp $side [centre xhn]
+}
+ring_rail xhn $rail
+ring_rail xhp $vdd_y
+rect nwell [expr {$h_x - 1.155}] [expr {[ring_edge xhp -1] - 0.18}] [expr {$h_x + 1.155}] [expr {[ring_edge xhp 1] + 0.18}]
+gate_bus xhn [dict get $bus hold]
+gate_bus xhp [dict get $bus holdb]
+rect metal2 [expr {[lindex $drive_hold 1] - 0.14}] [expr {[dict get $bus hold] - 0.15}] [expr {$h_x + 0.14}] [expr {[dict get $bus hold] + 0.15}]
+rect metal2 [expr {[lindex $drive_holdb 1] - 0.14}] [expr {[dict get $bus holdb] - 0.15}] [expr {$h_x + 0.14}] [expr {[dict get $bus holdb] + 0.15}]
+via2 [sd xhn -1] $far_y
+stack [sd xhp 1] $vcm_run
 
-# gate drivers: rst to rstb, rstt and rstd
-set x [expr {$ri_x + 1.355 + 0.6 + 1.055}]
-set link_y 10.9
-set p_bottom 12.37
-set drive_b [inverter xib sky130_fd_pr__nfet_01v8 4 sky130_fd_pr__pfet_01v8 8 0.15 $x]
-set drive_t [inverter xit sky130_fd_pr__nfet_01v8 2 sky130_fd_pr__pfet_01v8 4 0.15 [expr {$x + 2.15}]]
-set drive_d [inverter xid sky130_fd_pr__nfet_01v8 0.42 sky130_fd_pr__pfet_01v8 0.84 0.15 [expr {$x + 4.3}]]
+# drive of the gate at s: rstb, rstt and rstd
+set x [expr {$h_x + 1.155 + 0.4 + 0.875}]
+set drive_b [nand xibnb xibna 4 8 $x]
+set x [expr {$x + 2 * 2.15}]
+set drive_t [inverter xit sky130_fd_pr__nfet_01v8 2 sky130_fd_pr__pfet_01v8 4 0.15 $x]
+set drive_d [inverter xid sky130_fd_pr__nfet_01v8 0.42 sky130_fd_pr__pfet_01v8 0.84 0.15 [expr {$x + 2.15}]]
 link $drive_b $drive_t
 link $drive_t $drive_d
-rect nwell [expr {$x - 1.055}] [expr {[ring_edge xibp -1] - 0.18}] [expr {$x + 4.3 + 1.055}] [expr {[ring_edge xibp 1] + 0.18}]
-set in_x [lindex $drive_b 0]
-rect metal3 [expr {$in_x - 0.2}] [lindex $drive_b 2] [expr {$in_x + 0.2}] $height
-pin rst metal3 [expr {$in_x - 0.2}] [expr {$height - 0.6}] [expr {$in_x + 0.2}] $height 8
+rect nwell [expr {$h_x - 1.155}] [expr {[ring_edge xibnap -1] - 0.18}] [expr {$x + 2.15 + 1.055}] [expr {[ring_edge xibnap 1] + 0.18}]
+take [lindex $drive_b 0] [dict get $bus join]
+rect metal2 [expr {$g2_x - 0.14}] [expr {[dict get $bus join] - 0.15}] [expr {[lindex $drive_b 0] + 0.14}] [expr {[dict get $bus join] + 0.15}]
+rst_input [lindex $drive_b 3]
+line3 $rst_y [lindex $drive_1 0] [lindex $drive_b 3]
 
 # auto-zero gate and its dummy side by side
-set z_x [expr {$x + 4.3 + 1.055 + 1.3 + 1.155}]
+set z_x [expr {$x + 2.15 + 1.055 + 1.3 + 1.155}]
 set zd_x [expr {$z_x + 2.35}]
 fet xzn sky130_fd_pr__nfet_01v8_lvt 3 0.15 bottom $z_x [expr {$n_bottom + 1.5}]
 fet xzp sky130_fd_pr__pfet_01v8_lvt 9 0.35 top $z_x 15.2
-fet xzdn sky130_fd_pr__nfet_01v8_lvt 1.75 0.15 bottom $zd_x [expr {$n_bottom + 0.875}]
-fet xzdp sky130_fd_pr__pfet_01v8_lvt 4.3 0.35 top $zd_x [expr {19.7 - 2.15}]
+fet xzdn sky130_fd_pr__nfet_01v8_lvt 1.69 0.15 bottom $zd_x [expr {$n_bottom + 0.845}]
+fet xzdp sky130_fd_pr__pfet_01v8_lvt 4.66 0.35 top $zd_x [expr {19.7 - 2.33}]
 foreach {n p} {xzn xzp xzdn xzdp} {
     foreach side {-1 1} {
         strip $n $side [lindex [geometry $n] 2]
@@ -124,24 +317,14 @@ gate_bus xzn [dict get $bus rstt]
 gate_bus xzdn [dict get $bus rstd]
 gate_bus xzp [dict get $bus rstb]
 gate_bus xzdp [dict get $bus rstt_p]
+tap $drive_b 17.4 [list [dict get $bus rstb] $z_x]
+tap $drive_t 8.6 [list [dict get $bus rstt] $z_x]
+tap $drive_t 15.8 [list [dict get $bus rstt_p] $zd_x]
+tap $drive_d 8.6 [list [dict get $bus rstd] $zd_x]
 
-# driver outputs to the gate buses
-proc tap {ends tap_y targets} {
-    set x [lindex $ends 1]
-    stack $x $tap_y
-    foreach {y east} $targets {
-        drop $x $tap_y $y
-        stack $x $y
-        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.15}] [expr {$east + 0.14}] [expr {$y + 0.15}]
-    }
-}
-tap $drive_b 15.0 [list [dict get $bus rstb] $z_x]
-tap $drive_t 12.0 [list [dict get $bus rstt] $z_x [dict get $bus rstt_p] $zd_x]
-tap $drive_d 9.2 [list [dict get $bus rstd] $zd_x]
-
-# far to the gate, s from the gate and its dummy
+# far from xri to the shunt and the gate, s from the gate and its dummy
 via2 [sd xzn -1] $far_y
-rect metal3 [expr {$ri_x - 0.2}] [expr {$far_y - 0.2}] [expr {[sd xzp -1] + 0.2}] [expr {$far_y + 0.2}]
+line3 $far_y $ri_x [sd xzp -1]
 foreach at [list [sd xzp 1] [sd xzdp -1] [sd xzdp 1]] { via2 $at $s_y }
 
 # amplifier rows about their own axis
@@ -239,6 +422,8 @@ strap $vcm_y [lindex [geometry xa2a] 1] $vcm_x
 via2 $vcm_x $vcm_y
 rect metal3 [expr {$vcm_x - 0.2}] $vcm_y [expr {$vcm_x + 0.2}] $height
 pin vcm metal3 [expr {$vcm_x - 0.2}] [expr {$height - 0.6}] [expr {$vcm_x + 0.2}] $height 7
+rect metal4 [expr {[sd xhp 1] - 0.2}] [expr {$vcm_run - 0.2}] [expr {$vcm_x + 0.2}] [expr {$vcm_run + 0.2}]
+via3 $vcm_x $vcm_run
 
 # second stage
 set row_east [expr {[ring_x xbd2 1]}]

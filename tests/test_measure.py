@@ -504,7 +504,7 @@ def test_startup_current_without_reference_or_ramp_fails(folder):
         measure.startup_current(folder)
 
 
-SWITCH_COLUMNS = ["levels", "ron_in", "ron_short", "ron_exn", "ron_pre", "ron_az"]
+SWITCH_COLUMNS = ["levels", "ron_in", "ron_short", "ron_exn", "ron_pre", "ron_az", "ron_az_o"]
 
 
 @pytest.mark.parametrize("worst", [0, 14])
@@ -512,26 +512,42 @@ def test_switches_take_each_worst_level(folder, worst):
     rows = []
     for k in range(15):
         bump = 3000 if k == worst else 0
-        rows.append([0.5 + 0.05 * k, 1000 + bump, 900 + 10 * k, 800, 700 + bump / 2, 600 + bump / 4])
+        rows.append([0.5 + 0.05 * k, 1000 + bump, 900 + 10 * k, 800, 700 + bump / 2, 600 + bump / 4, 300 + bump / 10])
     write(os.path.join(folder, "switches.dat"), SWITCH_COLUMNS, rows)
     figures = measure.switches(folder)
     assert figures["ron_in_max_kohm"] == pytest.approx(4.0)
     assert figures["ron_short_max_kohm"] == pytest.approx(1.04)
     assert figures["ron_pre_max_kohm"] == pytest.approx(2.2)
     assert figures["ron_az_max_kohm"] == pytest.approx(1.35)
+    assert figures["ron_az_o_max_kohm"] == pytest.approx(0.6)
     assert figures["ron_max_kohm"] == pytest.approx(4.0)
 
 
 def test_switches_worst_can_be_the_auto_zero_gate(folder):
-    rows = [[0.5 + 0.05 * k, 1000, 1000, 1000, 1000, 5200 if k == 8 else 1500] for k in range(15)]
+    rows = [[0.5 + 0.05 * k, 1000, 1000, 1000, 1000, 5200 if k == 8 else 1500, 400] for k in range(15)]
     write(os.path.join(folder, "switches.dat"), SWITCH_COLUMNS, rows)
     assert measure.switches(folder)["ron_max_kohm"] == pytest.approx(5.2)
+
+
+def test_switches_worst_can_be_the_gate_at_az(folder):
+    rows = [[0.5 + 0.05 * k, 1000, 1000, 1000, 1000, 1500, 6100 if k == 3 else 400] for k in range(15)]
+    write(os.path.join(folder, "switches.dat"), SWITCH_COLUMNS, rows)
+    figures = measure.switches(folder)
+    assert figures["ron_az_o_max_kohm"] == pytest.approx(6.1)
+    assert figures["ron_max_kohm"] == pytest.approx(6.1)
+
+
+def test_switches_without_the_gate_at_az_fail(folder):
+    rows = [[0.5 + 0.05 * k, 1000, 1000, 1000, 1000, 1500] for k in range(15)]
+    write(os.path.join(folder, "switches.dat"), SWITCH_COLUMNS[:-1], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.switches(folder)
 
 
 @pytest.mark.parametrize("worst", [0, 14])
 def test_switch_leaf_takes_each_worst_level(folder, worst):
     rows = [[0.5 + 0.05 * k, 1000, 900 + 10 * k, 3100 if k == worst else 800, 700] for k in range(15)]
-    write(os.path.join(folder, "switches.dat"), SWITCH_COLUMNS[:-1], rows)
+    write(os.path.join(folder, "switches.dat"), SWITCH_COLUMNS[:-2], rows)
     figures = measure.switch_leaf(folder)
     assert figures["ron_exn_max_kohm"] == pytest.approx(3.1)
     assert figures["ron_short_max_kohm"] == pytest.approx(1.04)
@@ -548,7 +564,7 @@ def test_switch_leaf_missing_column_fails(folder):
 
 def test_switches_negative_resistance_fails(folder):
     write(os.path.join(folder, "switches.dat"), SWITCH_COLUMNS,
-          [[0.5, 1000, 1000, 1000, 1000, 1000], [0.55, -5, 1000, 1000, 1000, 1000]])
+          [[0.5, 1000, 1000, 1000, 1000, 1000, 1000], [0.55, -5, 1000, 1000, 1000, 1000, 1000]])
     with pytest.raises(measure.MeasureError):
         measure.switches(folder)
 

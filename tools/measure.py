@@ -444,7 +444,7 @@ def startup_current(folder):
 
 # switches
 
-SWITCHES = ["in", "short", "exn", "pre", "az"]
+SWITCHES = ["in", "short", "exn", "pre", "az", "az_o"]
 LEAF_SWITCHES = ["in", "short", "exn", "pre"]
 
 
