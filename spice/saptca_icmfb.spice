@@ -62,7 +62,7 @@ xid rstd rstt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xidp rstd rstt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice n
 
 * joinb is the nand of rst, through a long-channel stage, and holdb, so the gate at az
-* opens 0.2 ns or more after the gate at s and closes only once the shunt is open
+* opens 0.5 ns or more after the gate at s and closes only once the shunt is open
 xj1 delay1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, 0.2 ns a stage
 xj1p delay1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n
 xj2 delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

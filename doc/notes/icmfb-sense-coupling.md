@@ -13,4 +13,4 @@ The extraction found 2.24 fF from `s` to `o` in the capacitor leaf, where the `o
 - The drive plates' `o` strips now face west, away from the `s` riser, which moved to 1.54 um from the drive plates' capm. C(s, o) in the capacitor leaf fell to 0.51 fF.
 - In the channel the `o` and `s` lines run apart, with a vss line between them where they are parallel.
 
-The amplifier's 2.68 fF remain. In the CI run at commit b2a3ad0, every leaf extracted, the input common-mode shift reads 0.52 mV at tt, 3.68 and 3.71 mV at ss_cold and ss_hot and 4.50 mV at ff_hot, and the transfer -0.162, +0.212, +0.176 and -0.870 %. Removing the rest needs the far end held still during the transfer, for example a second gate that parts `xri` from `o` after the auto-zero gate has opened, or a sense node several times larger. Both change the auto-zero loop, whose margin is 47.8 deg against 45, and neither was tried.
+The amplifier's 2.68 fF remain. In the CI run at commit b2a3ad0, every leaf extracted, the input common-mode shift reads 0.52 mV at tt, 3.68 and 3.71 mV at ss_cold and ss_hot and 4.50 mV at ff_hot, and the transfer -0.162, +0.212, +0.176 and -0.870 %. Removing the rest needs the far end held still during the transfer, for example a second gate that parts `xri` from `o` after the auto-zero gate has opened, or a sense node several times larger. Both change the auto-zero loop, whose margin is 47.8 deg against 45, and neither was tried. The far end is now held at `vcm` through the transfer by a series-shunt-series gate (note "Held far end of the auto-zero gate").
