@@ -79,6 +79,8 @@ Transfer, `signoff sim signoff/saptca.toml transfer --samples 0`:
 
 At the crossings (`signoff sim signoff/saptca_crossings.toml transfer --samples 0`) the shift is 0.53 to 1.98 mV (4.25 mV before) and the error 0.02 to 0.61 %. The amplifier's output stays within 0.52 to 1.21 V. The row `icm_residue` (1.5 mV) is met at tt, ss_cold and ss_hot and missed at ff_hot, and at five of the seven crossings.
 
+With eight mismatch samples at ff_hot (`signoff sim signoff/saptca.toml transfer --corner ff_hot --samples 8`) the error reads 0.55 to 0.69 % and the shift 1.40 to 2.72 mV. The transfer-phase loop's margin (`loop`, row `icm_phase_margin`) reads 89.6 to 90.6 deg, close to the schematic's, since `far` no longer feeds `o` back to `s`.
+
 The held far end took 2.2 mV off the shift at ff_hot and 2.3 mV at ss_cold and ss_hot. What remains at the capacitor corners is mostly the 0.51 fF from `s` to `o` in the capacitor leaf and the 0.24 fF in the channel's joins. With both set to zero in copies of the run decks of the table above, ff_hot reads 1.31 mV (error 0.512 %) and ss_hot 0.83 mV (0.143 %). Of the 1.31 mV, about 0.7 mV is the charge of the gate at `s` (below), and about 0.3 mV by hand the amplifier's finite gain (64 dB) against its 0.37 V swing.
 
 The same runs with `.options method=gear reltol=1e-5` read 2.26 mV at ff_hot and 0.54 mV at tt, within 0.03 mV of the committed decks.
