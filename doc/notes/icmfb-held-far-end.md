@@ -6,7 +6,7 @@ The dummies xzdn and xzdp stay on `s`. The gate at `az` opens only after the gat
 
 ## Gate drive
 
-The order comes from the leaf's own drive from `rst`, resolved with gear integration. Two of its gates are logic rather than plain inverters, so that the order holds at every corner without relying on delays:
+The order comes from the leaf's own drive from `rst`, resolved with gear integration. Two nands and a nor take the place of inverters where a gate must wait for another, so that the order holds at every corner without relying on delays:
 
 | Net | Logic | Drives |
 |---|---|---|
@@ -14,7 +14,7 @@ The order comes from the leaf's own drive from `rst`, resolved with gear integra
 | `rstt`, `rstd` | inverters after `rstb` | xzn and xzdp, xzdn |
 | `delay1`, `delay2` | `rst` through a long-channel stage and a short one | the nand for `joinb` |
 | `joinb` | nand of `delay2` and `holdb` | xop, xjt |
-| `join` | inverter after `joinb` | xon, both nands' partner inputs, the nor |
+| `join` | inverter after `joinb` | xon, the nand for `rstb`, the nor |
 | `hold` | nor of `rst` and `join` | xhn, xhb |
 | `holdb` | inverter after `hold` | xhp, the nand for `joinb` |
 
@@ -85,7 +85,7 @@ The held far end took 2.2 mV off the shift at ff_hot and 2.3 mV at ss_cold and s
 
 The same runs with `.options method=gear reltol=1e-5` read 2.26 mV at ff_hot and 0.54 mV at tt, within 0.03 mV of the committed decks.
 
-## Failure met: charge on s behind a lower resistance
+## Failure met with a lower resistance behind the far end
 
 The first version kept the former far end (two 0.15 pF capacitors) behind 0.41 kOhm of `xri` and a gate at `az` of five times the gate at `s`. On the schematic leaf, with the other leaves extracted, the transfer read 3.69 mV at ff_hot against 1.48 mV for the former gate (`signoff sim` of copies of `signoff/saptca.toml` without the leaf's layout key).
 
