@@ -18,6 +18,6 @@ xsw vdd vss ph1 ph2 rst xfer preset ready inp inn olp oln vicm vcm exn p1 p1b p2
 xicm vdd vss sense ia ia vbn vcm rst saptca_icmfb
 xcaps vss inp inn olp oln exn sense il saptca_caps
 xloads vss olp oln saptca_loads
-xjoins inp inn olp oln exn vicm sense il vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb rst
+xjoins inp inn olp oln exn vicm sense il vbn vbnc vbpc vbp vcm p1 p1b p2 p2b pre preb rst xfer ready
 + saptca_channel_joins
 .ends

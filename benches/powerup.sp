@@ -47,7 +47,7 @@ vcf cfkit 0 {cf_kit}
 xseq vdd 0 ph1 ph2 rst_n rst xfer preset ready saptca_seq
 xdut vdd 0 inp inn outp outn vcm ph1 ph2 rst xfer preset ready saptca_channel
 .include channel_joins.spice
-xjoins inp inn outp outn xdut.exn xdut.vicm xdut.sense xdut.icmo xdut.vbn xdut.vbnc xdut.vbpc xdut.vbp vcm xdut.p1 xdut.p1b xdut.p2 xdut.p2b xdut.pre xdut.preb rst
+xjoins inp inn outp outn xdut.exn xdut.vicm xdut.sense xdut.icmo xdut.vbn xdut.vbnc xdut.vbpc xdut.vbp vcm xdut.p1 xdut.p1b xdut.p2 xdut.p2b xdut.pre xdut.preb rst xfer ready
 + saptca_channel_joins
 
 * ready's wire to the digital side

@@ -302,7 +302,7 @@ set z_x [expr {$x + 2.15 + 1.055 + 1.3 + 1.155}]
 set zd_x [expr {$z_x + 2.35}]
 fet xzn sky130_fd_pr__nfet_01v8_lvt 3 0.15 bottom $z_x [expr {$n_bottom + 1.5}]
 fet xzp sky130_fd_pr__pfet_01v8_lvt 9 0.35 top $z_x 15.2
-fet xzdn sky130_fd_pr__nfet_01v8_lvt 1.69 0.15 bottom $zd_x [expr {$n_bottom + 0.845}]
+fet xzdn sky130_fd_pr__nfet_01v8_lvt 1.58 0.15 bottom $zd_x [expr {$n_bottom + 0.79}]
 fet xzdp sky130_fd_pr__pfet_01v8_lvt 4.66 0.35 top $zd_x [expr {19.7 - 2.33}]
 foreach {n p} {xzn xzp xzdn xzdp} {
     foreach side {-1 1} {

@@ -33,7 +33,7 @@ xrzd rz3 o vss sky130_fd_pr__res_high_po w=1.41 l=11
 * order reverses when the reset starts.
 xzn s rstt far vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the input reset switches
 xzp s rstb far vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ carries 0.9 V at ss_cold, where xzn is nearly off
-xzdn s rstd s vss sky130_fd_pr__nfet_01v8_lvt w=1.69 l=0.15 ad=0.4901 as=0.4901 pd=3.96 ps=3.96 $ dummy, sized for the least charge on s over the corners
+xzdn s rstd s vss sky130_fd_pr__nfet_01v8_lvt w=1.58 l=0.15 ad=0.4582 as=0.4582 pd=3.74 ps=3.74 $ dummy, sized so that the input common-mode residue stays centred over the corners and crossings with the channel driven through the sequencer
 xzdp s rstt s vdd sky130_fd_pr__pfet_01v8_lvt w=4.66 l=0.35 ad=1.3514 as=1.3514 pd=9.9 ps=9.9 $ dummy, as xzdn
 
 * far end, o behind xri and the gate at az for the length of the gate's edge
