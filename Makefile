@@ -29,8 +29,20 @@ test: matplotlib
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each with its own log, because the channel's and
+# the leaves' runs would otherwise leave most cores idle; the logs are printed in order
 signoff: layout seq-spice
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.status ) & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/logs/signoff_$$name.log; \
+	  test "$$(cat build/logs/signoff_$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 check: test signoff
 	@echo "open items (signoff/pending):"

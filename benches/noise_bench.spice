@@ -13,9 +13,12 @@ vph2 ph2 0 {vdd}
 vpre preset 0 0
 vex plate 0 0
 
-* rst, xfer and ready through the sequencer's own cells
-.include sequencer_path.spice
-xpath vdd 0 ph1 ph2 rst xfer ready saptca_sequencer_path
+* rst, xfer and ready as the sequencer holds them in the transfer phase. Its cells take
+* no part in a .noise run, and with them in place the operating point at ss and 125 C
+* did not converge
+vrst rst 0 0
+vxfer xfer 0 {vdd}
+vready ready 0 {vdd}
 
 csa plate inp {cs}
 csb plate inn {cs}

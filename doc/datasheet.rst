@@ -320,6 +320,173 @@ Start-up
 
 The bias settles within 0.40 us of the end of a 10 us supply ramp at every corner (``startup``, extracted, loaded by the core, switches, amplifier and capacitor leaf). In the power-up bench (``powerup``, extracted, the sequencer as the flow's routed netlist of sky130_fd_sc_hd cells) ``rst_n`` rises at 10.25 us, ``preset`` falls at 17.0 us, ``ready`` rises at 19.0 us with no transfer before it, and the first transfer after it lies within 0.02 to 0.71 % of ideal at the four corners, the offset included. Its output common mode reads several mV from ``vcm`` (7.6 to 10.4 mV in the CI run at commit f912cf5), because the excitation keeps running through the held reset, and the third transfer after ``ready`` is back within 2 mV (``doc/notes/held-reset-common-mode.md``, with the earlier input pair). The routed netlist once read ``ready`` four periods early at ff_hot, which was the default time step stepping over its clock tree (``doc/notes/routed-sequencer-ff-hot.md``).
 
+Real-number model
+-----------------
+
+``model/saptca_model.sv`` is a real-number model of the channel for Verilator, which stands in for the transistors in logic simulation around the sequencer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``rst``
+     - in
+     - reset phase, the outputs shorted (vod is 0)
+   * - ``xfer``
+     - in
+     - transfer phase
+   * - ``preset``
+     - in
+     - acts as ``rst`` while high
+   * - ``dc``
+     - in, real
+     - sensor imbalance in farads (+0.5e-12 gives about -0.45 V)
+   * - ``vod``
+     - out, real
+     - outp less outn, in volts
+
+During a transfer vod moves towards::
+
+    Vod = -dC * (Vex - dVi) / Cf' / (1 + 1 / (A * beta))
+    beta = Cf' / (Cf' + Cs + Ccan + Cp + Cin + Csense + Cdrive)
+    Cf' = Cf + (C(inp,outn) + C(inn,outp) - C(inp,outp) - C(inn,outn)) / 2
+
+as a single pole at the differential loop's crossover fc, with the time constant 1/(2 pi fc). Its rate is limited to Itail / (CL + Cf' (1 - beta)), with the whole tail current steered to one side, and it is clipped at the output range. Between the phases vod holds. The parameters are read from the file named by the plusarg ``+params=PATH``, one ``name value`` pair a line in SI units. The model stops with ``$fatal`` when the plusarg, the file or a parameter is missing, or when a line is not a name and a number. Lines that begin with ``#`` are skipped. ``model/saptca_tt.params`` holds the parameters of one run of the model bench at tt, for logic simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Source
+   * - ``gain``
+     - A, the OTA's DC gain at the balanced operating point
+     - ``ota_ac``, ``dc_gain_db``
+   * - ``cin``
+     - Cin, the OTA's input capacitance
+     - ``ota_ac``, ``cin_ff``
+   * - ``tail_current``
+     - Itail
+     - ``ota_ac``, ``itail_ua`` (the core's own supply current)
+   * - ``output_range``
+     - largest Vod, where a cascode's drain reaches its source, 2 min(Y - vcm, vcm - X)
+     - ``ota_ac``, ``x_mv`` and ``y_mv``
+   * - ``crossover``
+     - fc
+     - ``loop``, ``loop_ugf_mhz``
+   * - ``icm_shift``
+     - dVi, signed, the mean of the two runs, which is what the end-point slope sees
+     - ``transfer``, ``icm_shift_mean_mv``
+   * - ``cf``, ``ccan``, ``cicm_sense``, ``cicm_drive``
+     - the kit's MIM capacitors at the corner, 1, 2, 0.15 and 0.6 pF nominal, Cf and Ccan each as the capacitor leaf's two plates
+     - ``sw_cap_mim_ca`` and ``sw_cap_mim_dw``, as ``cf_kit`` in ``channel_bench.spice``
+   * - ``c_inp_outn``, ``c_inp_outp``, ``c_inn_outp``, ``c_inn_outn``
+     - the wiring capacitance from the inputs to the outputs in the OTA and the capacitor leaf
+     - the extracted ``saptca_ota`` and ``saptca_caps`` in ``$SIGNOFF_NETLIST``
+   * - ``cs``, ``cpad``, ``vex``
+     - 2 pF, 3 pF and 0.9 V
+     - the transfer bench's sensor, pads and excitation
+   * - ``cload``
+     - the transfer bench's 2 pF and the on-chip load, 5 pF nominal
+     - the bench, and ``cl``, the kit's MIM at the corner as the loads leaf's four plates
+
+The ``model`` bench of ``signoff/saptca.toml`` (``tools/model_bench.py``) runs ``ota_ac``, ``loop`` and ``transfer`` at the run's corner with every leaf extracted (its note names them), writes the parameters, builds the model with its testbench ``model/saptca_model_tb.sv``, and compares the two transfer errors, each the end-point slope at dC of +-0.5 pF against -Vex/Cf of the kit. The testbench drives ``rst``, ``xfer`` and ``preset`` with the transfer bench's phases and reads vod 10 ns before ``xfer`` falls in the first settled period. ``agreement_pp`` is the difference of the signed errors, and the row ``model_agreement`` holds it to 0.25 points. The bench exits non-zero when a simulation, the build or the model fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model error
+     - Transistor error, extracted
+     - agreement_pp
+     - Bench time
+   * - tt
+     - -0.268 %
+     - -0.162 %
+     - 0.106 pp
+     - 122 s
+   * - ss_cold
+     - +0.099 %
+     - +0.212 %
+     - 0.113 pp
+     - 119 s
+   * - ss_hot
+     - +0.093 %
+     - +0.176 %
+     - 0.084 pp
+     - 116 s
+   * - ff_hot
+     - -0.891 %
+     - -0.870 %
+     - 0.021 pp
+     - 113 s
+
+These come from the CI run at commit b2a3ad0, each bench on one thread of a machine running eight. The model reads the error 0.02 to 0.11 points more negative than the transistors. It takes dVi, 0.5 to 4.5 mV, from the transfer bench, which carries the input common-mode feedback's residue at the capacitor corners into both. It takes the OTA's gain at the balanced operating point, while the transistors lose gain as the outputs swing 0.20 to 0.25 V each way, which is not modelled. The extracted coupling from the inputs to the outputs nets 1.54 fF on Cf, mostly the capacitor leaf's top-plate stubs over their own bottom plates, about 0.15 points, and the model and the transistors carry it alike. With the OTA and the CMFB alone extracted (CI run at commit f912cf5) the model read 0.04 to 0.16 points smaller than the transistors.
+
+``make tempsweep`` runs the model bench at tt and 1.8 V at fifteen temperatures from -40 to 125 C and writes the model's error at each to ``doc/tempsweep.csv``, with the failure in place of ``ok`` where a run fails. At commit f912cf5 it reads -0.143 to -0.168 %, lowest near 40 C, and neighbouring temperatures differ by 0.010 points at most. The steps of up to 0.08 points that it once showed came from the default time step, which resolved the auto-zero's gate chain out of order in alternate periods (``doc/notes/icmfb-alternation.md``).
+
+With the planted fault ``tests/faults/vbnc_resistor_short.patch``, which draws the resistor under the ``vbnc`` replica a tenth of its length, the OTA's gain falls to 16.5 to 17.2 dB at every corner in the CI run at commit b2a3ad0, which ``dc_gain`` catches. With ``tests/faults/no_startup.patch`` the bias settles only after 6.0 to 30 us. At commit 2daa661, with the narrower input pair, the model bench read -89 % from the model and -54 % from the transistors at tt under it, so ``model_agreement`` fails as well, because a single pole at the 81 kHz crossover that ``loop`` then measures is far from settled when vod is read.
+
+Sequencer
+---------
+
+``rtl/saptca_seq.sv`` gates the channel's reset and transfer phases after power-up. It counts ph1 periods from the release of ``rst_n``, holds ``rst`` high and ``xfer`` low for eight of them with ``preset`` high over the first six, and then passes ``ph1`` to ``rst`` and ``ph2`` to ``xfer`` and raises ``ready``. While ``rst_n`` is low, ``rst`` and ``preset`` are high and ``ready`` is low. ``rst_n`` must rise only once the supply is at its final value, because the six preset periods are what covers the bias settling (5 us at most). ``ready`` changes only on a rising edge of ph1, while ph1 is high and ph2 low, so neither gated phase can glitch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``ph1``, ``ph2``
+     - in
+     - the channel's phases, ph1 being the only register clock
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low
+   * - ``rst``
+     - out
+     - the channel's reset phase, high through the hold, then ph1
+   * - ``xfer``
+     - out
+     - the channel's transfer phase, low through the hold, then ph2
+   * - ``preset``
+     - out
+     - high while ``rst_n`` is low and over the first six periods after it rises
+   * - ``ready``
+     - out
+     - high once the phases are passed
+
+The testbench ``tb/saptca_seq_tb.sv`` runs the sequencer around the real-number model ``model/saptca_model.sv`` in Verilator (``tools/logic_bench.sh``, row ``logic_bench``). It releases ``rst_n`` twice, once during ph2 and once during ph1 after a reset in mid-transfer, and counts the preset and hold periods after each release. It checks every edge of ``rst``, ``xfer`` and ``ready`` against the phases, and reads the model's output 470 ns into each reset and transfer at dC of -0.5, -0.2, 0, +0.3, +0.5, +0.1 and -0.05 pF, where it must lie within 1 % of -dC Vex / Cf or 2 mV, whichever is larger. The model's parameters come from ``model/saptca_tt.params``, the model bench's parameters from one run at tt, unless ``SAPTCA_MODEL_PARAMS`` names another file. The reset test ``tb/saptca_seq_reset_tb.sv`` runs in Icarus (``tools/reset_test.sh``, row ``logic_reset``). It starts the phases and ``rst_n`` unknown, pulls ``rst_n`` low with the phases running, and counts the outputs that are unknown or floating at any phase edge from then on.
+
+``tools/flow.sh`` (``make flow``) takes the sequencer through the stock OpenROAD-flow-scripts flow on sky130hd in ``build/flow``, with the configuration and constraints in ``flow/``, and prints the violations and the worst slack over its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries with a 5 % derate. The constraints give every output 20 ns from the phase edge that moves it, which is the phases' gap. ``rst_n`` is not timed, because after its release only the count's lowest bit has a next value unlike its reset value, so a release on a ph1 edge delays the count by one period at most and a metastable bit has a whole period to settle. The stock flow redefines the clock without its 480 ns high time after global routing, so ``flow/constraints.tcl`` reads the constraints again there, after the clock tree and before the final timing. The flow leaves the sequencer's gate netlist of kit cells in ``build/flow/results/sky130hd/saptca_seq/base/6_final.v``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - outputs unknown after reset
+     - 0
+     - ``signoff sim signoff/saptca.toml reset_test``
+   * - cells of the gate netlist
+     - 41, of them 6 flip-flops
+     - ``build/flow/.../6_final.v``
+   * - routing, antenna, slew, capacitance and fanout violations
+     - 0
+     - ``signoff sim signoff/saptca.toml flow``
+   * - worst setup slack, slow and fast
+     - 17.36 and 18.98 ns
+     - same run
+   * - worst hold slack, slow and fast
+     - 1.06 and 0.20 ns
+     - same run
+
+The table's figures come from the runs that landed the sequencer. Its RTL and flow have not changed since, and the CI run at commit f912cf5 reads the same worst figures: no violation, 17.36 ns of setup slack and 0.20 ns of hold slack.
+
 Layout
 ------
 
@@ -327,28 +494,81 @@ Layout
 
 ``doc/saptca_channel.png``, the drawn channel, 256.23 by 233.80 um (59,907 um2): the capacitor leaf at the lower left and the core to its right, with the inputs joined straight across the gap between them, and the switches, the input common-mode feedback amplifier and the bias stacked above the capacitor leaf. ``signoff/saptca_channel.toml`` passes DRC in Magic and KLayout and LVS in netgen, and its transfer with the whole channel extracted flat agrees with the leaves extracted one by one within 0.004 points at tt, ss_cold and ff_hot (CI run at commit b2a3ad0).
 
+Every leaf is drawn by a short Magic Tcl script in ``layout/`` from the kit's device generators, and the procedures that the scripts share (boxes, vias, taps, a generator device placed by its centre, multi-finger units, pins, and Magic's DRC count with the gds write that ends each script) are in ``layout/draw.tcl``, with the single-finger transistors and inverter columns of the switch and amplifier scripts in ``layout/fets.tcl``. ``saptca_core.tcl`` places the OTA and the CMFB and draws only their joins, and ``saptca_channel.tcl`` places the core and the five other leaves and draws only the joins between them. Each leaf is judged alone by a configuration of kind analog (DRC in Magic and KLayout, LVS in netgen, and one row on a bench that holds the leaf alone), and ``signoff/saptca_channel.toml`` judges the assembled channel.
+
 .. list-table::
    :header-rows: 1
-   :widths: 18 16 66
 
    * - Leaf
-     - Area
+     - Size, um
      - Matching
-   * - core (OTA and CMFB)
-     - 11,204 um2
-     - OTA rows from the ground rail up (tail, common-centroid input pair, NMOS cascodes, PMOS cascodes, loads), each interdigitated with a dummy at both ends, the CMFB's capacitors one column of equal plates and its switches mirror-symmetric
+     - Row on the leaf alone
+   * - ``saptca_ota``
+     - 75.2 x 106.65
+     - tail halves interdigitated M0a M0b M0b M0a, the input pair a common-centroid row M1 M2 M2 M1, cascodes and loads interdigitated the same way, a one-finger dummy of the row's size at each end of every row, each row in its own ring of taps
+     - with the CMFB in ``saptca_core.toml``
+   * - ``saptca_cmfb``
+     - 25.85 x 36.0
+     - the four capacitors one column of equal plates with the sense pair in the middle, the switches a mirror-symmetric array
+     - with the OTA in ``saptca_core.toml``
    * - ``saptca_caps``
-     - 7,506 um2
-     - Cf and Ccan pairs common-centroid in two rows about one input channel, a ring of dummy plates, inputs on metal4 between vss shields, bottom plates on the outputs, ``exn`` and ``o``
+     - 128.93 x 58.22
+     - two rows ``Ccn1 Cfn1 Cfp1 Ccp1`` over ``Ccp2 Cfp2 Cfn2 Ccn2``, so that the Cf pair and the Ccan pair share one centroid, the drive and sense pairs one plate above and one below the input channel, a ring of dummy plates on vss round it all, the inputs on metal4 between vss shields over a vss metal3 plane, crossed once at the axis, bottom plates on the outputs, ``exn`` and ``o``
+     - ``cf_pair_mismatch``, Cf pair from the currents at 1 MHz
    * - ``saptca_bias``
-     - 13,104 um2
-     - mirror units in one row with end dummies, the beta multiplier's resistor between two dummy stripes on vss, each replica beside the device it copies
+     - 126.0 x 104.0
+     - the mirror units in one row with dummies, ``xr1`` the middle stripe of three with the outer two on vss, each replica in a group with the device it copies, in the same orientation
+     - ``bias_leaf_settle``, settling after a 10 us ramp with the channel's gate loads
    * - ``saptca_switches``
-     - 1,680 um2
-     - input reset gates mirrored about the cell's axis with the output short on it, the ``exn`` driver and the phase buffers on the flanks
+     - 70.0 x 24.0
+     - the input reset gates mirrored about the cell's axis with the output short on it and the preset gates mirrored outside them, the ``exn`` driver on the west flank and the phase buffers on the east
+     - ``switch_leaf_resistance``, worst on-resistance from 0.5 to 1.2 V
    * - ``saptca_icmfb``
-     - 1,804 um2
-     - input pair interdigitated between dummies, the auto-zero gate beside its dummy, the zero resistor under the Miller capacitor
+     - 78.445 x 23.0
+     - the input pair interdigitated ``xa1a xa2a xa2b xa1b`` between dummies, the mirror and the bias units each in a row with end dummies, the auto-zero gate beside its dummy, the zero resistor folded under the Miller capacitor
+     - ``icmfb_leaf_phase_margin``, auto-zero loop at unity gain
+   * - ``saptca_loads``
+     - 104.46 x 71.2
+     - the two loads in a cross-quad of eight 21.2 by 29.1 um plates, ``outp`` upper west and lower east, in a ring of dummy plates on vss, the tracks crossed once at the axis
+     - ``load_pair_mismatch``, the two loads from the currents at 1 MHz
+
+Every MIM plate of the capacitor leaf keeps only a 1.5 um stub of the generator's narrowest top contact, because Magic counts metal4 over the bottom plate as wiring between the plate's own terminals (note "MIM top-plate contact in the extraction"). Cf and Ccan are each two plates, so that each pair can share a centroid.
+
+In the channel the capacitor leaf's input pins face the OTA's across a 12 um gap at the same heights, so the two input nets are straight metal2 lines of equal length with nothing beside them. Both inputs also turn north in a strip along the capacitor leaf's west edge to the switches' reset gates, and reach the channel's own input pins on the south edge in the gap. The outputs, the CMFB's phases and ``vcm`` cross over the OTA in one metal4 bundle at 59 to 68 um, above its cascode rows and clear of its input rows, with a vss line between the outputs and the phases. The bias lines come down the gap to the OTA's west pins on metal3, ``vbn`` goes down the core's own gap to its riser, and no clock, ``exn`` or excitation line runs beside an input. The output loads stand above the core, and their joins come down the core's east side on metal3 to the output lines. The input common-mode feedback's ``o`` crosses its ``s`` once, on metal4 over a ``vss`` metal3 plate that covers the whole ``s`` line (note "On-chip output loads"). Two joins failed LVS in the first drawing (note "Joins of the drawn channel").
+
+The channel's own estimated loads for the joins stand in ``benches/channel_joins.spice``: each net's capacitance in the flat extraction of the drawn channel less the leaves' own extractions, plus the 0.03 fF from ``sense`` to ``icmo``, which the input common-mode feedback feeds straight back. The benches of ``signoff/saptca.toml`` add them to the leaves extracted one by one, and the flat channel's bench (``benches/transfer_flat.sp``) sets them to zero.
+
+The figures below come from the CI run at commit b2a3ad0 and from ``signoff extract`` of each configuration at that commit, except the loads leaf's, the joins' loads and the coupling from ``s`` to ``o``, which come from ``signoff extract`` with the output loads in place (note "On-chip output loads").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - channel area
+     - 256.23 by 233.80 um, 59,907 um2
+     - ``signoff/saptca_channel.toml``
+   * - leaf areas
+     - core 11,204, capacitor leaf 7,506, bias 13,104, switches 1,680, amplifier 1,804, loads 7,406 um2
+     - each leaf's configuration
+   * - wiring capacitance
+     - channel 3049 fF, core 1098 fF, capacitor leaf 318 fF, bias 931 fF, switches 217 fF, amplifier 187 fF
+     - ``wiring_fF`` of each configuration
+   * - added by the channel's joins
+     - 60.0 fF on outp, 49.4 fF on outn, 6.5 and 6.6 fF on the inputs, 26.8 fF on ``vbn``, 33 fF on each CMFB phase
+     - flat channel less the leaves, ``benches/channel_joins.spice``
+   * - Cf pair, extracted, at tt
+     - 999.7 fF each against 998.2 fF on the schematic
+     - ``caps_ratio``
+   * - inputs to the wrong output, capacitor leaf
+     - 0.007 fF each
+     - ``caps_ratio``
+   * - ``s`` to ``o``, and ``s`` to the auto-zero gate's far end
+     - 0.11 fF and 2.68 fF
+     - ``build/extracted/saptca_channel.spice``
+
+``signoff/saptca_core.toml`` judges the assembled core and holds the planted layout fault ``tests/faults/ota_input_gate.patch``, which puts one unit of M1 on the ``inn`` track and is caught by LVS. ``signoff/saptca_caps.toml`` holds ``tests/faults/caps_half_open.patch``, which leaves one half plate of Cfp off ``inp`` and is caught by the capacitor leaf's LVS.
 
 .. image:: saptca_core.png
 
