@@ -5,11 +5,11 @@ Saptca converts the charge of a differential capacitive pressure or acceleration
 
     Vod = -dC * (Vex - dVi) / Cf * 1 / (1 + 1 / (A * beta))
 
-where dC is the imbalance of the sensor's arms, Vex the 0.9 V excitation, Cf the feedback capacitor, A the OTA's gain, beta the feedback factor of the transfer phase and dVi the inputs' common-mode shift. An auto-zeroed input common-mode feedback holds dVi to 0.5 mV at tt and to 3.7 to 4.5 mV at the capacitor corners, where it removes most of the gain error that the cancellation capacitors' tolerance would leave. The OTA's PMOS loads are high-swing cascode current sources sized for gm7/gm1 near 0.65, and its output common mode is held by a switched-capacitor CMFB.
+where dC is the imbalance of the sensor's arms, Vex the 0.9 V excitation, Cf the feedback capacitor, A the OTA's gain, beta the feedback factor of the transfer phase and dVi the inputs' common-mode shift. An auto-zeroed input common-mode feedback holds dVi to 0.6 mV or less at every corner, where it removes the gain error that the cancellation capacitors' tolerance would leave. Its auto-zero gate is series-shunt-series, so that the gate's far end sits at ``vcm`` through the transfer and feeds none of the amplifier's swing back to its sense node. The OTA's PMOS loads are high-swing cascode current sources sized for gm7/gm1 near 0.65, and its output common mode is held by a switched-capacitor CMFB that controls three quarters of the tail. Each output carries an on-chip 5 pF MIM load, which sets the output noise's white term.
 
-A sequencer holds the channel in reset for eight clock periods after ``rst_n`` rises, presets the CMFB over the first six, and then passes the phases through.
+A sequencer holds the channel in reset for eight clock periods after ``rst_n`` rises, presets the CMFB over the first six, and then passes the phases through and raises ``ready``. ``exn``'s fall takes its edge from ``ph2`` itself, enabled by ``ready``, so the sequencer's gate delay on ``xfer`` does not reach it.
 
-Figures are marked by their source: *extracted* figures come from ``signoff run signoff/saptca.toml`` in the CI run at commit b2a3ad0, with every leaf (OTA, CMFB, bias, switches, input common-mode feedback amplifier and capacitor leaf) simulated from its extracted layout (capacitance only) and the channel's joins as estimated loads from the flat extraction, unless a section names an earlier run, *schematic* figures from ``signoff/saptca_schematic.toml`` or a named ``signoff sim ... --schematic`` run, and *model* figures from the real-number model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_hot (1.98 V, 125 C, low).
+Figures are marked by their source: *extracted* figures come from ``signoff run signoff/saptca.toml`` in the CI run at commit d8a5bbd, with every leaf (OTA, CMFB, bias, switches, input common-mode feedback amplifier, capacitor leaf and loads) simulated from its extracted layout (capacitance only), the channel's joins as estimated loads from the flat extraction, and ``rst``, ``xfer`` and ``ready`` driven through the routed sequencer's kit cells as transistors, unless a section names an earlier run, *schematic* figures from ``signoff/saptca_schematic.toml`` or a named ``signoff sim ... --schematic`` run, and *model* figures from the real-number model. signoff marks the rows of benches with the kit's standard cells as schematic, because those cells have no drawn layout here. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_hot (1.98 V, 125 C, low).
 
 Ports
 -----
@@ -29,7 +29,7 @@ Ports
      - OTA inputs, where the sensor's stators connect
    * - ``outp``, ``outn``
      - analog out
-     - differential output, 0.9 V common mode, 2 pF load each
+     - differential output, 0.9 V common mode, 5 pF on-chip load each (``saptca_loads``), 2 pF off-chip in the benches
    * - ``vcm``
      - analog in
      - 0.9 V output common-mode reference
@@ -42,6 +42,9 @@ Ports
    * - ``preset``
      - in
      - sets the outputs to ``vcm`` and the CMFB to its steady charge, from ``saptca_seq``
+   * - ``ready``
+     - in
+     - the sequencer's ``ready``, which enables ``exn``'s pull-down on the edge of ``ph2``; it changes only while ``ph1`` is high
 
 The sequencer ``saptca_seq`` takes ``ph1``, ``ph2`` and ``rst_n`` and gives ``rst``, ``xfer``, ``preset`` and ``ready``. ``rst_n`` must rise only once the supply has reached its final value.
 
@@ -65,7 +68,7 @@ Operating conditions
    * - clock
      - 1 MHz, two phases with 1 ns edges
    * - load
-     - 2 pF on each output
+     - 2 pF on each output, beside the on-chip 5 pF
    * - supply current
      - 0.339 mA at tt (extracted)
 
@@ -83,27 +86,27 @@ Results
      - Source
    * - Transfer error, dC of +-0.5 pF, end-point slope against the kit's Cf
      - at most 1.0 %
-     - 0.16 %
-     - 0.87 %, ff_hot
+     - 0.17 %
+     - 0.36 %, ff_hot
      - extracted
-   * - Transfer error, eight mismatch samples at tt
+   * - Transfer error, eight mismatch samples at tt and at ff_hot
      - at most 1.0 %
-     - 0.10 to 0.24 %
-     - 0.24 %
+     - 0.14 to 0.27 %
+     - 0.52 %, ff_hot
      - extracted
    * - Input common-mode shift in transfer
-     - at most 30 mV
-     - 0.52 mV
-     - 4.50 mV, ff_hot
+     - at most 30 mV, 1.5 mV (project)
+     - 0.49 mV
+     - 0.60 mV, ss_hot; 1.45 mV at the crossings
      - extracted
-   * - Input common-mode peak in transfer
-     - at most 30 mV (project)
-     - 12.4 mV
-     - 21.7 mV, ff_hot
+   * - Input common-mode peak in transfer, sequencer's cells in the path
+     - at most 30 mV
+     - 12.2 mV
+     - 27.3 mV, ss_hot
      - extracted
    * - Supply current
      - at most 0.40 mA
-     - 0.339 mA
+     - 0.340 mA
      -
      - extracted
    * - OTA DC gain
@@ -113,48 +116,63 @@ Results
      - extracted
    * - Differential-loop phase margin
      - at least 60 deg
-     - 88.1 deg
-     - 88.1 deg, tt
+     - 89.3 deg
+     - 89.3 deg, tt
+     - extracted
+   * - Differential-loop crossover, 3.4 pF on each output in place of 2 pF
+     - at least 3 MHz (project)
+     -
+     - 3.23 MHz, ss_cold
      - extracted
    * - Common-mode loop phase margin
      - at least 60 deg
-     - 83.1 deg
-     - 75.3 deg, ss_cold
+     - 86.8 deg
+     - 80.4 deg, ss_cold
+     - extracted
+   * - Input common-mode feedback phase margin, transfer and auto-zero
+     - at least 60 and 45 deg
+     - 90.1 and 61.2 deg
+     - 89.9 and 56.4 deg, ff_hot
      - extracted
    * - Output noise, 100 Hz to 100 MHz at 125 C, estimate from ``.noise``
      - at most 400 uV rms, stretch 250 uV rms
-     - 293.0 uV
-     - 314.4 uV, ff_hot (stretch missed)
+     - 216.1 uV
+     - 236.7 uV, ff_hot
      - extracted
    * - Output noise as above, on the schematic
      - at most 400 uV rms
-     - 296.5 uV
-     - 318.1 uV, ff_hot
+     - 216.1 uV
+     - 236.8 uV, ff_hot
      - schematic (``signoff/saptca_schematic.toml``)
    * - Bias settling after a 10 us supply ramp
      - at most 5 us
      - 0 us
-     - 0.40 us, ss_cold
+     - 0.47 us, ss_cold
      - extracted
    * - Output common mode after preset, settled
      - within 10 mV (project)
-     - 0.3 mV
-     - 1.7 mV, ss_hot
+     - -0.06 mV
+     - 1.40 mV, ss_hot
+     - extracted
+   * - Output common mode, eight mismatch samples at tt and at ff_hot
+     - within 10 mV (project)
+     - -4.12 to 4.49 mV
+     - 4.56 mV, ff_hot
      - extracted
    * - Untrimmed output offset, sigma of 30 samples at tt
      - at most 8 mV (project)
-     - 6.00 mV
+     - 6.85 mV
      -
      - extracted
    * - First transfer after ``ready``, dC of +0.5 pF
      - at most 1 % (project)
-     - 0.11 %
-     - 0.71 %, ff_hot
+     - 0.14 %
+     - 0.35 %, ss_cold
      - extracted, sequencer as the flow's routed kit cells
    * - Model against transistors
      - at most 0.25 points
-     - 0.11
-     - 0.11, ss_cold
+     - 0.105
+     - 0.136, ss_cold
      - model and extracted
 
 Each row, its runs and the review case that it closes are in ``doc/design_review.rst``, and the full set of rows is in the README.
@@ -281,6 +299,8 @@ Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in transient. The output noise is therefore an estimate from ``.noise`` with the channel held in the transfer phase, integrated from 100 Hz to 100 MHz. The charge that each reset samples onto the feedback capacitors does not appear in it.
 
+The white term of the estimate is the load's kT/C noise, raised by 1/beta and by the loads' share, 2 (4kT/3) (1 + gm7/gm1) / (beta (CL + C0)), so it falls only as the load grows. Each output therefore carries an on-chip MIM load ``Cl`` of 5 pF (4.4 pF with the capacitors low at ff_hot) beside the bench's 2 pF, and the loop's crossover falls with it to 3.2 MHz at ss_cold with the later converter's array (Loop and transfer, below). The flicker term comes from the 300/0.5 um input pair.
+
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
@@ -288,37 +308,46 @@ ngspice has no periodic noise analysis, and its devices are silent in transient.
    * - Estimate, at 125 C
      - tt
      - ff_hot
-   * - ``.noise``, 100 Hz to 100 MHz (``noise``, extracted)
-     - 294.2 uV rms
-     - 314.8 uV rms
+   * - ``.noise``, 100 Hz to 100 MHz (``noise``, extracted, with ``Cl``)
+     - 216.1 uV rms
+     - 236.7 uV rms
+   * - ``.noise`` before ``Cl``, 2 pF on each output (the CI run at commit b2a3ad0)
+     - 293.0 uV rms
+     - 314.4 uV rms
    * - sampled reset noise, sqrt(2 kT Ctot) / Cf, with Ctot = 9.73 pF
      - 327 uV rms
      - 327 uV rms
-   * - root-sum-square of the two
-     - 440 uV rms
-     - 454 uV rms
+   * - root-sum-square of the ``.noise`` estimate and the sampled noise
+     - 392 uV rms
+     - 404 uV rms
 
-All three are estimates. The specification's limit of 400 uV rms is held by the ``.noise`` estimate, and its stretch value of 250 uV rms is missed by 44.8 uV at ff_hot. The input pair's flicker noise gives about 170 uV of the ``.noise`` estimate at ff_hot and the thermal noise of the pair and the loads about 264 uV, which a larger load cannot lower within the transfer's settling budget (``doc/notes/noise-stretch.md``). The sampled reset noise is calculated by hand from the capacitance that the inputs carry when the reset opens, and is differential (231 uV rms on each output).
+All are estimates. The specification's limit of 400 uV rms and its stretch value of 250 uV rms are both held by the ``.noise`` estimate at every corner, 198.7 uV at ss_cold and ss_hot. The sampled reset noise is calculated by hand from the capacitance that the inputs carry when the reset opens, and is differential (231 uV rms on each output). The schematic reads 236.8 uV at ff_hot (``signoff/saptca_schematic.toml``). The design of the load and its figures are in ``doc/notes/output-load.md``.
 
 .. image:: output_noise.png
 
-``doc/output_noise.png``, the output noise density at ff_hot and 125 C (``signoff sim signoff/saptca.toml noise --corner ff_hot`` at commit f912cf5, extracted).
+``doc/output_noise.png``, the output noise density at ff_hot and 125 C (``signoff sim signoff/saptca.toml noise --corner ff_hot`` at commit d8a5bbd, extracted).
 
 Loop and transfer
 -----------------
 
 .. image:: loop_gain.png
 
-``doc/loop_gain.png``, the differential loop gain in the transfer phase by Tian's double injection at the OTA's outputs (``signoff sim signoff/saptca.toml loop --corner tt`` at commit f912cf5, extracted). It crosses unity at 11.3 MHz with 88.0 degrees of phase margin.
+``doc/loop_gain.png``, the differential loop gain in the transfer phase by Tian's double injection at the OTA's outputs (``signoff sim signoff/saptca.toml loop --corner tt`` at commit d8a5bbd, extracted, with ``Cl`` and the bench's 2 pF on each output). It crosses unity at 4.47 MHz with 89.3 degrees of phase margin.
+
+The crossover is 3.71 MHz at ss_cold and 5.22 MHz at ff_hot, and 3.23 MHz at ss_cold with the later converter's array, 3.4 pF on each output in place of the bench's 2 pF (``loop_array``, row ``loop_crossover_array``, at least 3 MHz). The transfer phase of 480 ns then holds 9.7 loop time constants, a settling error of 6e-5 against the 0.05 % that the transfer error's budget allocates. Slewing takes no part of it, because the largest current that the loop asks of each side is under half the tail's.
+
+The input common-mode feedback returns the inputs to their reset level within 0.60 mV at the four corners and 1.45 mV at the seven crossings (``icm_residue``), and the inputs' largest excursion in the transfer phase, which the input pair's common-mode room must carry, is 27.3 mV at ss_hot (``icm_peak``). That excursion comes in the first 2 ns of the phase, while ``exn`` follows the excitation through the lead finger of its pull-down alone, before the sequencer's ``xfer`` turns on the other three fingers. ``exn``'s lead finger takes its edge from ``ph2`` through an enable on ``ready``, because the sequencer's gates put ``xfer`` up to 1.2 ns behind ``ph2`` (``doc/notes/exn-edge.md``).
+
+The amplifier's auto-zero gate is series-shunt-series. When the reset ends, the gate at ``s`` opens first, a gate ten times its size then parts the far end from ``o``, and a shunt holds the far end at ``vcm`` for the whole transfer, so the 2.7 fF from ``s`` to the far end sees no swing of ``o``. A nand and nor drive keeps the order at every corner, and the order reverses when the reset starts. The gate at ``az`` and ``xri`` together are 0.97 kOhm at ss_cold, and the auto-zero loop keeps 56.4 degrees at ff_hot and 51.3 degrees at the crossing ss, 1.62 V, -40 C with passives low (``doc/notes/icmfb-held-far-end.md``). A grounded shield holds what couples ``s`` to ``o`` in the capacitor leaf and the joins to 0.087 fF.
 
 .. image:: transfer_temperature.png
 
-``doc/transfer_temperature.png``, the magnitude of the transfer error over temperature. The line is the model at tt and 1.8 V at fifteen temperatures (``make tempsweep``, ``doc/tempsweep.csv``), each with its parameters from block benches at that temperature, and the points are the transistor channel at the four corners (extracted, the CI run at commit f912cf5). Over the fifteen temperatures the model reads 0.06 to 0.10 points below the transistors at tt (the model bench's ``agreement_pp`` in each run of ``make tempsweep``), and 0.16 points at ff_hot, because it takes the OTA's gain at the balanced operating point, while the transistors lose gain at the ends of the swing.
+``doc/transfer_temperature.png``, the magnitude of the transfer error over temperature. The line is the model at tt and 1.8 V at fifteen temperatures (``make tempsweep``, ``doc/tempsweep.csv``), each with its parameters from block benches at that temperature, and the points are the transistor channel at the four corners (extracted, the CI run at commit d8a5bbd). Over the fifteen temperatures the model reads -0.265 to -0.301 %, and 0.069 to 0.107 points below the transistors (the model bench's ``agreement_pp`` in the same sweep), because it takes the OTA's gain at the balanced operating point, while the transistors lose gain at the ends of the swing.
 
 Start-up
 --------
 
-The bias settles within 0.40 us of the end of a 10 us supply ramp at every corner (``startup``, extracted, loaded by the core, switches, amplifier and capacitor leaf). In the power-up bench (``powerup``, extracted, the sequencer as the flow's routed netlist of sky130_fd_sc_hd cells) ``rst_n`` rises at 10.25 us, ``preset`` falls at 17.0 us, ``ready`` rises at 19.0 us with no transfer before it, and the first transfer after it lies within 0.02 to 0.71 % of ideal at the four corners, the offset included. Its output common mode reads several mV from ``vcm`` (7.6 to 10.4 mV in the CI run at commit f912cf5), because the excitation keeps running through the held reset, and the third transfer after ``ready`` is back within 2 mV (``doc/notes/held-reset-common-mode.md``, with the earlier input pair). The routed netlist once read ``ready`` four periods early at ff_hot, which was the default time step stepping over its clock tree (``doc/notes/routed-sequencer-ff-hot.md``).
+The bias settles within 0.47 us of the end of a 10 us supply ramp at every corner (``startup``, extracted, loaded by the core, switches, amplifier, capacitor leaf and loads). In the power-up bench (``powerup``, extracted, the sequencer as the flow's routed netlist of sky130_fd_sc_hd cells) ``rst_n`` rises at 10.25 us, ``preset`` falls at 17.0 us, ``ready`` rises at 19.0 us with no transfer before it, and the first transfer after it lies within 0.14 to 0.35 % of ideal at the four corners, the offset included, with the inputs' common mode within 27.5 mV of its reset level (``powerup_icm_peak``). Its output common mode reads 9.1 to 12.8 mV from ``vcm``, because the excitation keeps running through the held reset (``doc/notes/held-reset-common-mode.md``, which traced it with the earlier input pair and tail, and found the third transfer after ``ready`` back within 2 mV; the bench here reads only the first). The CI run at commit d8a5bbd gives these figures. The routed netlist once read ``ready`` four periods early at ff_hot, which was the default time step stepping over its clock tree (``doc/notes/routed-sequencer-ff-hot.md``).
 
 Real-number model
 -----------------
@@ -403,29 +432,29 @@ The ``model`` bench of ``signoff/saptca.toml`` (``tools/model_bench.py``) runs `
      - agreement_pp
      - Bench time
    * - tt
-     - -0.268 %
-     - -0.162 %
-     - 0.106 pp
-     - 122 s
+     - -0.271 %
+     - -0.166 %
+     - 0.105 pp
+     - 492 s
    * - ss_cold
-     - +0.099 %
-     - +0.212 %
-     - 0.113 pp
-     - 119 s
+     - -0.246 %
+     - -0.110 %
+     - 0.136 pp
+     - 517 s
    * - ss_hot
-     - +0.093 %
-     - +0.176 %
-     - 0.084 pp
-     - 116 s
+     - -0.253 %
+     - -0.148 %
+     - 0.105 pp
+     - 470 s
    * - ff_hot
-     - -0.891 %
-     - -0.870 %
-     - 0.021 pp
-     - 113 s
+     - -0.379 %
+     - -0.357 %
+     - 0.022 pp
+     - 502 s
 
-These come from the CI run at commit b2a3ad0, each bench on one thread of a machine running eight. The model reads the error 0.02 to 0.11 points more negative than the transistors. It takes dVi, 0.5 to 4.5 mV, from the transfer bench, which carries the input common-mode feedback's residue at the capacitor corners into both. It takes the OTA's gain at the balanced operating point, while the transistors lose gain as the outputs swing 0.20 to 0.25 V each way, which is not modelled. The extracted coupling from the inputs to the outputs nets 1.54 fF on Cf, mostly the capacitor leaf's top-plate stubs over their own bottom plates, about 0.15 points, and the model and the transistors carry it alike. With the OTA and the CMFB alone extracted (CI run at commit f912cf5) the model read 0.04 to 0.16 points smaller than the transistors.
+These come from the CI run at commit d8a5bbd, each bench on one thread of an 8-core machine that also ran other simulations beside it, so the bench times are long. The model reads the error 0.02 to 0.14 points more negative than the transistors. It takes dVi, 0.13 to 0.60 mV, from the transfer bench. It takes the OTA's gain at the balanced operating point, while the transistors lose gain as the outputs swing 0.20 to 0.25 V each way, which is not modelled. Its load is the bench's 2 pF and the kit's ``Cl``. The extracted coupling from the inputs to the outputs nets 1.54 fF on Cf, mostly the capacitor leaf's top-plate stubs over their own bottom plates, about 0.15 points, and the model and the transistors carry it alike. Each bench runs ``ota_ac``, ``loop`` and ``transfer`` again at its corner, and its transfer drives ``rst`` and ``xfer`` through the sequencer's kit cells, whose netlists ``tools/model_bench.py`` includes from the kit where a deck instantiates them.
 
-``make tempsweep`` runs the model bench at tt and 1.8 V at fifteen temperatures from -40 to 125 C and writes the model's error at each to ``doc/tempsweep.csv``, with the failure in place of ``ok`` where a run fails. At commit f912cf5 it reads -0.143 to -0.168 %, lowest near 40 C, and neighbouring temperatures differ by 0.010 points at most. The steps of up to 0.08 points that it once showed came from the default time step, which resolved the auto-zero's gate chain out of order in alternate periods (``doc/notes/icmfb-alternation.md``).
+``make tempsweep`` runs the model bench at tt and 1.8 V at fifteen temperatures from -40 to 125 C, as one ``signoff sim`` sweep on every core, and writes the model's error at each to ``doc/tempsweep.csv``, with the failure in place of ``ok`` where a run fails. At commit d8a5bbd it reads -0.265 to -0.301 %, lowest near 70 C, and neighbouring temperatures differ by 0.012 points at most. The sweep took 822 s on six cores, partly beside the end of a CI run, against 38 minutes for the fifteen runs one after another before. The steps of up to 0.08 points that it once showed came from the default time step, which resolved the auto-zero's gate chain out of order in alternate periods (``doc/notes/icmfb-alternation.md``).
 
 With the planted fault ``tests/faults/vbnc_resistor_short.patch``, which draws the resistor under the ``vbnc`` replica a tenth of its length, the OTA's gain falls to 16.5 to 17.2 dB at every corner in the CI run at commit b2a3ad0, which ``dc_gain`` catches. With ``tests/faults/no_startup.patch`` the bias settles only after 6.0 to 30 us. At commit 2daa661, with the narrower input pair, the model bench read -89 % from the model and -54 % from the transistors at tt under it, so ``model_agreement`` fails as well, because a single pole at the 81 kHz crossover that ``loop`` then measures is far from settled when vod is read.
 
@@ -505,7 +534,7 @@ Every leaf is drawn by a short Magic Tcl script in ``layout/`` from the kit's de
      - Row on the leaf alone
    * - ``saptca_ota``
      - 75.2 x 106.65
-     - tail halves interdigitated M0a M0b M0b M0a, the input pair a common-centroid row M1 M2 M2 M1, cascodes and loads interdigitated the same way, a one-finger dummy of the row's size at each end of every row, each row in its own ring of taps
+     - tail interdigitated M0a M0b M0b M0a in 4, 12, 12 and 4 fingers, so that M0b carries three quarters of it, the input pair a common-centroid row M1 M2 M2 M1, cascodes and loads interdigitated the same way, a one-finger dummy of the row's size at each end of every row, each row in its own ring of taps
      - with the CMFB in ``saptca_core.toml``
    * - ``saptca_cmfb``
      - 25.85 x 36.0
@@ -521,11 +550,11 @@ Every leaf is drawn by a short Magic Tcl script in ``layout/`` from the kit's de
      - ``bias_leaf_settle``, settling after a 10 us ramp with the channel's gate loads
    * - ``saptca_switches``
      - 70.0 x 24.0
-     - the input reset gates mirrored about the cell's axis with the output short on it and the preset gates mirrored outside them, the ``exn`` driver on the west flank and the phase buffers on the east
+     - the input reset gates mirrored about the cell's axis with the output short on it and the preset gates mirrored outside them, the ``exn`` driver on the west flank (its lead finger on ``ph2`` beside its enable on ``ready``) and the phase buffers on the east
      - ``switch_leaf_resistance``, worst on-resistance from 0.5 to 1.2 V
    * - ``saptca_icmfb``
-     - 78.445 x 23.0
-     - the input pair interdigitated ``xa1a xa2a xa2b xa1b`` between dummies, the mirror and the bias units each in a row with end dummies, the auto-zero gate beside its dummy, the zero resistor folded under the Miller capacitor
+     - 105.55 x 23.0
+     - the input pair interdigitated ``xa1a xa2a xa2b xa1b`` between dummies, the mirror and the bias units each in a row with end dummies, the auto-zero gate at ``s`` beside its dummy, the gate at ``az`` in ten fingers, the shunt and their drive on the west, the zero resistor folded under the Miller capacitor
      - ``icmfb_leaf_phase_margin``, auto-zero loop at unity gain
    * - ``saptca_loads``
      - 104.46 x 71.2
@@ -538,7 +567,7 @@ In the channel the capacitor leaf's input pins face the OTA's across a 12 um gap
 
 The channel's own estimated loads for the joins stand in ``benches/channel_joins.spice``: each net's capacitance in the flat extraction of the drawn channel less the leaves' own extractions, plus the 0.03 fF from ``sense`` to ``icmo``, which the input common-mode feedback feeds straight back. The benches of ``signoff/saptca.toml`` add them to the leaves extracted one by one, and the flat channel's bench (``benches/transfer_flat.sp``) sets them to zero.
 
-The figures below come from the CI run at commit b2a3ad0 and from ``signoff extract`` of each configuration at that commit, except the loads leaf's, the joins' loads and the coupling from ``s`` to ``o``, which come from ``signoff extract`` with the output loads in place (note "On-chip output loads").
+The figures below come from the CI run at commit d8a5bbd and from ``signoff extract`` of each configuration at that commit.
 
 .. list-table::
    :header-rows: 1
@@ -550,10 +579,10 @@ The figures below come from the CI run at commit b2a3ad0 and from ``signoff extr
      - 256.23 by 233.80 um, 59,907 um2
      - ``signoff/saptca_channel.toml``
    * - leaf areas
-     - core 11,204, capacitor leaf 7,506, bias 13,104, switches 1,680, amplifier 1,804, loads 7,406 um2
+     - core 11,204, capacitor leaf 7,506, bias 13,104, switches 1,680, amplifier 2,428, loads 7,406 um2
      - each leaf's configuration
    * - wiring capacitance
-     - channel 3049 fF, core 1098 fF, capacitor leaf 318 fF, bias 931 fF, switches 217 fF, amplifier 187 fF
+     - channel 3289 fF, core 1098 fF, capacitor leaf 330 fF, bias 931 fF, switches 222 fF, amplifier 327 fF, loads 196 fF
      - ``wiring_fF`` of each configuration
    * - added by the channel's joins
      - 60.0 fF on outp, 49.4 fF on outn, 6.5 and 6.6 fF on the inputs, 26.8 fF on ``vbn``, 33 fF on each CMFB phase
@@ -565,7 +594,7 @@ The figures below come from the CI run at commit b2a3ad0 and from ``signoff extr
      - 0.007 fF each
      - ``caps_ratio``
    * - ``s`` to ``o``, and ``s`` to the auto-zero gate's far end
-     - 0.11 fF and 2.68 fF
+     - 0.11 fF, and 2.7 fF to a far end that the shunt holds at ``vcm`` in the transfer
      - ``build/extracted/saptca_channel.spice``
 
 ``signoff/saptca_core.toml`` judges the assembled core and holds the planted layout fault ``tests/faults/ota_input_gate.patch``, which puts one unit of M1 on the ``inn`` track and is caught by LVS. ``signoff/saptca_caps.toml`` holds ``tests/faults/caps_half_open.patch``, which leaves one half plate of Cfp off ``inp`` and is caught by the capacitor leaf's LVS.

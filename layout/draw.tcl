@@ -122,3 +122,22 @@ proc sx {name i} {
     global U
     return [expr {$U($name,xl) + 0.145 + $i * ($U($name,l) + 0.29)}]
 }
+
+# a MIM by the lower left corner of its metal3, flipped when its bottom-plate strip is
+# on the west (side w); records its capm box in capm(NAME). The caller sets margin and
+# strip_margin
+proc mim {name x1 y1 w l side {coverage 100}} {
+    global capm margin strip_margin
+    set size_x [expr {$w + $margin + $strip_margin}]
+    set size_y [expr {$l + 2 * $margin}]
+    device sky130_fd_pr__cap_mim_m3_1 $name [expr {$x1 + $size_x / 2.0}] [expr {$y1 + $size_y / 2.0}] [list w $w l $l ccov $coverage]
+    if {$side eq "w"} {
+        select cell $name
+        sideways
+        select clear
+        set cx [expr {$x1 + $strip_margin}]
+    } else {
+        set cx [expr {$x1 + $margin}]
+    }
+    set capm($name) [list $cx [expr {$y1 + $margin}] [expr {$cx + $w}] [expr {$y1 + $margin + $l}]]
+}

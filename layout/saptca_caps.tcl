@@ -78,22 +78,6 @@ set track2 [expr {$plane_y1 + 0.7}]
 set track1 [expr {$plane_y1 + 1.7}]
 set shield_u [expr {$plane_y1 + 2.4}]
 
-# a MIM by the lower left corner of its metal3; records its capm box in capm(NAME)
-proc mim {name x1 y1 w l side {coverage 100}} {
-    global capm margin strip_margin
-    set size_x [expr {$w + $margin + $strip_margin}]
-    set size_y [expr {$l + 2 * $margin}]
-    device sky130_fd_pr__cap_mim_m3_1 $name [expr {$x1 + $size_x / 2.0}] [expr {$y1 + $size_y / 2.0}] [list w $w l $l ccov $coverage]
-    if {$side eq "w"} {
-        select cell $name
-        sideways
-        select clear
-        set cx [expr {$x1 + $strip_margin}]
-    } else {
-        set cx [expr {$x1 + $margin}]
-    }
-    set capm($name) [list $cx [expr {$y1 + $margin}] [expr {$cx + $w}] [expr {$y1 + $margin + $l}]]
-}
 
 # Magic counts metal4 and its edges over the bottom plate as wiring, although the capm
 # between them shields it, and so adds 22.8 fF to a half plate of cf. The active plates

@@ -50,25 +50,6 @@ set top [expr {$north_y + $ring_l + 2 * $margin + 0.3}]
 set track_l [expr {$row2_top + 1.7}]
 set track_u [expr {$track_l + 1.0}]
 
-# a MIM by the lower left corner of its metal3, with its capm box kept in capm(NAME). The
-# loads keep the generator's narrowest contact stripe, since Magic counts metal4 over the
-# bottom plate as wiring between the plates, and the dummies keep the full contact
-proc plate {name x1 y1 w l side {coverage 1}} {
-    global capm margin strip_margin
-    set size_x [expr {$w + $margin + $strip_margin}]
-    set size_y [expr {$l + 2 * $margin}]
-    device sky130_fd_pr__cap_mim_m3_1 $name [expr {$x1 + $size_x / 2.0}] [expr {$y1 + $size_y / 2.0}] [list w $w l $l ccov $coverage]
-    if {$side eq "w"} {
-        select cell $name
-        sideways
-        select clear
-        set cx [expr {$x1 + $strip_margin}]
-    } else {
-        set cx [expr {$x1 + $margin}]
-    }
-    set capm($name) [list $cx [expr {$y1 + $margin}] [expr {$cx + $w}] [expr {$y1 + $margin + $l}]]
-}
-
 proc centre_x {name} {
     lassign $::capm($name) x1 y1 x2 y2
     return [expr {($x1 + $x2) / 2.0}]
@@ -108,18 +89,20 @@ set loads [list \
     xlp1 c1 $row1_y xlp2 c2 $row1_y xln1 c3 $row1_y xln2 c4 $row1_y \
     xln3 c1 $row2_y xln4 c2 $row2_y xlp3 c3 $row2_y xlp4 c4 $row2_y]
 foreach {name column y} $loads {
-    plate $name $column_x($column) $y $plate_w $plate_l $column_side($column)
+    # the narrowest top contact (coverage 1), since Magic counts metal4 over the bottom
+    # plate as wiring between the plates; the dummies keep the full contact
+    mim $name $column_x($column) $y $plate_w $plate_l $column_side($column) 1
 }
 set dummies {}
 foreach {column w side} $columns {
     foreach {place y} [list s $ring_y n $north_y] {
-        plate d${place}_$column $column_x($column) $y $w $ring_l $side 100
+        mim d${place}_$column $column_x($column) $y $w $ring_l $side
         lappend dummies d${place}_$column $side
     }
 }
 foreach column {west east} {
     foreach {place y} [list 2 $row2_y 1 $row1_y] {
-        plate d${place}_$column $column_x($column) $y 2.0 $plate_l $column_side($column) 100
+        mim d${place}_$column $column_x($column) $y 2.0 $plate_l $column_side($column)
         lappend dummies d${place}_$column $column_side($column)
     }
 }

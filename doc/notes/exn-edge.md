@@ -23,3 +23,7 @@ Every leaf extracted, the capacitor leaf and the input common-mode feedback ampl
 | ff_hot_low_supply | 21.5 | 0.830 | 3.88 | 0.0001 |
 
 The power-up bench at tt reads `icm_peak_mv` 13.3 mV in the first transfer after `ready`, with `ready` at 19.0 us and the first transfer 0.11 % from ideal. The switch leaf's on-resistance is unchanged, 0.90, 3.61 and 0.56 kOhm at tt, ss_cold and ff_hot (`switches_leaf`), and the loop and noise figures at tt are as before (88.1 deg, 293.0 uV).
+
+## With the held far end and the output loads
+
+In the CI run at commit d8a5bbd, with the held far end of the auto-zero gate, the output loads and the shield, `icm_peak_mv` reads 12.2, 22.5, 27.3 and 20.9 mV at tt, ss_cold, ss_hot and ff_hot, 20.7 to 23.0 mV at the seven crossings, and `powerup_icm_peak` 12.7, 22.8, 27.5 and 21.0 mV. In the run at commit 2822c0e, whose `exn` drive and sequencer path are the same, the peak at ss_hot is a rise 1.9 ns into the transfer phase, while the lead finger and its enable pull `exn` down alone, before the chain behind the sequencer's `xfer` turns on the other three fingers. At ss_cold and tt it is a rise of the same kind at 1.4 and 0.6 ns, and at ff_hot the cancellation capacitors' charge error 16 ns in, which the input common-mode feedback returns. A lead path of lower resistance, or the chain started from `ph2` and `ready` as well, would take the rise off, and neither was tried.

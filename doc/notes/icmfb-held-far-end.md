@@ -38,7 +38,7 @@ The p device of the gate at `az` passes 0.9 V, so it turns off as `joinb` passes
 | Device | Size | Reason |
 |---|---|---|
 | xzn, xzp (gate at `s`) | 3/0.15 and 9/0.35 um, low threshold | unchanged, as the other mid-rail switches |
-| xzdn, xzdp | 1.69/0.15 and 4.66/0.35 um | the least spread of charge on `s` over the four corners and the seven crossings, extracted |
+| xzdn, xzdp | 1.58/0.15 and 4.66/0.35 um | xzdp for the least spread of charge on `s` over the four corners and the seven crossings, extracted; xzdn then sized in the channel as the sequencer drives it (below) |
 | xon, xop (gate at `az`) | 30/0.15 and 90/0.35 um in ten fingers | ten times the gate at `s`, 0.26 kOhm at 0.9 V and ss_cold |
 | xri | res_high_po 2.85/4.4 um | 0.71 kOhm at ss_cold, so 0.97 kOhm with the gate at `az` (1.37 kOhm alone before) |
 | xcf | 7 by 7 um MIM, 0.1 pF | with 20 fF of wiring on `far`, the least spread of charge on `s` |
@@ -104,3 +104,16 @@ More of the 1 kOhm now goes to the resistor and less to the gate at `az` (ten ti
 ## Planted fault
 
 `tests/faults/icmfb_shunt_phase.patch` takes the shunt's gates from `join` and `joinb`, in the netlist and the layout alike, so the shunt closes in reset and the far end floats in the transfer. `signoff sim signoff/saptca.toml transfer --samples 0` of a patched copy in /tmp then read 1.22, 1.54, 1.47 and 7.87 mV at tt, ss_cold, ss_hot and ff_hot, and 1.25 % of error at ff_hot. `icm_residue` catches it.
+
+## Dummy in the channel as driven
+
+With the output loads, the shield between `s` and `o` and the sequencer's cells driving `rst` in the channel, the residue read -0.92, -0.88, -0.93 and -0.69 mV at tt, ss_cold, ss_hot and ff_hot and -1.82 to +0.88 mV at the crossings, over the row at ff, 1.62 V, 125 C with the passives high (`signoff sim` at commit 2822c0e, every leaf extracted). The whole set sat about 0.5 mV negative, so the n dummy was trimmed, first in copies of those run decks with only the dummy's width edited in the extracted amplifier (not kept), then in the netlist and the layout:
+
+| xzdn width | tt | ff_hot | ff, 1.62 V, 125 C, passives high | ss, 1.62 V, 125 C, passives low | ff, 1.62 V, 125 C, passives low |
+|---|---|---|---|---|---|
+| 1.69 um | -0.92 | -0.69 | -1.82 | +0.88 | +0.31 |
+| 1.30 um | +0.72 | +1.90 | -0.46 | not run | +2.15 |
+| 1.58 um | -0.46 | +0.03 | -1.44 | +1.32 | +0.81 |
+
+The p dummy moves the residue further per micron and more unevenly over the corners (4.66 to 5.4 um moved ff_hot by 3.8 mV and tt by 1.6 mV), so it stayed. At 1.58 um the row holds at every corner and crossing, 1.45 mV at worst at ff, 1.62 V, 125 C with the passives high, which leaves that crossing 0.05 mV of margin (the figures of the run at commit d8a5bbd are in the README).
+

@@ -141,3 +141,7 @@ Hand values from `signoff sim signoff/saptca_schematic.toml ota_op` (schematic) 
 | VGS1, Vdsat1 | 645 mV, 58 mV | 599 mV, 84 mV |
 
 The offset's measured entry is the output sigma of 30 samples (`offset`, extracted, 6.04 mV) over a noise gain of 9.73, which Cin raised from 9.25, and the formula now takes W1 L1 = 150 um2. The noise bench's `in_noise_nv` is read at 1 MHz, where the pair's flicker and the loads still add to the white term, so it lies about twice above the formula. The input noise fell from 10.86 and 10.57 nV/rtHz. The non-dominant pole is read where the open-loop phase reaches -135 degrees, which the Y pole's pole and zero pull below (gm3 + gmb3)/Cx. Cx grew with the wider pair's drain junctions, so the pole moved from 259 to 200 MHz at tt, and the phase margin stays above 88 degrees. The input noise at 1 MHz from the schematic's `noise_pair` at ff_hot is 9.03 nV/rtHz, with the pair's share of the output noise power at 79.6 %.
+
+## Met with an on-chip load
+
+The attempts above held the loop's crossover at the 9.95 MHz that 30 time constants in the transfer phase asked for. A 0.05 % settling error needs only about 8, and slewing takes no part of the settling, so the crossover may fall to 3 MHz at ss_cold with the later converter's array attached. An on-chip MIM load of 5 pF on each output then lowers the white term, and `output_noise_stretch` is met at every corner, 236.7 uV at ff_hot in the CI run at commit d8a5bbd (note "On-chip output loads").

@@ -272,3 +272,36 @@ With every leaf extracted the transient figures changed, so the step was halved 
 | powerup | ff_hot | first_error_pct | 0.711078 | 0.711051 | -0.000027 | 0.0289 |
 
 The `exn_err_mv` and the other figures of the transfer benches moved by less than a hundredth of their margins. `bias_settle` reads the settling time on its own output grid of 5 ns, which is what its difference is.
+
+## The channel driven through the sequencer's cells, step halved, commit abf8cfc
+
+The sequencer's cells in the benches' `rst` and `xfer` paths, the held far end of the auto-zero gate, the output loads and the new tail split changed every transient bench of the channel, so the step was halved once more, in the same way, on copies of the decks of `signoff run signoff/saptca.toml` at commit abf8cfc and of the flat channel's decks in the CI run at commit d8a5bbd (whose circuits and transient benches are those of abf8cfc). The margins are taken from the rows' limits, `icm_residue`'s 1.5 mV for the input common-mode shift. No figure moved by more than a tenth of its margin.
+
+| Bench | Corner | Figure | Converged | Halved step | Difference | Tenth of margin |
+|---|---|---|---|---|---|---|
+| transfer | tt | error_pct | 0.166204 | 0.166254 | +0.000050 | 0.0834 |
+| transfer | tt | icm_shift_mv | 0.4880 | 0.4923 | +0.0043 | 0.101 |
+| transfer | tt | icm_peak_mv | 12.210 | 12.202 | -0.008 | 1.78 |
+| transfer | tt | idd_ma | 0.340204 | 0.340203 | -0.000001 | 0.00598 |
+| transfer | tt | ocm_mv | -0.0645 | -0.0640 | +0.0005 | 0.994 |
+| transfer | ff_hot | error_pct | 0.357228 | 0.357190 | -0.000038 | 0.0643 |
+| transfer | ff_hot | icm_shift_mv | 0.1330 | 0.1337 | +0.0007 | 0.137 |
+| transfer | ff_hot | icm_peak_mv | 20.931 | 20.912 | -0.019 | 0.907 |
+| transfer | ff_hot | ocm_mv | 0.0500 | 0.0517 | +0.0017 | 0.995 |
+| transfer | ff_hot | icmfb_out_min_v | 0.491133 | 0.491116 | -0.000017 | 0.0241 |
+| transfer_flat | tt | error_pct | 0.167302 | 0.165326 | -0.001976 | 0.0833 |
+| transfer_flat | tt | icm_shift_mv | 0.4872 | 0.5047 | +0.0175 | 0.101 |
+| transfer_flat | ff_hot | error_pct | 0.361599 | 0.362352 | +0.000753 | 0.0638 |
+| transfer_flat | ff_hot | icm_shift_mv | 0.1088 | 0.0973 | -0.0115 | 0.139 |
+| offset | tt, sample 1 | out_offset_mv | 8.20054 | 8.2006 | +0.00006 | 0.115 |
+| offset | tt, sample 2 | out_offset_mv | -4.88139 | -4.8814 | -0.00001 | 0.115 |
+| powerup | tt | ready_us | 19.0013 | 19.0013 | 0 | 0.00013 |
+| powerup | tt | early_transfers | 0 | 0 | 0 | 0 |
+| powerup | tt | first_error_pct | 0.140702 | 0.14055 | -0.00015 | 0.0859 |
+| powerup | tt | icm_peak_mv | 12.675 | 12.664 | -0.011 | 1.73 |
+| powerup | ff_hot | ready_us | 19.0011 | 19.0011 | 0 | 0.00011 |
+| powerup | ff_hot | early_transfers | 0 | 0 | 0 | 0 |
+| powerup | ff_hot | first_error_pct | 0.296822 | 0.29691 | +0.00009 | 0.0703 |
+| powerup | ff_hot | icm_peak_mv | 21.035 | 21.014 | -0.021 | 0.897 |
+
+The margin of the offset is taken from the run's sigma of 30 samples, 6.85 mV against 8 mV. The `exn_err_mv` figures moved by under 2e-6 mV.
