@@ -514,14 +514,14 @@ The testbench ``tb/saptca_seq_tb.sv`` runs the sequencer around the real-number 
      - 1.06 and 0.20 ns
      - same run
 
-The table's figures come from the runs that landed the sequencer. Its RTL and flow have not changed since, and the CI run at commit f912cf5 reads the same worst figures: no violation, 17.36 ns of setup slack and 0.20 ns of hold slack.
+The table's figures come from the runs that landed the sequencer. Its RTL and flow have not changed since, and the CI run at commit d8a5bbd reads the same worst figures: no violation, 17.36 ns of setup slack and 0.20 ns of hold slack.
 
 Layout
 ------
 
 .. image:: saptca_channel.png
 
-``doc/saptca_channel.png``, the drawn channel, 256.23 by 233.80 um (59,907 um2): the capacitor leaf at the lower left and the core to its right, with the inputs joined straight across the gap between them, and the switches, the input common-mode feedback amplifier and the bias stacked above the capacitor leaf. ``signoff/saptca_channel.toml`` passes DRC in Magic and KLayout and LVS in netgen, and its transfer with the whole channel extracted flat agrees with the leaves extracted one by one within 0.004 points at tt, ss_cold and ff_hot (CI run at commit b2a3ad0).
+``doc/saptca_channel.png``, the drawn channel, 256.23 by 233.80 um (59,907 um2): the capacitor leaf at the lower left and the core to its right, with the inputs joined straight across the gap between them, the switches, the input common-mode feedback amplifier and the bias stacked above the capacitor leaf, and the output loads above the core. ``signoff/saptca_channel.toml`` passes DRC in Magic and KLayout and LVS in netgen, and its transfer with the whole channel extracted flat agrees with the leaves extracted one by one within 0.005 points at tt, ss_cold and ff_hot (CI run at commit d8a5bbd).
 
 Every leaf is drawn by a short Magic Tcl script in ``layout/`` from the kit's device generators, and the procedures that the scripts share (boxes, vias, taps, a generator device placed by its centre, multi-finger units, pins, and Magic's DRC count with the gds write that ends each script) are in ``layout/draw.tcl``, with the single-finger transistors and inverter columns of the switch and amplifier scripts in ``layout/fets.tcl``. ``saptca_core.tcl`` places the OTA and the CMFB and draws only their joins, and ``saptca_channel.tcl`` places the core and the five other leaves and draws only the joins between them. Each leaf is judged alone by a configuration of kind analog (DRC in Magic and KLayout, LVS in netgen, and one row on a bench that holds the leaf alone), and ``signoff/saptca_channel.toml`` judges the assembled channel.
 

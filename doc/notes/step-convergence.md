@@ -275,7 +275,7 @@ The `exn_err_mv` and the other figures of the transfer benches moved by less tha
 
 ## The channel driven through the sequencer's cells, step halved, commit abf8cfc
 
-The sequencer's cells in the benches' `rst` and `xfer` paths, the held far end of the auto-zero gate, the output loads and the new tail split changed every transient bench of the channel, so the step was halved once more, in the same way, on copies of the decks of `signoff run signoff/saptca.toml` at commit abf8cfc and of the flat channel's decks in the CI run at commit d8a5bbd (whose circuits and transient benches are those of abf8cfc). The margins are taken from the rows' limits, `icm_residue`'s 1.5 mV for the input common-mode shift. No figure moved by more than a tenth of its margin.
+The sequencer's cells in the benches' `rst` and `xfer` paths, the held far end of the auto-zero gate, the output loads and the new tail split changed every transient bench of the channel, so the step was halved once more, in the same way (the `tran` step, and with it the default step limit, or the stated limit where a deck gives one), on copies of the decks of `signoff run signoff/saptca.toml` at commit abf8cfc and of the flat channel's decks in the CI run at commit d8a5bbd (whose circuits and transient benches are those of abf8cfc). The margins are taken from the rows' limits, `icm_residue`'s 1.5 mV for the input common-mode shift. No figure moved by more than a tenth of its margin.
 
 | Bench | Corner | Figure | Converged | Halved step | Difference | Tenth of margin |
 |---|---|---|---|---|---|---|
@@ -303,5 +303,7 @@ The sequencer's cells in the benches' `rst` and `xfer` paths, the held far end o
 | powerup | ff_hot | early_transfers | 0 | 0 | 0 | 0 |
 | powerup | ff_hot | first_error_pct | 0.296822 | 0.29691 | +0.00009 | 0.0703 |
 | powerup | ff_hot | icm_peak_mv | 21.035 | 21.014 | -0.021 | 0.897 |
+| startup | tt | settle_us | 0 | 0 | 0 | 0.500 |
+| startup | ss_cold | settle_us | 0.466662 | 0.466584 | -0.000078 | 0.453 |
 
 The margin of the offset is taken from the run's sigma of 30 samples, 6.85 mV against 8 mV. The `exn_err_mv` figures moved by under 2e-6 mV.
