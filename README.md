@@ -145,7 +145,7 @@ Run the tests (unit tests of the measurements, plots and netlist conversion, the
 | `saptca_core.toml` | analog | the assembled core's DRC, LVS and gain, and the OTA's layout fault |
 | `saptca_caps.toml`, `saptca_bias.toml`, `saptca_switches.toml`, `saptca_icmfb.toml`, `saptca_loads.toml` | analog | each leaf's DRC, LVS and one row on the leaf alone, and the capacitor leaf's layout fault |
 
-`.ci/run` installs pytest, runs the first command above (`make sim CORNER=ss VDD=1.62 TEMP=-40`) as a new user would on a fresh clone, and then `make check`, which runs the ten configurations side by side and prints `signoff/pending` at its end. The CI run at commit d8a5bbd, in a clean clone with an empty home, ended in SIGNOFF PASS for every configuration in 3204 s on 8 cores, with other simulations running beside it for most of that time, which is over the 30 minutes that CI aims at. Of that, `signoff run signoff/saptca.toml` took 2417 s for its rows and 574 s for its four faults. Its slowest runs are the power-up bench's, 818 to 860 s each, then the transfer's two 11 us transients, 630 to 670 s each, and the model bench, 470 to 517 s at each corner. The sequencer's kit cells in `rst` and `xfer` take about a third of each transient's time (176 s against 119 s for one transfer deck at tt and a copy of it with the cells replaced by the phases, the two run side by side), and the mismatch row now runs sixteen transfers.
+`.ci/run` installs pytest, runs the first command above (`make sim CORNER=ss VDD=1.62 TEMP=-40`) as a new user would on a fresh clone, and then `make check`, which runs the ten configurations side by side and prints `signoff/pending` at its end. The CI run at commit 45221b8, in a clean clone with an empty home and nothing else running, ended in SIGNOFF PASS for every configuration in 2299 s on 8 cores, which is over the 30 minutes that CI aims at. Of that, `signoff run signoff/saptca.toml` took 1769 s for its rows and 302 s for its four faults. Its slowest runs are the power-up bench's, 564 to 582 s each, then the transfer's two 11 us transients, 201 to 236 s each (683 to 723 s for those that ran while the crossings and the flat channel ran beside them), and the model bench, 211 to 238 s at each corner. The sequencer's kit cells in `rst` and `xfer` take about a third of each transient's time (176 s against 119 s for one transfer deck at tt and a copy of it with the cells replaced by the phases, the two run side by side), and the mismatch row now runs sixteen transfers. The figures in the tables above come from the CI run at commit d8a5bbd, whose circuits and benches 45221b8 keeps and which read the same.
 
 ## Tools
 
