@@ -141,3 +141,14 @@ proc mim {name x1 y1 w l side {coverage 100}} {
     }
     set capm($name) [list $cx [expr {$y1 + $margin}] [expr {$cx + $w}] [expr {$y1 + $margin + $l}]]
 }
+
+# centre of a MIM's capm box, as mim records it
+proc centre_x {name} {
+    lassign $::capm($name) x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
+proc centre_y {name} {
+    lassign $::capm($name) x1 y1 x2 y2
+    return [expr {($y1 + $y2) / 2.0}]
+}

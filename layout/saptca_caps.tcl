@@ -119,16 +119,6 @@ proc strip_x {name side} {
     return [expr {$x1 - 0.5}]
 }
 
-proc centre_x {name} {
-    lassign $::capm($name) x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
-proc centre_y {name} {
-    lassign $::capm($name) x1 y1 x2 y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
-
 # column positions
 set x [expr {0.3 + $west_strip}]
 set previous ""

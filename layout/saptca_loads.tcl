@@ -50,16 +50,6 @@ set top [expr {$north_y + $ring_l + 2 * $margin + 0.3}]
 set track_l [expr {$row2_top + 1.7}]
 set track_u [expr {$track_l + 1.0}]
 
-proc centre_x {name} {
-    lassign $::capm($name) x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
-proc centre_y {name} {
-    lassign $::capm($name) x1 y1 x2 y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
-
 # x range of the bottom-plate strip beside the capm, clear of the capm
 proc strip {name side} {
     lassign $::capm($name) x1 y1 x2 y2
