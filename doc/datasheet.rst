@@ -336,7 +336,7 @@ Loop and transfer
 
 The crossover is 3.71 MHz at ss_cold and 5.22 MHz at ff_hot, and 3.23 MHz at ss_cold with the later converter's array, 3.4 pF on each output in place of the bench's 2 pF (``loop_array``, row ``loop_crossover_array``, at least 3 MHz). The transfer phase of 480 ns then holds 9.7 loop time constants, a settling error of 6e-5 against the 0.05 % that the transfer error's budget allocates. Slewing takes no part of it, because the largest current that the loop asks of each side is under half the tail's.
 
-The input common-mode feedback returns the inputs to their reset level within 0.60 mV at the four corners and 1.45 mV at the seven crossings (``icm_residue``), and the inputs' largest excursion in the transfer phase, which the input pair's common-mode room must carry, is 27.3 mV at ss_hot (``icm_peak``). That excursion comes in the first 2 ns of the phase, while ``exn`` follows the excitation through the lead finger of its pull-down alone, before the sequencer's ``xfer`` turns on the other three fingers. ``exn``'s lead finger takes its edge from ``ph2`` through an enable on ``ready``, because the sequencer's gates put ``xfer`` up to 1.2 ns behind ``ph2`` (``doc/notes/exn-edge.md``).
+The input common-mode feedback returns the inputs to their reset level within 0.60 mV at the four corners and 1.45 mV at the seven crossings (``icm_residue``), and the inputs' largest excursion in the transfer phase, which the input pair's common-mode room must carry, is 27.3 mV at ss_hot (``icm_peak``). That excursion comes in the first 2 ns of the phase, while ``exn`` follows the excitation through the first finger of its pull-down alone, before the sequencer's ``xfer`` turns on the other three fingers. ``exn``'s first finger takes its edge from ``ph2`` through an enable on ``ready``, because the sequencer's gates put ``xfer`` up to 1.2 ns behind ``ph2`` (``doc/notes/exn-edge.md``).
 
 The amplifier's auto-zero gate is series-shunt-series. When the reset ends, the gate at ``s`` opens first, a gate ten times its size then parts the far end from ``o``, and a shunt holds the far end at ``vcm`` for the whole transfer, so the 2.7 fF from ``s`` to the far end sees no swing of ``o``. A nand and nor drive keeps the order at every corner, and the order reverses when the reset starts. The gate at ``az`` and ``xri`` together are 0.97 kOhm at ss_cold, and the auto-zero loop keeps 56.4 degrees at ff_hot and 51.3 degrees at the crossing ss, 1.62 V, -40 C with passives low (``doc/notes/icmfb-held-far-end.md``). A grounded shield holds what couples ``s`` to ``o`` in the capacitor leaf and the joins to 0.087 fF.
 
@@ -550,7 +550,7 @@ Every leaf is drawn by a short Magic Tcl script in ``layout/`` from the kit's de
      - ``bias_leaf_settle``, settling after a 10 us ramp with the channel's gate loads
    * - ``saptca_switches``
      - 70.0 x 24.0
-     - the input reset gates mirrored about the cell's axis with the output short on it and the preset gates mirrored outside them, the ``exn`` driver on the west flank (its lead finger on ``ph2`` beside its enable on ``ready``) and the phase buffers on the east
+     - the input reset gates mirrored about the cell's axis with the output short on it and the preset gates mirrored outside them, the ``exn`` driver on the west flank (its first finger on ``ph2`` beside its enable on ``ready``) and the phase buffers on the east
      - ``switch_leaf_resistance``, worst on-resistance from 0.5 to 1.2 V
    * - ``saptca_icmfb``
      - 105.55 x 23.0

@@ -311,9 +311,9 @@ Every leaf of the channel was drawn and every row signed off with all of it extr
      - The gate at ``az`` is ten times the gate at ``s`` and opens after it, so its charge lands on the far end and ``o``. With ``xri`` it is 0.97 kOhm at ss_cold. A nand and nor drive fixes the order of the three gates at every corner (``doc/notes/icmfb-held-far-end.md``).
      - ``auto_zero_phase_margin``: 61.2, 61.6, 62.0 and 56.4 deg at tt, ss_cold, ss_hot and ff_hot, and 51.3 deg at worst over the crossings (49.0 deg before). ``icmfb_leaf_phase_margin``: 61.9, 55.5 and 54.5 deg at tt, ss_cold and ff_hot.
    * - R33
-     - The transfer bench tied ``xfer`` to ``ph2``, while in the product it comes through the routed sequencer's input buffer, and2 and output buffer, 0.94 ns behind ``ph2`` at ss_cold, and ``exn``'s lead finger sat on ``xfer``. With ``rst`` and ``xfer`` that late the input common-mode peak read 78.6 to 86.5 mV, and no bench read it.
+     - The transfer bench tied ``xfer`` to ``ph2``, while in the product it comes through the routed sequencer's input buffer, and2 and output buffer, 0.94 ns behind ``ph2`` at ss_cold, and ``exn``'s first finger sat on ``xfer``. With ``rst`` and ``xfer`` that late the input common-mode peak read 78.6 to 86.5 mV, and no bench read it.
      - serious
-     - The lead finger takes its edge from ``ph2`` through an enable on ``ready``, and the channel gains the ``ready`` port. The transfer, offset and loop benches drive ``rst``, ``xfer`` and ``ready`` through the routed netlist's own cells at their wiring load (``benches/sequencer_path.spice``), and the power-up bench reads the peak after ``ready`` (``doc/notes/exn-edge.md``).
+     - The first finger takes its edge from ``ph2`` through an enable on ``ready``, and the channel gains the ``ready`` port. The transfer, offset and loop benches drive ``rst``, ``xfer`` and ``ready`` through the routed netlist's own cells at their wiring load (``benches/sequencer_path.spice``), and the power-up bench reads the peak after ``ready`` (``doc/notes/exn-edge.md``).
      - ``icm_peak``: 12.2 to 27.3 mV (ss_hot) at the corners and 23.0 mV at worst at the crossings. ``powerup_icm_peak``: 12.7 to 27.5 mV. With the old switch leaf and the sequencer's cells in the path, 72.5 mV at ss_cold on the schematic (``doc/notes/exn-edge.md``).
    * - R34
      - With the far end held, 0.51 fF in the capacitor leaf and 0.26 fF in the joins still coupled ``s`` to ``o``, at about 1.1 mV of input shift per fF at ff_hot, which left the residue at 1.4 to 1.7 mV against the 1 mV allowed.
@@ -345,7 +345,7 @@ Minor findings of this review:
      - Not built here. The converter stands in ``signoff/pending``.
    * - m18
      - ``xfer``'s 14 fF took most of the 20 fF that the flow assumes on each output.
-     - ``xfer`` now drives only the three pull-down fingers behind its chain, and the lead finger hangs on ``ph2``. The converter is to take ``xfer`` through its own buffer.
+     - ``xfer`` now drives only the three pull-down fingers behind its chain, and the first finger hangs on ``ph2``. The converter is to take ``xfer`` through its own buffer.
      - ``benches/sequencer_path.spice`` loads ``xfer`` with the channel's own pin and join, 1.4 fF of join from the flat extraction.
    * - m19
      - The start-up branch's current was printed by a schematic bench and gated by no row.

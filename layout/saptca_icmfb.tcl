@@ -74,40 +74,26 @@ proc column {n p wn wp l x} {
 }
 proc centre {name} { return [lindex [geometry $name] 2] }
 
-# two-input gates from two columns, the output on the east column's east strip; returns
-# what inverter does (the west input's x, the output's x, link_y) and the east input's x
-proc nand {west east wn wp x} {
+# two-input gates from two columns, the output on the east column's east strip. The
+# series pair is n for a nand and p for a nor; returns what inverter does (the west
+# input's x, the output's x, link_y) and the east input's x
+proc gate2 {series west east wn wp x} {
     global rail vdd_y link_y
+    set parallel [expr {$series eq "n" ? "p" : "n"}]
+    set to_rail [dict create n $rail p $vdd_y]
     set west_in [column ${west}n ${west}p $wn $wp 0.15 $x]
     set east_in [column ${east}n ${east}p $wn $wp 0.15 [expr {$x + 2.15}]]
-    source_rail ${west}n -1 $rail
-    source_rail ${west}p -1 $vdd_y
-    source_rail ${east}p -1 $vdd_y
-    ring_rail ${east}n $rail
-    strip ${west}n 1 [centre ${west}n]
-    strip ${east}n -1 [centre ${east}n]
-    strap [centre ${west}n] [sd ${west}n 1] [sd ${east}n -1]
-    strip ${west}p 1 [centre ${west}p]
+    source_rail ${west}$series -1 [dict get $to_rail $series]
+    source_rail ${west}$parallel -1 [dict get $to_rail $parallel]
+    source_rail ${east}$parallel -1 [dict get $to_rail $parallel]
+    ring_rail ${east}$series [dict get $to_rail $series]
+    strip ${west}$series 1 [centre ${west}$series]
+    strip ${east}$series -1 [centre ${east}$series]
+    strap [centre ${west}$series] [sd ${west}$series 1] [sd ${east}$series -1]
+    strip ${west}$parallel 1 [centre ${west}$parallel]
     strip ${east}n 1 [centre ${east}n]
     strip ${east}p 1 [centre ${east}n]
-    strap [centre ${west}p] [sd ${west}p 1] [sd ${east}p 1]
-    return [list $west_in [sd ${east}n 1] $link_y $east_in]
-}
-proc nor {west east wn wp x} {
-    global rail vdd_y link_y
-    set west_in [column ${west}n ${west}p $wn $wp 0.15 $x]
-    set east_in [column ${east}n ${east}p $wn $wp 0.15 [expr {$x + 2.15}]]
-    source_rail ${west}p -1 $vdd_y
-    source_rail ${west}n -1 $rail
-    source_rail ${east}n -1 $rail
-    ring_rail ${east}p $vdd_y
-    strip ${west}p 1 [centre ${west}p]
-    strip ${east}p -1 [centre ${east}p]
-    strap [centre ${west}p] [sd ${west}p 1] [sd ${east}p -1]
-    strip ${west}n 1 [centre ${west}n]
-    strip ${east}n 1 [centre ${east}n]
-    strip ${east}p 1 [centre ${east}n]
-    strap [centre ${west}n] [sd ${west}n 1] [sd ${east}n 1]
+    strap [centre ${west}$parallel] [sd ${west}$parallel 1] [sd ${east}$parallel 1]
     return [list $west_in [sd ${east}n 1] $link_y $east_in]
 }
 
@@ -142,11 +128,11 @@ set drive_1 [inverter xj1 sky130_fd_pr__nfet_01v8 0.42 sky130_fd_pr__pfet_01v8 0
 set x [expr {$x + 1.05 + 0.4 + 0.875}]
 set drive_2 [inverter xj2 sky130_fd_pr__nfet_01v8 0.42 sky130_fd_pr__pfet_01v8 0.84 0.15 $x]
 set x [expr {$x + 2.15}]
-set drive_joinb [nand xjbnb xjbna 4 4 $x]
+set drive_joinb [gate2 n xjbnb xjbna 4 4 $x]
 set x [expr {$x + 2 * 2.15}]
 set drive_join [inverter xjt sky130_fd_pr__nfet_01v8 2 sky130_fd_pr__pfet_01v8 4 0.15 $x]
 set x [expr {$x + 2.15}]
-set drive_hold [nor xhpa xhpb 1 2 $x]
+set drive_hold [gate2 p xhpa xhpb 1 2 $x]
 set x [expr {$x + 2 * 2.15}]
 set drive_holdb [inverter xhb sky130_fd_pr__nfet_01v8 1 sky130_fd_pr__pfet_01v8 2 0.15 $x]
 set drive_east [expr {$x + 0.875}]
@@ -285,7 +271,7 @@ stack [sd xhp 1] $vcm_run
 
 # drive of the gate at s: rstb, rstt and rstd
 set x [expr {$h_x + 1.155 + 0.4 + 0.875}]
-set drive_b [nand xibnb xibna 4 8 $x]
+set drive_b [gate2 n xibnb xibna 4 8 $x]
 set x [expr {$x + 2 * 2.15}]
 set drive_t [inverter xit sky130_fd_pr__nfet_01v8 2 sky130_fd_pr__pfet_01v8 4 0.15 $x]
 set drive_d [inverter xid sky130_fd_pr__nfet_01v8 0.42 sky130_fd_pr__pfet_01v8 0.84 0.15 [expr {$x + 2.15}]]

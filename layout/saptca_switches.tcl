@@ -134,7 +134,7 @@ set y [dict get $net_y vcm]
 via3 $vcm_x $y
 south_pin vcm $vcm_x $y 14
 
-# exn driver, west flank: resistor, lead finger, its enable, three pull-down fingers,
+# exn driver, west flank: resistor, first finger, its enable, three pull-down fingers,
 # xfer buffers
 set rex_x [expr {$col_exn - 1.155 - 0.6 - 2.075}]
 set rex_y 12.5
@@ -162,7 +162,7 @@ via1 $rex_x 7.0
 mcon $rex_x [expr {$rex_y - 6.4 + 0.085}]
 rect metal1 [expr {$rex_x - 0.145}] $rail [expr {$rex_x + 0.145}] [expr {$rex_y - 6.4 + 0.085}]
 
-# the lead finger's source to its enable's drain, on metal2 between the exd straps
+# the first finger's source to its enable's drain, on metal2 between the exd straps
 foreach y {9.0 10.2} {
     sdvia [sd xdex0 -1] $y
     sdvia [sd xdexr 1] $y
@@ -262,7 +262,7 @@ foreach {name net index} {xb1 ph1 3 xb3 ph2 4 xb7 rst 5 xb5 preset 7} {
     pin $net metal3 [expr {$in_x - 0.2}] [expr {$height - 0.6}] [expr {$in_x + 0.2}] $height $index
 }
 
-# ph2 across the cell on metal2 to the lead finger's gate, under the top gate buses
+# ph2 across the cell on metal2 to the first finger's gate, under the top gate buses
 set ph2_y 20.6
 set ph2_x [lindex $ends(xb3) 0]
 via2 $ph2_x $ph2_y

@@ -63,11 +63,11 @@ xsexp exn rstb2 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 p
 
 * exn to vss in transfer, resistor on the exn side keeps the drain junctions off exn.
 * The excitation follows ph2, while xfer comes from the sequencer's gates up to a
-* nanosecond later, so the lead finger takes its edge from ph2 itself, through an enable
+* nanosecond later, so the first finger takes its edge from ph2 itself, through an enable
 * on ready, which changes only while ph1 is high. The chain behind xfer then turns on
 * the other three, which set the resistance.
 xrex exn exd vss sky130_fd_pr__res_high_po w=2.85 l=7.34 $ sets tau to the excitation's 1 kohm x 4 pF at tt
-xdex0 exd ph2 exr vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lead finger: 100 to 150 ohm, 14 fF on ph2
+xdex0 exd ph2 exr vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ first finger: 100 to 150 ohm, 14 fF on ph2
 xdexr exr ready vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ enable, in the slot of a fourth finger
 xdex1 exd xfert vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ three of these: 25 to 40 ohm over corners
 xdex2 exd xfert vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second finger

@@ -92,7 +92,7 @@ def parse(text):
         elif module is None:
             raise NetlistError(f"'{statement[:60]}' stands outside a module")
         elif word == "endmodule":
-            # endmodule carries no semicolon, so it leads the statement after it
+            # endmodule carries no semicolon, so it starts the statement after it
             rest = statement[len(word):].strip()
             if rest:
                 raise NetlistError(f"cannot read '{rest[:60]}' after endmodule")

@@ -47,4 +47,4 @@ Transfer rows after the fix (commit 19001da, with the transfer bench at 11 us as
 
 The supply current at tt reads 0.341 mA, as before. Every peak left is the cancellation's charge error at the capacitor corners. At tt, where the capacitors match, the 12.9 mV is the rise before the four fingers turn on.
 
-The lead finger later moved from `xfer` to `ph2`, behind an enable on `ready`, once the benches drove the channel through the sequencer's cells (note "exn's edge in the product's path").
+The first finger later moved from `xfer` to `ph2`, behind an enable on `ready`, once the benches drove the channel through the sequencer's cells (note "exn's edge in the product's path").
