@@ -359,3 +359,7 @@ Minor findings of this review:
      - ``make tempsweep`` ran its fifteen temperatures one after another, 38 minutes on 8 cores.
      - ``tools/tempsweep.py`` runs them as one ``signoff sim`` sweep on every core.
      - ``doc/tempsweep.csv``: fifteen temperatures in 822 s on six cores at commit d8a5bbd, partly beside the end of a CI run. ``tests/test_model_bench.py`` checks the sweep's command and the split of its output by temperature.
+   * - m22
+     - The noise table took Cf as 1 pF at ff_hot, and the excitation's edge and timing were not stated.
+     - Each corner takes its own Cf and Ctot, and the operating conditions state the edge.
+     - ``doc/datasheet.rst``, Operating conditions and Noise.
