@@ -324,7 +324,7 @@ The white term of the estimate is the load's kT/C noise, raised by 1/beta and by
      - 393 uV rms
      - 436 uV rms
 
-All are estimates. The specification's limit of 400 uV rms and its stretch value of 250 uV rms are both held by the ``.noise`` estimate at every corner, 198.7 uV at ss_cold and ss_hot, and that estimate is what the row ``output_noise`` judges. On the schematic it reads 236.8 uV at ff_hot (``signoff/saptca_schematic.toml``). With the sampled reset noise added, the total at ff_hot is 436 uV rms, which exceeds the 400 uV limit, while at tt it is 393 uV. The sampled noise is a hand calculation and differential (232 and 259 uV rms on each output). Cf is the kit's value at the corner, as the transfer bench computes it. At ff_hot it is 12 % low, while Ctot falls by only 4 % because the sensor and the pads do not move, so the sampled noise rises. Ctot is the sum Cf' + Cs + Ccan + Cp + Cin + Csense + Cdrive of the real-number model's beta (Real-number model, below), from the model bench (``signoff sim signoff/saptca.toml model``, ``--corner tt --at temp=125`` and ``--corner ff_hot``, at commit 61097d4, extracted), plus 0.09 pF of the inputs' wiring outside the OTA in the flat extracted channel, the wiring between the two inputs counted twice as the differential charge sees it. The design of the load and its figures are in ``doc/notes/output-load.md``.
+All are estimates. The specification's limit of 400 uV rms and its stretch value of 250 uV rms are both held by the ``.noise`` estimate at every corner, 198.7 uV at ss_cold and ss_hot, and that estimate is what the row ``output_noise`` judges. On the schematic it reads 236.8 uV at ff_hot (``signoff/saptca_schematic.toml``). With the sampled reset noise added, the total at ff_hot is 436 uV rms, which exceeds the 400 uV limit, while at tt it is 393 uV. The sampled noise is a hand calculation and differential (232 and 259 uV rms on each output). At ff_hot the kit's Cf is 12 % low, while Ctot falls by only 4 % because the sensor and the pads do not move, so the sampled noise rises. Ctot is the denominator of the model's beta (Real-number model, below), read from the model bench at commit 61097d4 (``signoff sim signoff/saptca.toml model``, tt at 125 C and ff_hot, extracted), plus 0.09 pF of input wiring outside the OTA (``signoff extract`` of the channel less that of the core, at the same commit, with the wiring between the two inputs counted twice). The design of the load and its figures are in ``doc/notes/output-load.md``.
 
 .. image:: output_noise.png
 
@@ -339,7 +339,7 @@ Loop and transfer
 
 The crossover is 3.71 MHz at ss_cold and 5.22 MHz at ff_hot, and 3.23 MHz at ss_cold with the later converter's array, 3.4 pF on each output in place of the bench's 2 pF (``loop_array``, row ``loop_crossover_array``, at least 3 MHz). The transfer phase of 480 ns then holds 9.7 loop time constants, a settling error of 6e-5 against the 0.05 % that the transfer error's budget allocates. Slewing takes no part of it, because the largest current that the loop asks of each side is under half the tail's.
 
-The input common-mode feedback returns the inputs to their reset level within 0.60 mV at the four corners and 1.45 mV at the seven crossings (``icm_residue``), and the inputs' largest excursion in the transfer phase, which the input pair's common-mode room must carry, is 27.3 mV at ss_hot (``icm_peak``). That excursion comes in the first 2 ns of the phase, while ``exn`` follows the excitation through the first finger of its pull-down alone, before the sequencer's ``xfer`` turns on the other three fingers. ``exn``'s first finger takes its edge from ``ph2`` through an enable on ``ready``, because the sequencer's gates put ``xfer`` up to 1.2 ns behind ``ph2`` (``doc/notes/exn-edge.md``). With a 0.1 ns excitation edge, or with the edge half a nanosecond ahead of ``ph2``'s or a nanosecond behind it, the peak exceeds the specification's 30 mV. The transfer bench with only its excitation source changed, run on a copy of commit 61097d4 with every leaf extracted, reads 41.7 to 56.5 mV over the four corners with the fast edge, and 58.6 and 41.4 mV at ss_hot with the early and the late edge.
+The input common-mode feedback returns the inputs to their reset level within 0.60 mV at the four corners and 1.45 mV at the seven crossings (``icm_residue``), and the inputs' largest excursion in the transfer phase, which the input pair's common-mode room must carry, is 27.3 mV at ss_hot (``icm_peak``). That excursion comes in the first 2 ns of the phase, while ``exn`` follows the excitation through the first finger of its pull-down alone, before the sequencer's ``xfer`` turns on the other three fingers. ``exn``'s first finger takes its edge from ``ph2`` through an enable on ``ready``, because the sequencer's gates put ``xfer`` up to 1.2 ns behind ``ph2`` (``doc/notes/exn-edge.md``). With a 0.1 ns excitation edge, or with the edge half a nanosecond ahead of ``ph2``'s or a nanosecond behind it, the peak exceeds the specification's 30 mV. The transfer bench with only its excitation source changed, run on a copy of commit 61097d4 with every leaf extracted, reads 41.7 to 56.5 mV over the four corners with the fast edge, and 58.6 and 41.4 mV at ss_hot with the early and the late edge. Halving the step moved none of them by more than 0.14 mV (``doc/notes/step-convergence.md``).
 
 The amplifier's auto-zero gate is series-shunt-series. When the reset ends, the gate at ``s`` opens first, a gate ten times its size then parts the far end from ``o``, and a shunt holds the far end at ``vcm`` for the whole transfer, so the 2.7 fF from ``s`` to the far end sees no swing of ``o``. A nand and nor drive keeps the order at every corner, and the order reverses when the reset starts. The gate at ``az`` and ``xri`` together are 0.97 kOhm at ss_cold, and the auto-zero loop keeps 56.4 degrees at ff_hot and 51.3 degrees at the crossing ss, 1.62 V, -40 C with passives low (``doc/notes/icmfb-held-far-end.md``). A grounded shield holds what couples ``s`` to ``o`` in the capacitor leaf and the joins to 0.087 fF.
 

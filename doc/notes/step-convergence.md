@@ -307,3 +307,16 @@ The sequencer's cells in the benches' `rst` and `xfer` paths, the held far end o
 | startup | ss_cold | settle_us | 0.466662 | 0.466584 | -0.000078 | 0.453 |
 
 The margin of the offset is taken from the run's sigma of 30 samples, 6.85 mV against 8 mV. The `exn_err_mv` figures moved by under 2e-6 mV.
+
+## Excitation edge and timing, step halved, commit 61097d4
+
+The datasheet's input common-mode peaks with a 0.1 ns excitation edge, and with the 1 ns edge 0.5 ns ahead of `ph2` or 1 ns behind it, come from the transfer bench with only its `vex` source changed, on copies of commit 61097d4 with every leaf extracted (`signoff sim signoff/saptca.toml transfer --samples 0`). The same copies were run again with `tran 0.25n 11u`. The margin is the distance from the 30 mV limit that the peaks exceed, and no peak moved by more than a tenth of it.
+
+| Excitation | Corner | Converged | Halved step | Difference | Tenth of margin |
+|---|---|---|---|---|---|
+| 0.1 ns edge | tt | 46.717 | 46.758 | +0.041 | 1.67 |
+| 0.1 ns edge | ss_cold | 53.154 | 53.158 | +0.004 | 2.32 |
+| 0.1 ns edge | ss_hot | 56.513 | 56.482 | -0.031 | 2.65 |
+| 0.1 ns edge | ff_hot | 41.725 | 41.749 | +0.024 | 1.17 |
+| 0.5 ns ahead | ss_hot | 58.630 | 58.492 | -0.138 | 2.86 |
+| 1 ns behind | ss_hot | 41.425 | 41.428 | +0.003 | 1.14 |
